@@ -1,0 +1,29 @@
+* Sactick analog top: bias, regulator, the three rings and their level shifters.
+* Ports: VDDA VSS en_rro en_cro clk_rro clk_cro clk_hrro
+*   VDDA      analog supply, 1.14..1.26 V (the level shifters' supply too)
+*   en_rro    RRO enable, active high, a 1.2 V logic level from a kit buffer on VDD
+*   en_cro    CRO enable, active high, likewise
+*   clk_*     the rings' clocks after their level shifters, 0..VDDA
+* The HRRO's enable is tied to the rail: it runs whenever the rail is up, so no logic state can
+* hold it off (design review R4). The LDO's sense input is tied to the rail here, at the
+* rings' supply point; ldo_loop breaks the loop between the two.
+* The leaf blocks (bias ldo rro hrro cro lvlshift) are the cells of signoff/sactick.toml; a
+* deck that runs outside signoff includes spice/sactick_leaves.sp first.
+.subckt sactick_analog VDDA VSS en_rro en_cro clk_rro clk_cro clk_hrro
+Xbias VDDA VSS pbias pcas bias
+Xldo VDDA VSS pbias pcas vrail vrail ldo
+Xrro  vrail VSS en_rro rro_o  rro
+Xcro  vrail VSS en_cro cro_o  cro
+Xhrro vrail VSS vrail  hrro_o hrro
+Xls_rro  vrail VDDA VSS rro_o  clk_rro  lvlshift
+Xls_cro  vrail VDDA VSS cro_o  clk_cro  lvlshift
+Xls_hrro vrail VDDA VSS hrro_o clk_hrro lvlshift
+* Estimated wire loads between blocks (not yet drawn): about 20 um of Metal2 a net, 2 fF;
+* the rail and the bias gates run along the core, about 100 um, 10 fF.
+Xw_rro  rro_o  VSS cparasitic c=2f
+Xw_cro  cro_o  VSS cparasitic c=2f
+Xw_hrro hrro_o VSS cparasitic c=2f
+Xw_pb   pbias  VSS cparasitic c=10f
+Xw_pc   pcas   VSS cparasitic c=10f
+Xw_rail vrail  VSS cparasitic c=10f
+.ends sactick_analog
