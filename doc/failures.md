@@ -1,0 +1,152 @@
+# Design failures
+
+Each entry: what failed, its cause, the fix, and the run that shows the fix.
+
+## logic
+
+**L1. A 101-bit d_cosim input word does not build.** `module sactick_cosim(input [100:0] din, ...)`
+through `ngspice vlnggen` stopped in g++ with `macro "VL_DATA" passed 5 arguments, but takes just
+4`, and vlnggen still exited 0. Cause: Verilator stores a port over 64 bits as a wide word
+(`VL_INW(&din,100,0,4)`); ngspice 45's vlnggen turns it into a five-argument entry that
+verilator_shim.cpp can't take, and the shim sets each bit with an int mask `1 << bit`, so no
+port may be wider than 32 bits. Fix: din is four ports, din_100_96[4:0], din_95_64, din_63_32,
+din_31_0. Verilator lists ports sorted by storage size (8, 16, 32 bits) and in declaration order
+within a size, so the XSPICE input list stays din[100] .. din[0]; scripts/build_cosim.sh checks
+the generated port tables (inputs.h, outputs.h) against this map and fails if they differ.
+Shown by: build_cosim.sh and tests/cases/cosim_smoke.sp (smoke_failures = 0).
+
+**L2. vlnggen names its output ".so" and reports success on failure.** With .sv sources and no
+.v file, vlnggen finds no base name and writes `.so` and `_obj_dir`; a failed Verilator or g++
+step still ends with status 0. Fix: scripts/build_cosim.sh works in an emptied folder, fails on
+`%Error`/`error:` in the log or a missing library, then renames `.so` to
+build/cosim/sactick_cosim.so. Shown by: a bad Verilator option and CXXFLAGS with -march=native
+each give status 1 with a message; a clean build gives the library in about 15 s.
+
+**L3. The first HRRO-domain logic missed the 2.22 ns HRRO period.** A yosys + OpenSTA estimate
+(slow Liberty, no buffering, no wires) gave -4.2 ns, then -1.25 ns; after placement and the
+tree, the stock flow still found period_divider's counter at -0.07 ns before its repair, with
+no derate. Causes: the 97 coefficient and cal_k10 registers were loaded in the HRRO domain from
+one decoded state enable; the single 19-bit wait counter fed a combinational compare and the
+next-state logic in the same cycle; the divider's 9-bit down counter, its zero test and the
+reload select formed one path. Fixes: cal_k10 and the coefficients are sampled in the CRO domain
+on the edge that opens the window (the pins are static during calibration; the HRRO domain
+keeps only the 10-bit watchdog code from c0[31:7]); the wait counter is three parts (6, 6 and
+7 bits) stepped by registered carries, and the end of each wait is a registered compare set one
+cycle early; the divider counts in a 4-bit and a 5-bit part with a registered borrow and ends a
+half period on a registered flag. Shown by: scratch Icarus benches (12 whole-logic cases, every
+M from 128 to 1023 for three periods each, the wait and watchdog counts), all with 0 errors, and
+a stock-flow run to the clock tree (placement parasitics, slow corner, 5% derate): HRRO
+register-to-register slack +0.07 ns. The routed flow bench has not run yet.
+
+**L4. ngspice .control read `>` as output redirection.** `let b = (v(n15)[last] > vt)` gave
+`PPerror: syntax error`. Fix: the comparison operators gt and ne in .control expressions.
+Shown by: tests/cases/cosim_smoke.sp.
+
+## bias and ldo
+
+Runs named "scratch" are decks in the helper's scratch folder on the same kit and corners
+(schematic); the committed benches are benches/bias_startup.sp, ldo_loop.sp, hrro_supply.sp.
+
+**A1. One diode and rppd can't give a flat 0.70 V reference.** The plan's Vref = I·Rr + Vgs(MNd)
+with the PTAT bias current is flat only near 0.40 V in this kit: the sg13_lv NMOS's Vgs at a PTAT
+current falls at most 0.63 mV/K (W/L = 4, deep weak inversion; narrow devices go positive), and
+I·Rr rises 3.8e-3/K of its value. Two stacked diodes are flat near 0.75..0.83 V. Fix: one diode
+(w=4u l=1u) and Rr = 184 k give Vref = 0.394 V (+-0.7 mV over -25..125 C at tt); the rail is
+1.80·Vref through a divider R1/R2 on the sense input, and the divider is the 2 uA bleeder.
+Shown by: scratch temperature sweeps of six diode sizes (one and two stacked) at tt.
+
+**A2. The first bias spanned 0.62..1.58 uA over the corners against 0.6..1.6.** M1 at w=2u
+l=4u ran in moderate inversion, adding the MOS process spread to the PTAT and rppd terms (ff_hot
+over ss_cold 2.55). Fix: M1 w=6u l=3u, M2 8 times, deep weak inversion (ratio 2.1), tt set to
+0.93 uA so both ends keep margin: 0.68 (ss_cold) .. 1.45 uA (ff_hot). Shown by: bias_startup at
+the five corners.
+
+**A3. The start-up pull-up drew 285 nA once running.** One PMOS w=0.15u l=20u with its gate at
+VSS sees 1.2 V of Vsg. Fix: a diode-connected long PMOS in series lowers its Vsg by a threshold:
+13 nA at tt, 32 nA at ff_cold (< 50 nA). Shown by: scratch DC at five corners.
+
+**A4. M2 fell into triode and the current dropped 40% after M1 was widened.** Its cascode's gate
+came from a resistor above n1 (ncas = n1 + I·Rc), which left M2 44 mV of Vds (13 mV at ss_cold).
+Fix: a narrow NMOS diode (w=1u l=2u) lifts ncas one Vgs above n1; M2 keeps 0.25..0.30 V.
+The pcas generator's sink (MN3) was rescaled with M1 in the same step: left at its old size it
+put pcas above pbias, the cascodes went out of saturation and the current moved 16 %/V.
+Shown by: scratch DC at five corners (now 1.5 %/V at tt).
+
+**A5. Start-up was not shown by the ramp.** With the start-up device removed, the 10 us ramp
+still started the bias at every corner (the ramp's coupling and leakage), so t95_us alone can't
+show that the zero-current state does not survive. Fix: bias_startup also holds a second bias in
+its zero state through the initial operating point (.ic) and releases it on a steady supply; it
+must reach 0.6..1.6 uA and stop moving. With the start-up device removed that copy stays at
+1.2e-13 A at ss_cold and the bench prints t95_us = 999. Shown by: scratch bench run at ss_cold.
+
+**A6. bias_startup's first measure passed whatever happened.** `let outside = (ib < ilo) |
+(ib > ihi)`: ngspice's let took `>` as a redirection to a file named "ihi)", `outside` was never
+made, the search loop kept tlast = 0 and t95_us printed 0. Fix: the operators gt/lt/ge/le in
+every .control expression and condition of the three benches. After the fix ss_cold reads
+0.96 us (a real settling time). Shown by: signoff sim bias_startup at tt, then each corner.
+
+**A7. The zero-state check failed three of five mismatch samples.** It compared the zero-state
+copy's current with the measured copy's within 1%, but the two are separate instances with
+separate mismatch draws (0.91..0.96 uA). Fix: the copy is judged on its own: within 0.6..1.6 uA
+and its last 2 us within 1% of the 2 us before. Shown by: signoff sim bias_startup --corner tt
+(five samples, t95_us = 0 each).
+
+**A8. The rail rose 12 mV from -25 to 125 C at tt (OTA offset).** sg13_lv NMOS in weak inversion
+have an intrinsic gain of only about 40 (gds 0.87 uS at 1.5 uA even at L = 4 um), so the pair's
+unequal drain voltages (mirror load Vsg 0.59 V, pass device 0.42 V) gave a systematic offset of
+-1.5..+4.9 mV that grew with temperature. Fix: the load's W/L raised to 4 (w=8u l=2u ng=2), so its
+Vsg matches the pass device's at the run-mode load: 0.7031..0.7069 V over -25..125 C. A wider
+load of the same W/L (16u/4u) did as well on offset but its 1 pF gate pole cost 10 degrees of
+phase margin at ff_hot. Shown by: scratch temperature sweep and .ac at five corners.
+
+**A9. Phase margin at the bleeder-only load was 50..57 degrees at ff_hot, ss_hot and tt.** Rz was
+31 k, only just above 1/gm_pass (17..25 k over the corners). Fix: Rz = 70 k (6 segments of 22 um):
+60 (ff_hot) .. 76 degrees (ff_cold) at the bleeder alone, 88..113 at the ring loads. Shown by:
+scratch .ac with 0, 12 and 30 uA loads at five corners.
+
+**A10. The first ldo_loop transient did not finish in 18 minutes.** 7 us at a 0.2 ns step with
+three kit flip-flops (about 230 devices): about 130 s of CPU per simulated us without the
+flip-flops. Fix: 4 us (calibration 1.5 us, run 2.5 us); the flip-flops, which are on VDD and do
+not load the rail, replaced by their clock-pin capacitance. Shown by: signoff sim ldo_loop at tt
+(time in its log).
+
+## rings and level shifter
+
+**B1. Inverter rings at 0.13 um could not hold 200..450 MHz.** The first cut of the HRRO stage
+(NMOS 0.3/0.13 um, PMOS 0.6/0.13 um, 1 fF a net) ran 430 MHz at tt 27 C on 0.70 V and spanned
+182 MHz (ss, -25 C) to 914 MHz (ff, 125 C); at tt it rose 63% from -25 to 125 C. Cause: at
+0.70 V the short lv devices work barely above threshold (halo-raised Vth), so the ring follows Vth
+over process and temperature. Fix: stage channel length 0.315 um (widths kept). The longer device
+has the lower Vth and sits near its zero-temperature-coefficient point: the ring spans
+212 MHz (ss_cold) to 434 MHz (ff_hot), 314 MHz at tt 27 C, and moves +8% from -25 to 125 C at tt.
+Runs: scratch explore.py (5-stage ring, L = 0.13 and 0.3 um, 9 points); ring_start at tt,
+ss_cold, ff_hot (hrro_f_mhz 314.3, 211.9, 433.8).
+
+**B2. Level shifter duty 65..76% with the output inverter on x.** First cut: output inverter on
+x (the node pulled down by in). Duty at the flip-flop clock pin 65% at tt and ff_hot on the HRRO,
+up to 85% at 1.5 times its frequency. Cause: the falling output waited for the vrail inverter
+(inb, 230 ps behind a slow ring tap), the contention at y, and then x's rise through the weak
+cross-coupled PMOS (460 ps at tt), while the rising output waited for x's fast fall only.
+Fix: the output inverter takes y, whose fast fall follows inb and whose slow rise follows x's fast
+fall, and has a low switching threshold (NMOS 0.4, PMOS 0.3 um) that answers early on the slow
+rise; out is then the complement of in. Duty 46.6..57.1% on the HRRO (tt, ss_cold, ff_hot),
+54.2..65.5% at 1.5 times its frequency.
+Runs: scratch lsx.py/lsx2.py sweeps (sweep1..5.txt); ring_start ls_*_duty_pct.
+
+**B3. Level shifter stuck at ss_cold.** With a 0.15/0.2 or 0.15/0.13 um cross-coupled PMOS (which
+made the duty near 50% at tt), and with a 0.15/0.3 um complement inverter, the latch did not flip
+at ss -25 C, 1.14 V, even at the HRRO's own 212 MHz; the 0.15/0.3 um PMOS with 1 um pull-downs
+flipped at 212 MHz but not at 1.5 times (315 MHz). Cause: at ss -25 C a 1 um NMOS at Vgs = 0.70 V
+gives 22 uA while a minimum PMOS at Vgs = 1.14 V gives 28 uA (L = 0.13 um) or 13 uA
+(L = 0.3 um) (.op, Vds 0.6 V), so the pull-down barely wins, and a slow inb loses it. Fix:
+cross-coupled PMOS 0.15/0.5 um (8.6 uA) against 0.8 um pull-downs (16.8 uA), complement
+inverter 0.3/0.6 um: toggles at 1.5 x fHRRO at ss_cold (315 MHz), tt, ff_hot, ss_hot and
+ff_cold (the toggle flip-flop follows every edge), with 7.1 uA from VDDA and 0.9 uA from vrail at
+315 MHz, tt 27 C.
+
+**B4. Bench: rings_temp printed the 27 C figures three times.** The deck set `option temp=$t` and
+then called `reset` for the next transient; `reset` re-reads the netlist and restores its
+temperature, so every run was at 27 C (the log's "Doing analysis at TEMP = 27" nine times).
+Fix: `option temp` after each `reset`. ring_start, in its first version, lost run 1's vectors at
+the reset in the same way (a vector belongs to its plot); it now prints run 1's figures before the
+reset and carries fRRO into run 2 as a shell variable.
