@@ -54,7 +54,7 @@ Xir dr qr vd 0 sg13g2_inv_1
 Xfc qc cc dc vd vd 0 sg13g2_dfrbpq_1
 Xic dc qc vd 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .save v(vdda) v(vd) v(vrail) v(oh) v(or) v(oc) v(ch) v(cr) v(cc) v(qh) v(qr) v(qc)
 .save v(xh.n0) v(xh.n1) v(xh.n2)
 .save v(xr.n0) v(xr.n1) v(xr.n2) v(xr.n3) v(xr.n4) v(xr.n5) v(xr.n6)

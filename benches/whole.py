@@ -48,10 +48,11 @@ import sactick_model as sm  # noqa: E402
 
 TRIM_TEMPS = (-25.0, 50.0, 125.0)
 TRIM_VDD = 1.2                  # production trim: VDDA = VDD = 1.2 V
-TRAMP = 1.0e-6                  # supply ramp from zero
-T_RST = (0.3e-6, 0.1e-6, 0.1e-6)  # after the ramp: rst_n low, then high, low, high (R4)
-TMEAS = 1.0e-6                  # ratio measurement after the window opens (trim runs): 9 CRO periods at tt
-TSTEP = 120e-12                 # maximum time step, trapezoidal: the 3-stage HRRO reads 0.22 % low
+TRAMP = 0.6e-6                  # supply ramp from zero
+T_RST = (0.1e-6, 0.05e-6, 0.05e-6)  # after the ramp: rst_n low, then high, low, high (R4)
+TMEAS = 0.6e-6                  # ratio measurement after the window opens (trim runs): 5 CRO
+                                # periods at tt, timed by interpolated edges to about 1e-5
+TSTEP = 150e-12                 # maximum time step, trapezoidal: the 3-stage HRRO reads about 0.3 % low
                                 # against 10 ps, the same in trim and final run (doc/failures.md)
 K_FINAL = 6
 COSIM_SO = os.path.join(ROOT, "build", "cosim", "sactick_cosim.so")
@@ -236,7 +237,7 @@ def analyse_trim(raw: str, vdd: float, w_on: int) -> tuple[float, float, float, 
     f_h = ngraw.frequency(t, d["v(clk_hrro)"], vth, t_en - 0.4e-6, t_en - 0.02e-6, 50)
     t_win = t_en + (w_on + 8) / f_h
     f_r = ngraw.frequency(t, d["v(clk_rro)"], vth, t_win, t[-1], 50)
-    f_c = ngraw.frequency(t, d["v(clk_cro)"], vth, t_win, t[-1], 5)
+    f_c = ngraw.frequency(t, d["v(clk_cro)"], vth, t_win, t[-1], 3)
     return f_r / f_c, f_h, f_r, f_c
 
 

@@ -8,7 +8,7 @@
 // W_ON and W_OFF come from ldo_loop's settle_us at the slowest corner (design review R2);
 // see doc/design_review.rst for the run behind each value.
 package sactick_pkg;
-    localparam int W_UP      = 512;
+    localparam int W_UP      = 256;
     localparam int W_ON      = 256;
     localparam int W_OFF     = 256;
     localparam int WDOG_LOG2 = 18;   // watchdog: 2^18 HRRO cycles after the window opens

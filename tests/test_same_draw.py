@@ -29,17 +29,20 @@ def mismatch_header(seed: int) -> str:
             ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
             ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt")]
     lines = [f".lib {os.path.join(MODELS, f)} {s}" for f, s in libs]
+    lines.append(".include " + os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2",
+                                            "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
     return "\n".join(lines + [f".option seed={seed}", ".temp 27", ".param vdd=1.2",
                               ".param dvdd=1.2"]) + "\n"
 
 
 def ring_devices() -> list[str]:
-    """The first two MOS instances of each ring, as ngspice names them inside the analog top."""
+    """The first two stage MOS instances of each ring (not its enable path), as ngspice names them inside the analog top."""
     names = []
     for ring, inst in (("hrro", "xhrro"), ("rro", "xrro"), ("cro", "xcro")):
         text = open(os.path.join(ROOT, "spice", f"{ring}.sp")).read()
         mos = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(n|p)mos", text)
-        assert len(mos) >= 2, f"no MOS instances found in spice/{ring}.sp"
+        mos = [(m, kind) for m, kind in mos if not m.lower().startswith("xme")]   # stage devices
+        assert len(mos) >= 2, f"no stage MOS instances found in spice/{ring}.sp"
         for m, kind in mos[:2]:
             names.append(f"n.xa.{inst}.{m.lower()}.nsg13_lv_{kind}mos")
     return names
@@ -54,7 +57,8 @@ def drawn(tmp_path, name: str, text: str) -> dict[str, float]:
     path.write_text(text)
     whole.own_spiceinit(str(tmp_path))
     out = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=600).stdout
+                         text=True, timeout=600)
+    out = out.stdout + out.stderr
     values = {}
     for d in devices:
         m = re.search(rf"@{re.escape(d)}\[delvto\]\s*=\s*(\S+)", out, re.I)

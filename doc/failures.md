@@ -150,3 +150,45 @@ temperature, so every run was at 27 C (the log's "Doing analysis at TEMP = 27" n
 Fix: `option temp` after each `reset`. ring_start, in its first version, lost run 1's vectors at
 the reset in the same way (a vector belongs to its plot); it now prints run 1's figures before the
 reset and carries fRRO into run 2 as a shell variable.
+
+## whole circuit and benches
+
+**F1. The whole-circuit run would not fit CI's time.** A first timing of the three rings (HRRO of
+5 stages, RRO of 11, CRO of 5 NOR4), their level shifters and three kit flip-flops as clock loads
+took 199 s of CPU per microsecond simulated (40 ps step cap, reltol 1e-4: 29,400 timepoints and
+113,000 iterations a microsecond, about 180 PSP devices). A whole point (three trim runs and the
+final run, 35 to 60 us simulated) would have taken 1.5 to 3 hours, against CI's 120 minutes for
+ten points. Cause: each PSP device costs about 10 us of CPU an iteration here, and the step has to
+resolve 300 MHz edges. Fixes, each measured (scratch runs in /tmp, /tmp/lead/notes.txt):
+- each level shifter drives a kit buffer (the root of its clock tree, 4 devices) instead of a
+  32-device kit flip-flop: 96 devices fewer;
+- step cap 80 ps and reltol 1e-3: 50 s per microsecond for the same rings, the 280 MHz frequency
+  0.05 % from the reltol-1e-4 figure;
+- HRRO of h = 3 stages and RRO of 7 (F2);
+- waits from settling (W_UP 512, W_ON and W_OFF 256 HRRO cycles) and a 10-cycle radix-16
+  evaluation instead of 40 cycles; the trim runs stop 1 us after the window opens.
+The whole point's time is in the README.
+
+**F2. The time step sets the frequency.** A 7-stage, 278 MHz ring on 0.70 V read 278.18 MHz at a
+10 ps step, 276.2 at 50 ps with gear, 271.7 with free steps (-2.3 %); trapezoidal integration read
+-0.04 % at 30 ps, -0.12 % at 50 ps, -0.31 % at 80 ps. Cause: the truncation error of short edges.
+Fix: trapezoidal integration, a fixed cap, the same in every run that a figure compares (trim and
+final run), and for the rings h = 3 with 0.53 um stages, whose slower edges read -0.10 % at 80 ps
+and -0.22 % at 120 ps where the 5-stage, 0.315 um ring read -0.27 % and -0.67 %. The whole bench
+uses 120 ps.
+
+**F3. clk_out never moved in the first whole run.** The kit buffer on clk_out was written
+`Xbuf_out clk_out_l clk_out ...`, with its output on the bridge's node: the sg13g2_buf_1 ports
+are X A VDD VSS. Cause: port order misread. Fix: `Xbuf_out clk_out clk_out_l vdd 0
+sg13g2_buf_1`. Shown by: the next whole run's clk_out periods.
+
+**F4. ring_start stopped with 'timestep too small' in its CRO run** after the rings became
+h = 3 (gear, 0.2 ns step, at 673 ns). Fix: trapezoidal integration, as the whole bench uses;
+ring_start then ran at tt and ss_cold with one edge in flight in every ring.
+
+**A11. hrro_supply's first cut ran past signoff's 30-minute time-out.** 6 us of the analog top
+(with three kit flip-flops) at the 20 ps maximum step: a scratch run measured 395 s of CPU for
+1 us (50 600 accepted points), so 6 us needed about 40 minutes. Fix: 3.5 us in all (ramp to
+1.14 V in 0.3 us, then 1.26 and 1.20 V, each reached over 0.2 us and held about 0.9 us), windows
+of 50 HRRO periods, and a settling check inside each window that prints dev_pct = 999 if the
+plateau had not settled. Shown by: signoff sim hrro_supply at tt (see the lead's report).
