@@ -165,7 +165,8 @@ resolve 300 MHz edges. Fixes, each measured (scratch runs in /tmp, /tmp/lead/not
 - step cap 80 ps and reltol 1e-3: 50 s per microsecond for the same rings, the 280 MHz frequency
   0.05 % from the reltol-1e-4 figure;
 - HRRO of h = 3 stages and RRO of 7 (F2);
-- waits from settling (W_UP 512, W_ON and W_OFF 256 HRRO cycles) and a 10-cycle radix-16
+- waits from settling (W_UP 256, W_ON and W_OFF 512 HRRO cycles: ldo_loop settles to 0.25 mV in
+  1.3 to 1.8 us at the five corners) and a 10-cycle radix-16
   evaluation instead of 40 cycles; the trim runs stop 1 us after the window opens.
 The whole point's time is in the README.
 
