@@ -52,7 +52,8 @@ TRAMP = 0.6e-6                  # supply ramp from zero
 T_RST = (0.1e-6, 0.05e-6, 0.05e-6)  # after the ramp: rst_n low, then high, low, high (R4)
 TMEAS = 0.6e-6                  # ratio measurement after the window opens (trim runs): 5 CRO
                                 # periods at tt, timed by interpolated edges to about 1e-5
-TSTEP = 150e-12                 # maximum time step, trapezoidal: the 3-stage HRRO reads about 0.3 % low
+TRUN = 0.3e-6                   # fHRRO measurement in run mode, after W_OFF (trim runs)
+TSTEP = 200e-12                 # maximum time step, trapezoidal: the 3-stage HRRO reads about 0.5 % low
                                 # against 10 ps, the same in trim and final run (doc/failures.md)
 K_FINAL = 6
 COSIM_SO = os.path.join(ROOT, "build", "cosim", "sactick_cosim.so")
@@ -111,7 +112,7 @@ def pin_params(k10: int, coef: sm.Coefficients) -> str:
 
 
 def deck(header: str, netlist: str, temp: float, vdda: float, vdd: float, k10: int,
-         coef: sm.Coefficients, mode: str, raw: str, w_on: int) -> str:
+         coef: sm.Coefficients, mode: str, raw: str, w_on: int, w_off: int) -> str:
     """One deck text; runs differ only in .temp, the supply and pin .params, and the control part
     that decides when to stop (mode 'trim' or 'final')."""
     hdr = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
@@ -129,12 +130,16 @@ def deck(header: str, netlist: str, temp: float, vdda: float, vdd: float, k10: i
                      + [f"o_{b}" for b in N_BITS] + [f"o_{b}" for b in CODE_BITS])
     out_a = " ".join(["en_rro_l", "en_cro_l", "clk_out_l", "cal_done", "cal_fault"]
                      + [f"a_{b}" for b in N_BITS] + [f"a_{b}" for b in CODE_BITS])
-    saves = ["v(clk_hrro)", "v(clk_rro)", "v(clk_cro)", "v(en_cro_b)", "v(clk_out)", "v(cal_done)",
+    saves = ["v(clk_hrro)", "v(clk_rro)", "v(clk_cro)", "v(en_cro_b)", "v(rst_a)", "v(clk_out)", "v(cal_done)",
              "v(cal_fault)", "v(xa.vrail)", "i(vvdda)"]
     if mode == "final":
         saves += [f"v(a_{b})" for b in N_BITS + CODE_BITS]
     tmax = 60e-6 if mode == "final" else 30e-6
     if mode == "trim":
+        # Pause when the logic enables the RRO and CRO; from the HRRO period just before, find
+        # when the window opens; after TMEAS of counting, pull rst_n low (a reset in mid-
+        # calibration stops both rings, as the sequencer does before W_OFF), wait W_OFF HRRO
+        # cycles of rail recovery and measure fHRRO in the run-mode load over TRUN.
         control = f"""
 stop when v(en_cro_b) > {vth}
 run
@@ -144,7 +149,12 @@ set tss = "$&ts"
 meas tran tha when v(clk_hrro)={vth} rise=1 td=$tss
 meas tran thb when v(clk_hrro)={vth} rise=31 td=$tss
 let thr = (thb - tha) / 30
-let tstop = t_en + {w_on + 8} * thr + {TMEAS}
+let t_rst = t_en + {w_on + 8} * thr + {TMEAS}
+let tstop = t_rst + {w_off} * thr + {TRUN}
+set trs = "$&t_rst"
+let t_rst2 = t_rst + 50p
+set trs2 = "$&t_rst2"
+alter @vrst[pwl] = [ {rst_pwl} $trs {vdd} $trs2 0 ]
 set tstops = "$&tstop"
 delete all
 stop when time > $tstops
@@ -226,18 +236,23 @@ def run_ngspice(path: str, folder: str) -> float:
 
 
 def analyse_trim(raw: str, vdd: float, w_on: int) -> tuple[float, float, float, float]:
-    """(N ratio, fHRRO, fRRO, fCRO) from a trim run's raw file."""
+    """(ratio, fHRRO in run mode, fRRO, fCRO) from a trim run's raw file."""
     d = ngraw.read_raw(raw)
     t = d["time"]
     vth = 0.5 * vdd
     en = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)
+    rst = ngraw.falling_edges(t, d["v(rst_a)"], vth, 1e-9)
     if len(en) == 0:
         raise SystemExit("whole: the logic never enabled the RRO and CRO in a trim run")
     t_en = en[0]
-    f_h = ngraw.frequency(t, d["v(clk_hrro)"], vth, t_en - 0.4e-6, t_en - 0.02e-6, 50)
-    t_win = t_en + (w_on + 8) / f_h
-    f_r = ngraw.frequency(t, d["v(clk_rro)"], vth, t_win, t[-1], 50)
-    f_c = ngraw.frequency(t, d["v(clk_cro)"], vth, t_win, t[-1], 3)
+    rst = rst[rst > t_en]
+    if len(rst) == 0:
+        raise SystemExit("whole: the trim run's reset after the window never came")
+    f_up = ngraw.frequency(t, d["v(clk_hrro)"], vth, t_en - 0.3e-6, t_en - 0.02e-6, 30)
+    t_win = t_en + (w_on + 8) / f_up
+    f_r = ngraw.frequency(t, d["v(clk_rro)"], vth, t_win, rst[0], 30)
+    f_c = ngraw.frequency(t, d["v(clk_cro)"], vth, t_win, rst[0], 3)
+    f_h = ngraw.frequency(t, d["v(clk_hrro)"], vth, t[-1] - TRUN, t[-1], 30)
     return f_r / f_c, f_h, f_r, f_c
 
 
@@ -312,6 +327,7 @@ def main() -> int:
     if not os.path.exists(COSIM_SO):
         raise SystemExit(f"whole: {COSIM_SO} is missing: build it with `make cosim`")
     w_on = rtl_param("W_ON")
+    w_off = rtl_param("W_OFF")
     log(f"corner {corner}, {temp} C, VDDA {vdda} V, VDD {vdd} V; folder {folder}")
 
     # ---- production trim, emulated
@@ -321,7 +337,7 @@ def main() -> int:
         path = os.path.join(folder, f"trim{i}.sp")
         raw = os.path.join(folder, f"trim{i}.raw")
         open(path, "w").write(deck(header, netlist, tt, TRIM_VDD, TRIM_VDD, 0, trim_coef, "trim",
-                                   raw, w_on))
+                                   raw, w_on, w_off))
         log(f"trim run at {tt:g} C ...")
         dt = run_ngspice(path, folder)
         r, f_h, f_r, f_c = analyse_trim(raw, TRIM_VDD, w_on)
@@ -341,7 +357,7 @@ def main() -> int:
     # ---- final run at the row's conditions, k = 6
     path = os.path.join(folder, "final.sp")
     raw = os.path.join(folder, "final.raw")
-    open(path, "w").write(deck(header, netlist, temp, vdda, vdd, 0, coef, "final", raw, w_on))
+    open(path, "w").write(deck(header, netlist, temp, vdda, vdd, 0, coef, "final", raw, w_on, w_off))
     log(f"final run at {temp:g} C, k = {K_FINAL} ...")
     dt = run_ngspice(path, folder)
     fig = analyse_final(raw, vdd)

@@ -7,12 +7,13 @@
 //   W_OFF  from the rings' stop to the first output period: the rail's recovery again
 // W_ON and W_OFF come from ldo_loop's settle_us (design review R2): the rail settles to 0.25 mV
 // in 1.30..1.80 us at the five corners (signoff sim ldo_loop, schematic), which is 410..560 HRRO
-// cycles at 225..400 MHz; 512 covers tt and ss and falls about 10 % short of ff's 1.4 us at
-// 400 MHz (listed in doc/design_review.rst, R2). W_UP = 256 covers only the rail's last settling
+// cycles at 225..400 MHz. 384 (1.1 us at 350 MHz) falls short of that by 10..30 %: a cut for
+// the whole-circuit bench's time (design review R8), listed open under R2 in
+// doc/design_review.rst; the whole bench prints the rail error at the first output edge. W_UP = 256 covers only the rail's last settling
 // once the HRRO runs; the whole bench measures the rail at the first output edge (rail_err_mv).
 package sactick_pkg;
     localparam int W_UP      = 256;
-    localparam int W_ON      = 512;
-    localparam int W_OFF     = 512;
+    localparam int W_ON      = 384;
+    localparam int W_OFF     = 384;
     localparam int WDOG_LOG2 = 18;   // watchdog: 2^18 HRRO cycles after the window opens
 endpackage

@@ -71,7 +71,7 @@ def test_trim_and_final_run_draw_alike(tmp_path):
     netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
     trim_coef = sm.Coefficients(0, 0, 256 << 8)
     run_coef = sm.Coefficients(123456, -654321, 300 << 8)
-    common = dict(netlist=netlist, raw="x.raw", w_on=whole.rtl_param("W_ON"))
+    common = dict(netlist=netlist, raw="x.raw", w_on=whole.rtl_param("W_ON"), w_off=whole.rtl_param("W_OFF"))
     trim = whole.deck(mismatch_header(11), temp=-25.0, vdda=1.2, vdd=1.2, k10=0, coef=trim_coef,
                       mode="trim", **common)
     final = whole.deck(mismatch_header(11), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
