@@ -2,18 +2,22 @@
 * The analog top (spice/sactick_analog.sp: bias, ldo with vfb on the rail, three rings, three
 * level shifters, HRRO enable tied on) in run mode: en_rro and en_cro held low by kit buffers on
 * VDD; each clock loaded by a kit flip-flop's clock pin. VDDA and VDD come from one PWL each
-* through 10 ohm and move together: 0 -> 0.95*{vdd} in 0.3 us, hold to 1.4 us; to 1.05*{vdd}
-* over 0.2 us, hold to 2.5 us; to {vdd} over 0.2 us, hold to 3.5 us (at tt: 1.14, 1.26, 1.20 V).
-* Maximum step 20 ps (about 400 s of CPU a simulated us here, so the run is 3.5 us).
-* fHRRO is measured at clk_hrro (rising crossings of half the plateau's VDDA) over the last
-* 0.2 us of each plateau, as 50 periods from the first rising edge in the window. Each plateau
-* is checked for settling: the first and the second 25 periods of the window must agree within
-* 0.05 % (0.1 mV of rail), or dev_pct prints 999 (a failing figure).
+* through 10 ohm and move together: 0 -> 0.95*{vdd} in 0.3 us, hold to 2.5 us; to 1.05*{vdd}
+* over 0.5 us, hold to 5.0 us; to {vdd} over 0.5 us, hold to 7.5 us (at tt: 1.14, 1.26, 1.20 V).
+* Each supply change is followed by 2 us for the rail: the 0.9 us plateaus of the previous cut
+* were still drifting (0.2..0.5 % within a window), see doc/failures.md A11.
+* Maximum step 100 ps, trapezoidal (doc/failures.md F2): the 3-stage ring reads about 0.3 % low,
+* the same on every plateau, so dev_pct, a ratio, keeps about 0.01 %; at 20 ps the run took 50 minutes
+* (the bench's entry in signoff/sactick.toml needs minutes = 75).
+* fHRRO is measured at clk_hrro over the last 0.2 us of each plateau, as 50 periods from the
+* first rising crossing of half the window's peak (the plateau's VDDA). Each plateau is checked
+* for settling: the first and the second 25 periods must agree within 0.05 % (about 0.1 mV of
+* rail), or dev_pct prints 999 (a failing figure); a failed measure prints no figure at all.
 * Prints: f_hrro_mhz (at {vdd}), f_lo_mhz, f_hi_mhz, dev_pct = max |f - f(vdd)| / f(vdd) in %.
 .include spice/sactick_analog.sp
-Vsa supa 0 pwl(0 0 0.3u {0.95*vdd} 1.4u {0.95*vdd} 1.6u {1.05*vdd} 2.5u {1.05*vdd} 2.7u {vdd})
+Vsa supa 0 pwl(0 0 0.3u {0.95*vdd} 2.5u {0.95*vdd} 3.0u {1.05*vdd} 5.0u {1.05*vdd} 5.5u {vdd})
 Rsa supa vdda 10
-Vsd supd 0 pwl(0 0 0.3u {0.95*dvdd} 1.4u {0.95*dvdd} 1.6u {1.05*dvdd} 2.5u {1.05*dvdd} 2.7u {dvdd})
+Vsd supd 0 pwl(0 0 0.3u {0.95*dvdd} 2.5u {0.95*dvdd} 3.0u {1.05*dvdd} 5.0u {1.05*dvdd} 5.5u {dvdd})
 Rsd supd vdd 10
 Xtop vdda 0 en_rro en_cro clk_rro clk_cro clk_hrro sactick_analog
 * run mode: both enables low through kit buffers (inputs tied low through 1 k)
@@ -25,48 +29,57 @@ Xbc en_cro ac vdd 0 sg13g2_buf_1
 Xff_h q_h clk_hrro 0 vdd vdd 0 sg13g2_dfrbpq_1
 Xff_r q_r clk_rro 0 vdd vdd 0 sg13g2_dfrbpq_1
 Xff_c q_c clk_cro 0 vdd vdd 0 sg13g2_dfrbpq_1
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .save v(clk_hrro)
-.tran 20p 3.5u 0 20p
-* {vdd} plateau, window 3.3..3.5 us
-.meas tran a0 when v(clk_hrro)={vdd/2} rise=1 td=3.3u
-.meas tran b0 when v(clk_hrro)={vdd/2} rise=26 td=3.3u
-.meas tran c0 when v(clk_hrro)={vdd/2} rise=51 td=3.3u
-* 0.95 plateau, window 1.2..1.4 us
-.meas tran a1 when v(clk_hrro)={0.475*vdd} rise=1 td=1.2u
-.meas tran b1 when v(clk_hrro)={0.475*vdd} rise=26 td=1.2u
-.meas tran c1 when v(clk_hrro)={0.475*vdd} rise=51 td=1.2u
-* 1.05 plateau, window 2.3..2.5 us
-.meas tran a2 when v(clk_hrro)={0.525*vdd} rise=1 td=2.3u
-.meas tran b2 when v(clk_hrro)={0.525*vdd} rise=26 td=2.3u
-.meas tran c2 when v(clk_hrro)={0.525*vdd} rise=51 td=2.3u
+.tran 100p 7.5u 0 100p
 .control
 run
-let f0 = 50/(c0 - a0)
-let f1 = 50/(c1 - a1)
-let f2 = 50/(c2 - a2)
-* settling: first against second 50 periods of each window
-let s0 = abs((b0 - a0) - (c0 - b0))/(c0 - a0)*2
-let s1 = abs((b1 - a1) - (c1 - b1))/(c1 - a1)*2
-let s2 = abs((b2 - a2) - (c2 - b2))/(c2 - a2)*2
-let d1 = abs(f1 - f0)/f0*100
-let d2 = abs(f2 - f0)/f0*100
+* windows (start times) of the three plateaus: 0.95, 1.05 and 1.00 times {vdd}
+* (.meas results are not vectors here, so every measure is a .control meas)
+let tw = vector(3)
+let tw[0] = 2.3u
+let tw[1] = 4.8u
+let tw[2] = 7.3u
+let fq = vector(3)
+let sq = vector(3)
+let m = 0
+while m lt 3
+  let t0 = tw[m]
+  let t1 = tw[m] + 0.2u
+  meas tran vpk max v(clk_hrro) from=$&t0 to=$&t1
+  let thr = vpk/2
+  meas tran ta when v(clk_hrro)=$&thr rise=1 td=$&t0
+  meas tran tb when v(clk_hrro)=$&thr rise=26 td=$&t0
+  meas tran tc when v(clk_hrro)=$&thr rise=51 td=$&t0
+  let fq[m] = 50/(tc - ta)
+  let sq[m] = abs((tb - ta) - (tc - tb))/(tc - ta)*2
+  let m = m + 1
+end
+let f0 = fq[2]
+let d1 = abs(fq[0] - f0)/f0*100
+let d2 = abs(fq[1] - f0)/f0*100
 let dev_pct = d1
 if d2 gt d1
   let dev_pct = d2
 end
-if s0 gt 0.0005
+if sq[0] gt 0.0005
   let dev_pct = 999
 end
-if s1 gt 0.0005
+if sq[1] gt 0.0005
   let dev_pct = 999
 end
-if s2 gt 0.0005
+if sq[2] gt 0.0005
   let dev_pct = 999
 end
 let f_hrro_mhz = f0/1e6
-let f_lo_mhz = f1/1e6
-let f_hi_mhz = f2/1e6
+let f_lo_mhz = fq[0]/1e6
+let f_hi_mhz = fq[1]/1e6
+let settle_ppm_lo = sq[0]*1e6
+let settle_ppm_hi = sq[1]*1e6
+let settle_ppm_nom = sq[2]*1e6
+echo "settle_ppm_lo = $&settle_ppm_lo"
+echo "settle_ppm_hi = $&settle_ppm_hi"
+echo "settle_ppm_nom = $&settle_ppm_nom"
 echo "f_hrro_mhz = $&f_hrro_mhz"
 echo "f_lo_mhz = $&f_lo_mhz"
 echo "f_hi_mhz = $&f_hi_mhz"

@@ -208,7 +208,7 @@ acosim [d_hrro d_rro d_cro d_rst {pin_d}] [{out_d}] m_cosim
 aout [{out_d}] [{out_a}] m_out
 .model m_out dac_bridge(out_low=0 out_high={vdd} out_undef={vth} t_rise=30p t_fall=30p)
 .save {' '.join(saves)}
-.options reltol=1e-3
+.options reltol=1e-3 xtrtol=7
 .tran {TSTEP} {tmax} 0 {TSTEP}
 .control
 set filetype=binary

@@ -187,9 +187,15 @@ sg13g2_buf_1`. Shown by: the next whole run's clk_out periods.
 h = 3 (gear, 0.2 ns step, at 673 ns). Fix: trapezoidal integration, as the whole bench uses;
 ring_start then ran at tt and ss_cold with one edge in flight in every ring.
 
-**A11. hrro_supply's first cut ran past signoff's 30-minute time-out.** 6 us of the analog top
-(with three kit flip-flops) at the 20 ps maximum step: a scratch run measured 395 s of CPU for
-1 us (50 600 accepted points), so 6 us needed about 40 minutes. Fix: 3.5 us in all (ramp to
-1.14 V in 0.3 us, then 1.26 and 1.20 V, each reached over 0.2 us and held about 0.9 us), windows
-of 50 HRRO periods, and a settling check inside each window that prints dev_pct = 999 if the
-plateau had not settled. Shown by: signoff sim hrro_supply at tt (see the lead's report).
+**A11. hrro_supply ran past signoff's 30-minute time-out, then gave no figure.** First cut:
+6 us of the analog top (three kit flip-flops) at the 20 ps maximum step; a scratch run measured
+395 s of CPU for 1 us (50 600 accepted points), so it needed about 40 minutes and was stopped at
+30. Second cut: 3.5 us (plateaus of 0.9 us); it finished in 29 minutes but printed no figure,
+because its frequencies were computed in .control from .meas results, which are not vectors
+there. Its printed edge times still show the plateaus were too short: 302.9 MHz at 1.14 V,
+309.2 at 1.26 V, 296.8 at 1.20 V, each drifting 0.2..0.5 % within its own 50-period window (the
+rail had not settled after each supply change). Fix: every measure is a .control meas (the
+threshold is half the window's peak, as .control can't read .param values); 2 us after each
+supply change, supplies moved over 0.5 us; 7.5 us in all, about 50 minutes, so the bench needs
+minutes = 75 in signoff/sactick.toml. The .control part was run on a short scratch variant only;
+the full run has not been made yet.
