@@ -32,7 +32,7 @@ mismatch, model, logic bench and flow; the drawn core).
      - Waits W_ON and W_OFF, counted in HRRO cycles, from the measured settling of the
        calibration-to-run load step (rtl/sactick_logic.sv parameters).
      - ldo_loop prints settle_us and step_mv; whole prints rail_err_mv at the first output edge.
-       Schematic, ldo_loop at the five corners: settle_us 1.30 (ff_cold) to 1.80 (ss_hot), step_mv 12.2 to 21.2. Open: W_ON = W_OFF = 384 HRRO cycles (1.1 us at 350 MHz) is 10..30 % short of that settling, a cut for CI time (R8); whole's rail_err_mv shows what it costs at the first output edge.
+       Schematic, ldo_loop at the five corners: settle_us 1.30 (ff_cold) to 1.80 (ss_hot), step_mv 12.2 to 21.2. Open: W_ON = W_OFF = 384 HRRO cycles (1.1 us at 350 MHz) is 10..30 % short of that settling, a cut for CI time (R8); whole's rail_err_mv at the first output edge, CI run of 2026-12-23: 0.44 to 1.44 mV over the seven points run (target 0.25 mV), while the output error stays at 0.07 to 0.37 %.
    * - R3
      - A plain Miller cap cannot give 45 degrees at the bleeder-only load (right-half-plane
        zero near the unity-gain frequency).
@@ -47,13 +47,13 @@ mismatch, model, logic bench and flow; the drawn core).
      - HRRO enable tied to the rail in spice/sactick_analog.sp; reset synchroniser in the HRRO
        domain; benches drive rst_n low from t = 0, then high, low, high after the supplies.
      - whole starts with rst_n low and makes the high-low-high sequence after the ramp.
-       whole (schematic) runs the sequence at every point; works at tt is the row works_tt. The reset test in Icarus from all-zero and random states is step 2.
+       CI run of 2026-12-23 (schematic): the whole bench starts every point with rst_n low and makes the high-low-high sequence; works = 1 at tt, 0 C, 85 C and all five corners. The reset test in Icarus from all-zero and random states is step 2.
    * - R5
      - VDD reached the HRRO through the enable buffer (about +-0.24 % of fHRRO), and the supply
        bench could not see it.
      - medium
      - Each ring's enable enters through an inverter pair on vrail.
-     - hrro_supply sweeps VDDA and VDD together. hrro_supply at tt: see the README's table.
+     - hrro_supply sweeps VDDA and VDD together. CI run of 2026-12-23 (schematic): hrro_supply dev_pct = 0.340 % at tt with VDDA and VDD moved together (limit 0.75 %).
    * - R6
      - S <= 2 did not follow from "R changes by 8 %": the count term could reach 0.7 %.
      - high
@@ -77,7 +77,7 @@ mismatch, model, logic bench and flow; the drawn core).
        fewer edges a second, and a 200 ps step); kit buffers, not flip-flops, as clock loads;
        waits W_UP 256, W_ON and W_OFF 384; a radix-16 evaluation (11 CRO cycles, not 40); the
        trim runs stop after the ratio window and a run-mode W_OFF.
-     - The first whole run at tt is timed in the README. A whole point was 58 min at first; after the cuts in doc/failures.md F1 the README gives the time of the CI run.
+     - The first whole run at tt is timed in the README. A whole point would have taken about 58 min at first; after the cuts in doc/failures.md F1 it took 1753 s at tt in the CI run of 2026-12-23 (29 core-minutes against the planned 10: open). The README gives the CI run's wall time.
    * - R9
      - Line regulation credited to the OTA loop, which follows Vref 1:1; a rail change also
        moves R.
@@ -111,3 +111,62 @@ mismatch, model, logic bench and flow; the drawn core).
      - The model (step 2) predicts N from its own ring table, and uses the run's n_count only
        where the two differ by at most one raw count (16 at k = 6); otherwise its own N.
      - Not built yet: the rule stands in the model's entry of signoff/pending.
+
+Departures from the architecture
+--------------------------------
+
+Each change to a block, a port or a budget of architecture.md, with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - what
+     - change and reason
+     - evidence
+   * - HRRO and RRO stage count
+     - h = 3 (HRRO: NAND2 and 2 inverters; RRO: 7 stages), not 5 and 11, with 0.53 um
+       stages for about 300 MHz. Reason: CI time (R8); the 3-stage ring makes 40 % fewer
+       edges a second and keeps its frequency accuracy at a 2.5 times longer step.
+     - doc/failures.md F1, F2; ring_start at tt and ss_cold
+   * - CRO stage count
+     - 5 NOR4 stages of 1.6 um channels, not 15..25: fewer devices (R8); R = 15.0 at tt 27 C
+       with the 7-stage RRO, near the planned 16.
+     - ring_start (tt): ratio_r 15.011
+   * - CRO enable
+     - one inverter on vrail, not a pair: the NOR4's spare input stops the ring when high, so an
+       even count would invert en. The stop devices still see only the rail's swing (R5).
+     - spice/cro.sp
+   * - level shifter output
+     - the complement of its input; a stopped RRO and HRRO rest with their clock high, the CRO's
+       low. The counters count rising edges, so the frequency is unchanged.
+     - spice/lvlshift.sp (failures B2)
+   * - clock loads in the whole bench
+     - each level shifter drives a kit buffer (the root of its clock tree), not a kit
+       flip-flop's clock pin: 96 devices fewer for the whole-circuit run (R8); ring_start and
+       hrro_supply keep the flip-flops.
+     - doc/failures.md F1
+   * - regulator reference
+     - Vref (diode-connected NMOS and rppd, flat over temperature only near 0.39 V in this kit)
+       is multiplied by 1.8 through the divider between vfb and the OTA's input, which is also
+       the 2 uA bleeder: vrail = 1.80 Vref. Ports unchanged. The rail tracks process: about
+       0.64 V at ff_cold to 0.77 V at ss_cold (ldo_loop's vrail_run_mv).
+     - doc/failures.md A1; ldo_loop at the five corners
+   * - waits
+     - W_UP = 256 (not 2^12), W_ON = W_OFF = 384 HRRO cycles, in rtl/sactick_pkg.sv. W_UP covers
+       only the rail's last settling (the HRRO runs only once the rail is up); W_ON and W_OFF
+       are short of the measured 1.3..1.8 us settling, for CI time (open, R2).
+     - rtl/sactick_pkg.sv
+   * - trim emulation of fHRRO
+     - measured in run mode after a reset in mid-calibration (rst_n is a pin) stops the RRO and
+       CRO and W_OFF HRRO cycles pass, instead of after the full k = 6 window, the arithmetic and
+       W_OFF: the same load step and the same wait, a third of the simulated time.
+     - benches/whole.py
+   * - evaluation
+     - radix-16 shift and add, 11 CRO cycles from N to done, not about 40; cal_k10 and the
+       coefficients are sampled in the CRO domain on the edge that opens the window.
+     - rtl/poly_eval.sv, doc/failures.md L3
+   * - d_cosim wrapper
+     - four input ports (5 + 3 x 32 bits) instead of one 101-bit vector: ngspice 45's shim takes
+       no port over 32 bits. The XSPICE node order is unchanged.
+     - doc/failures.md L1

@@ -199,3 +199,20 @@ threshold is half the window's peak, as .control can't read .param values); 2 us
 supply change, supplies moved over 0.5 us; 7.5 us in all, about 50 minutes, so the bench needs
 minutes = 75 in signoff/sactick.toml. The .control part was run on a short scratch variant only;
 the full run has not been made yet.
+
+**F5. The trim read fHRRO 11 % high with W_UP = 256.** The first trim emulation measured fHRRO
+over the last 0.4 us before the logic enabled the RRO and CRO, taking that state for run mode.
+With W_UP cut to 256 HRRO cycles it read 351.5 MHz at tt, -25 C, where a longer wait gave
+315.5 MHz: the rail had not settled after the start-up (the final run's hrro_mode_pct, the same
+comparison, still prints 0.6 to 13 % at the seven points of the CI run of 2026-12-23). Cause:
+bias and rail settle over microseconds after the ramp, longer than the wait. Fix: the trim run
+pulls rst_n low after its ratio window (a reset in mid-calibration stops both rings, as the
+sequencer does), waits W_OFF HRRO cycles and measures fHRRO in the run-mode load; at tt, -25 C
+it read 314.5 MHz, and the final runs' errors are 0.07 to 0.37 %.
+
+**F6. ngspice tightened its step control for the d_cosim instance.** The whole bench's trim runs
+took 547 s where the rings alone predicted about half. Cause: ngspice reduces trtol from 7 to 1
+when XSPICE 'A' devices are present ("Reducing trtol to 1 for xspice 'A' devices"), which cuts the
+truncation-error step. Fix: `.options xtrtol=7`, which ngspice offers to override it; the step
+stays capped at 200 ps, the setting whose accuracy was measured (F2). A trim run then took about
+250 s, and fHRRO moved by 0.4 % (313.3 against 314.5 MHz), the same in trim and final run.
