@@ -39,7 +39,7 @@ mismatch, model, logic bench and flow; the drawn core).
      - high
      - rppd nulling resistor Rz >= 1/gm_pass at the lightest load, in series with the Miller cap.
      - ldo_loop's pm_deg is the worst over the ring modes, bleeder-only load included.
-       Schematic, ldo_loop: worst-mode pm_deg (the bleeder-only load at every corner) 74.5 at tt, 85.9 ss_cold, 69.3 ss_hot, 75.2 ff_cold, 63.0 ff_hot (limit 45).
+       Schematic, ldo_loop, CI run of 2026-12-23: worst-mode pm_deg (the bleeder-only load at every corner) 74.5 at tt, 85.9 ss_cold, 69.4 ss_hot, 75.2 ff_cold, 62.9 ff_hot (limit 45).
    * - R4
      - The HRRO held off by a flop that it clocks itself; a reset that never makes an edge in
        Verilator.

@@ -56,13 +56,13 @@ model, the logic's own bench and flow, and the drawn core are not built yet (sig
 | acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.080 % (0 C), 0.188 % (85 C) | tt | schematic |
 | acc_corners: output error, k = 6 | ±2.0 % | 0.137 % tt, 0.288 % ss_cold, 0.367 % ss_hot, 0.065 % ff_cold, 0.144 % ff_hot | five corners | schematic |
 | hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.340 % (fHRRO 300.6 MHz at 1.2 V) | tt, 27 C | schematic |
-| ldo_pm: regulator phase margin, worst ring load | ≥ 45° | LDO_PM | five corners | schematic |
+| ldo_pm: regulator phase margin, worst ring load | ≥ 45° | 74.5° tt, 85.9° ss_cold, 69.4° ss_hot, 75.2° ff_cold, 62.9° ff_hot (the bleeder-only load is the worst at each) | five corners | schematic |
 | bias_startup: to 95 % after a 10 us ramp | ≤ 5 us | 0 us (tt, ss_hot, ff_cold, ff_hot), 0.96 us (ss_cold) | five corners | schematic |
 | bias_startup_mc | ≤ 5 us | 0 us in every sample | tt, 5 samples | schematic |
 | idd_analog: VDDA current once calibrated | ≤ 32 uA | 21.1 uA | tt | schematic |
 | works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1000.66 kHz, duty 49.8 %, code 299, n_count 15360) | tt | schematic |
 | works_corners | 1 | 1 at all five corners | five corners | schematic |
-| acc_mc: output error over mismatch, own trim each | ±2.0 % | ACC_MC | tt, 3 samples | schematic |
+| acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.149 %, 0.223 %, 0.129 % (works = 1 in each) | tt, 3 samples | schematic |
 | model_agrees: model against transistors | ±0.5 % | not built (step 2) | | model |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not built (step 2) | | logic |
 | stretch: acc_model_1v2 (±0.5 %), jitter (≤ 5 ns), drift_uncompensated | | not built (step 2) | | model |
@@ -77,7 +77,7 @@ The first whole run (one point: three trim runs and the final run, about 16 us s
 final run) took 1753 s on one core of this 8-core machine with eight such runs at once; the
 deck holds 127 MOS devices in the analog top, 5 rppd, 2 cap_cmim and six kit buffers (24 MOS),
 plus the logic in d_cosim. That is about 29 core-minutes a point against the architecture's 10
-(design review R8: open). The whole CI run took CI_TIME on 8 cores.
+(design review R8: open). The whole CI run took 3196 s (53 min) on this 8-core machine; on a 2-core machine the ten whole points alone would need about 150 minutes, over CI's 120 (open, R8).
 
 ## Commands
 
