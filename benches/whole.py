@@ -7,19 +7,20 @@ sactick_analog.sp and the leaf cells), the kit's standard cells at the analog-di
 the calibration logic (rtl/) in d_cosim through Verilator. The trim runs and the final run differ
 only in temperature, supply and pin values (cal_k10, c2, c1, c0), so that ngspice draws the same
 mismatch for every device in all four runs (design review R7; the same-seed test in tests/ shows
-it). ngspice cannot change the temperature of a circuit that holds a d_cosim instance within one
-session, so the four runs are separate processes with one seed.
+it). The four runs are separate ngspice processes with one seed; running them in one session
+(temperature changed between runs) was not tried.
 
 The production trim (datasheet) reads N from a k = 10 count and fHRRO from clk_out with c0 = 256.
 Its emulation here, on the same netlist and mismatch draw:
   - N  = round(1024 * fRRO / fCRO), the RRO and CRO frequencies measured in calibration mode after
          W_ON, over the first TMEAS seconds of the logic's window (what a k = 10 count gives within
          one count);
-  - fHRRO measured over the last 0.4 us before the logic enables the RRO and CRO, where the rail,
-         the rings and every load are as in run mode (RRO, CRO and their shifters stopped). The
-         final run prints hrro_mode_pct, the difference between that emulation and fHRRO measured
-         in run mode itself, so the emulation's error is shown in every run.
-The trim's logic runs with cal_k10 = 0 and c0 = 256: the run stops once the ratio is measured.
+  - fHRRO measured in run mode: after TMEAS of the window the trim run pulls rst_n low (a reset in
+         mid-calibration stops the RRO and CRO, as the sequencer does before W_OFF), waits W_OFF
+         HRRO cycles of rail recovery and measures fHRRO over the last TRUN seconds.
+The trim's logic runs with cal_k10 = 0 and c0 = 256. The final run prints hrro_mode_pct, fHRRO
+over the last 0.4 us before the rings' enable against fHRRO in run mode: how far the rail is from
+settled when W_UP ends (doc/failures.md F5).
 
 Figures (name = number): err_pct (worst of three output periods, |f/1 MHz - 1| in %), works,
 idd_ua (VDDA over the three output periods), n_count, code, rail_err_mv (rail at the first output
@@ -54,7 +55,8 @@ TMEAS = 0.6e-6                  # ratio measurement after the window opens (trim
                                 # periods at tt, timed by interpolated edges to about 1e-5
 TRUN = 0.3e-6                   # fHRRO measurement in run mode, after W_OFF (trim runs)
 TSTEP = 200e-12                 # maximum time step, trapezoidal: the 3-stage HRRO reads about 0.5 % low
-                                # against 10 ps, the same in trim and final run (doc/failures.md)
+                                # against 10 ps, the same in trim and final run (extrapolated from
+                                # -0.39 % at 160 ps; 200 ps itself not measured; doc/failures.md F2)
 K_FINAL = 6
 COSIM_SO = os.path.join(ROOT, "build", "cosim", "sactick_cosim.so")
 

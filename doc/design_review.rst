@@ -65,9 +65,9 @@ mismatch, model, logic bench and flow; the drawn core).
      - Trim and final run could see different mismatch draws.
      - high
      - One deck text for the three trim runs and the final run, differing only in temperature,
-       supply and pin values; separate ngspice runs with one seed (d_cosim does not allow a
-       temperature change within one session here), which draw alike when the netlists hold
-       the same devices in the same order.
+       supply and pin values; separate ngspice runs with one seed (one session with a temperature
+       change between runs was not tried), which draw alike when the netlists hold the same
+       devices in the same order.
      - tests/test_same_draw.py runs the trim deck and the final deck with one seed and compares
        drawn delvto of ring devices, and shows that another seed draws otherwise. tests/test_same_draw.py passes: the trim deck (-25 C) and the final deck (85 C, 1.14 V, other pins) print the same delvto for six ring stage devices with seed 11; seed 12 prints others.
    * - R8

@@ -111,17 +111,17 @@ high, low, high.
 
 - Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V, c2 = c1 = 0, c0 = 256) emulate the
   production trim: N = round(1024·fRRO/fCRO) from the ring frequencies measured in calibration
-  mode after W_ON (what a k = 10 count gives within one count), and fHRRO measured over the last
-  0.4 us before the rings are enabled, where the rail and every load are as in run mode. The
-  exact quadratic through (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats
-  (model/sactick_model.py).
+  mode after W_ON (what a k = 10 count gives within one count), and fHRRO measured in run mode:
+  after the ratio window the run pulls rst_n low (a reset in mid-calibration stops the RRO and
+  CRO, as the sequencer does), waits W_OFF HRRO cycles and measures the HRRO. The exact quadratic
+  through (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats (model/sactick_model.py).
 - The final run at the row's corner and temperature, k = 6, with those coefficients, runs
   calibration and three output periods.
 
 The runs differ only in temperature, supply and pin values, so a mismatch sample draws the same
-devices in all four (tests/test_same_draw.py). ngspice's time step is capped at 120 ps
-(trapezoidal, reltol 1e-3): a 3-stage ring then reads 0.2 % low against a 10 ps step, the same
-in trim and final run (doc/failures.md).
+devices in all four (tests/test_same_draw.py). ngspice's time step is capped at 200 ps
+(trapezoidal, reltol 1e-3, xtrtol 7): a 3-stage ring then reads about 0.5 % low against a 10 ps
+step, the same in trim and final run (doc/failures.md).
 
 Production trim (for the datasheet): at -25, 50 and 125 C, VDDA = VDD = 1.2 V, set c2 = c1 = 0,
 c0 = 256 (raw 256·2^8), release rst_n with cal_k10 = 1; read N from n_count and

@@ -176,7 +176,8 @@ The whole point's time is in the README.
 Fix: trapezoidal integration, a fixed cap, the same in every run that a figure compares (trim and
 final run), and for the rings h = 3 with 0.53 um stages, whose slower edges read -0.10 % at 80 ps
 and -0.22 % at 120 ps where the 5-stage, 0.315 um ring read -0.27 % and -0.67 %. The whole bench
-uses 120 ps.
+first used 120 ps and now 200 ps (about -0.5 %, extrapolated from the 160 ps figure of -0.39 %, not
+measured), for CI time.
 
 **F3. clk_out never moved in the first whole run.** The kit buffer on clk_out was written
 `Xbuf_out clk_out_l clk_out ...`, with its output on the bridge's node: the sg13g2_buf_1 ports
@@ -214,5 +215,5 @@ it read 314.5 MHz, and the final runs' errors are 0.07 to 0.37 %.
 took 547 s where the rings alone predicted about half. Cause: ngspice reduces trtol from 7 to 1
 when XSPICE 'A' devices are present ("Reducing trtol to 1 for xspice 'A' devices"), which cuts the
 truncation-error step. Fix: `.options xtrtol=7`, which ngspice offers to override it; the step
-stays capped at 200 ps, the setting whose accuracy was measured (F2). A trim run then took about
+stays capped at 200 ps (F2; its accuracy extrapolated, not measured). A trim run then took about
 250 s, and fHRRO moved by 0.4 % (313.3 against 314.5 MHz), the same in trim and final run.
