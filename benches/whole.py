@@ -74,15 +74,20 @@ def rtl_param(name: str) -> int:
     return int(m.group(1))
 
 
-def own_header(corner_temp: float) -> str:
-    """The typical corner's model lines, for runs outside signoff."""
+def own_header(corner_temp: float, seed: int | None = None) -> str:
+    """The typical corner's model lines, for runs outside signoff; with a seed, the kit's mismatch
+    sections and that seed (one mismatch sample)."""
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-            ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+    mm = "" if seed is None else "_mismatch"
+    libs = [("cornerMOSlv.lib", f"mos_tt{mm}"), ("cornerMOShv.lib", f"mos_tt{mm}"),
+            ("cornerRES.lib", f"res_typ{mm}"), ("cornerCAP.lib", f"cap_typ{mm}"),
+            ("cornerHBT.lib", f"hbt_typ{mm}"), ("cornerDIO.lib", "dio_tt")]
     lines = ["* tt, written by benches/whole.py"]
     lines += [f".lib {os.path.join(models, f)} {s}" for f, s in libs]
     lines += [".include " + os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
                                          "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".temp {corner_temp}", ".param vdd=1.2", ".param dvdd=1.2"]
     return "\n".join(lines) + "\n"
 

@@ -20,21 +20,6 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import sactick_model as sm  # noqa: E402
 import whole  # noqa: E402
 
-MODELS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech",
-                      "ngspice", "models")
-
-
-def mismatch_header(seed: int) -> str:
-    libs = [("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
-            ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
-            ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt")]
-    lines = [f".lib {os.path.join(MODELS, f)} {s}" for f, s in libs]
-    lines.append(".include " + os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2",
-                                            "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
-    return "\n".join(lines + [f".option seed={seed}", ".temp 27", ".param vdd=1.2",
-                              ".param dvdd=1.2"]) + "\n"
-
-
 def ring_devices() -> list[str]:
     """The first two stage MOS instances of each ring (not its enable path), as ngspice names them inside the analog top."""
     names = []
@@ -72,11 +57,11 @@ def test_trim_and_final_run_draw_alike(tmp_path):
     trim_coef = sm.Coefficients(0, 0, 256 << 8)
     run_coef = sm.Coefficients(123456, -654321, 300 << 8)
     common = dict(netlist=netlist, raw="x.raw", w_on=whole.rtl_param("W_ON"), w_off=whole.rtl_param("W_OFF"))
-    trim = whole.deck(mismatch_header(11), temp=-25.0, vdda=1.2, vdd=1.2, k10=0, coef=trim_coef,
+    trim = whole.deck(whole.own_header(27.0, seed=11), temp=-25.0, vdda=1.2, vdd=1.2, k10=0, coef=trim_coef,
                       mode="trim", **common)
-    final = whole.deck(mismatch_header(11), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
+    final = whole.deck(whole.own_header(27.0, seed=11), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
                        mode="final", **common)
-    other = whole.deck(mismatch_header(12), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
+    other = whole.deck(whole.own_header(27.0, seed=12), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
                        mode="final", **common)
     a = drawn(tmp_path, "trim.sp", trim)
     b = drawn(tmp_path, "final.sp", final)
