@@ -6,15 +6,16 @@
 * over 0.5 us, hold to 5.0 us; to {vdd} over 0.5 us, hold to 7.5 us (at tt: 1.14, 1.26, 1.20 V).
 * Each supply change is followed by 2 us for the rail: the 0.9 us plateaus of the previous cut
 * were still drifting (0.2..0.5 % within a window), see doc/failures.md A11.
-* Maximum step 100 ps, trapezoidal (doc/failures.md F2): the 3-stage ring reads about 0.3 % low,
-* the same on every plateau, so dev_pct, a ratio, keeps about 0.01 %; at 20 ps the run took 50 minutes
-* (the bench's entry in signoff/sactick.toml needs minutes = 75).
+* Maximum time step: the shared cap of benches/timestep.inc (200 ps, trapezoidal; design review V3),
+* the same as the whole bench's. The 3-stage ring then reads about 0.5 % low, the same on every
+* plateau, so dev_pct, a ratio, keeps about 0.01 % (doc/failures.md F2).
 * fHRRO is measured at clk_hrro over the last 0.2 us of each plateau, as 50 periods from the
 * first rising crossing of half the window's peak (the plateau's VDDA). Each plateau is checked
 * for settling: the first and the second 25 periods must agree within 0.05 % (about 0.1 mV of
 * rail), or dev_pct prints 999 (a failing figure); a failed measure prints no figure at all.
 * Prints: f_hrro_mhz (at {vdd}), f_lo_mhz, f_hi_mhz, dev_pct = max |f - f(vdd)| / f(vdd) in %.
 .include spice/sactick_analog.sp
+.include benches/timestep.inc
 Vsa supa 0 pwl(0 0 0.3u {0.95*vdd} 2.5u {0.95*vdd} 3.0u {1.05*vdd} 5.0u {1.05*vdd} 5.5u {vdd})
 Rsa supa vdda 10
 Vsd supd 0 pwl(0 0 0.3u {0.95*dvdd} 2.5u {0.95*dvdd} 3.0u {1.05*dvdd} 5.0u {1.05*dvdd} 5.5u {dvdd})
@@ -31,9 +32,8 @@ Xff_r q_r clk_rro 0 vdd vdd 0 sg13g2_dfrbpq_1
 Xff_c q_c clk_cro 0 vdd vdd 0 sg13g2_dfrbpq_1
 .options reltol=1e-4
 .save v(clk_hrro)
-.tran 100p 7.5u 0 100p
 .control
-run
+tran $&tstep_max 7.5u 0 $&tstep_max
 * windows (start times) of the three plateaus: 0.95, 1.05 and 1.00 times {vdd}
 * (.meas results are not vectors here, so every measure is a .control meas)
 let tw = vector(3)

@@ -95,8 +95,9 @@ mismatch, model, logic bench and flow; the drawn core).
      - medium
      - Reset synchroniser in the HRRO domain; W_UP counted in HRRO cycles, which run only once
        the rail (and so the bias) is up; the rst_n rule in the datasheet.
-     - A make target with VDDA rising after VDD and rst_n released early is step 2.
-       Schematic, `signoff sim signoff/sactick.toml ring_start` at tt and ss_cold: one edge in flight in each ring at both corners; the first period within 0.005 % of the settled one for RRO and CRO, +1.8 % (tt) and +1.9 % (ss_cold) for the HRRO, whose enable is tied on in use. ff_hot not yet run on the h = 3 rings (the h = 5 rings passed it).1
+     - `make supply-order` (recorded, not in CI): the whole circuit at ss_cold and ff_cold with
+       the specification's 10 us ramp, VDDA 5 us after VDD, rst_n released before VDDA is up,
+       judged by err_pct <= 2.0 %. Result: see below (step 2).
    * - S1
      - A bias that never starts passes t95_us: its leakage is the "final" value, reached at
        once.

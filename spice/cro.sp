@@ -11,8 +11,10 @@
 * en low: stop high holds n0 low; n1..n4 settle high, low, high, low; static, leakage only.
 * Channel length 1.6 um everywhere: the stage is slow (about 11.6 ns a stage, 8.6 MHz at tt
 * 27 C) and mobility-dominated, so fCRO falls with temperature (tt: -16% from -25 to 125 C) while
-* the 0.315 um inverter rings rise slightly; R = fRRO/fCRO then moves about 4 times as much as
-* fHRRO: S = dln fHRRO / dln R = 0.26 at tt, 0.53 at ss (rings_temp; R6 asks S <= 2).
+* the 0.53 um inverter rings (RRO, HRRO) fall only slightly; R = fRRO/fCRO rises with temperature
+* and |S| = |dln fHRRO / dln R| = 0.78 at tt (the step-1 CI run's trim at tt: N 14753 -> 16123,
+* fHRRO 313.3 -> 292.3 MHz from -25 to 125 C; R6 asks S <= 2; the 0.26 once written here was for
+* the 0.315 um, 5-stage rings of an earlier cut).
 .subckt cro vrail VSS en out
 * enable path: one inverter on vrail; minimum devices, it is static while the ring runs
 XMe1n stop en VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

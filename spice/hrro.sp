@@ -11,7 +11,8 @@
 * Stage channel length 0.53 um. h = 3 and not 5 (the architecture's plan) for simulation time,
 * design review R8: at 300 MHz the 3-stage ring makes 40 % fewer edges a second than the
 * 5-stage one, and its slower edges keep 0.22 % frequency accuracy at a 120 ps step where the
-* 0.315 um, 5-stage ring needed 80 ps for 0.27 % (doc/failures.md F2). Longer than the 0.315 um
+* 0.315 um, 5-stage ring needed 80 ps for 0.27 % (doc/failures.md F2); the benches now share a
+* 200 ps cap (benches/timestep.inc), where the ring reads about 0.5 % low against 10 ps. Longer than the 0.315 um
 * of the 5-stage ring (near its zero-temperature-coefficient point, failures B1) to slow each
 * stage to about 0.55 ns; the ring now falls slightly with temperature: scratch runs on an ideal
 * 0.70 V rail gave fHRRO 306.7 / 286.8 MHz at tt -25 / 125 C, 225.5 / 224.5 at ss, 404.8 / 357.4
