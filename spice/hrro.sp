@@ -1,6 +1,6 @@
 * hrro: half-length ring of h = 3 inverting stages on vrail: one NAND2 stage (loop input and
 * enable) and 2 inverters. Ports: vrail VSS en out.
-* Each stage is the RRO's (spice/rro.sp) stage, device for device, with the same wire loads.
+* Each stage is the RRO's (spice/rro.sp) stage, device for device, drawn by the same function of layout/core.py.
 *   vrail  ring rail, about 0.70 V from the LDO
 *   en     active high, a 1.2 V logic level from a kit buffer on VDD (or tied to vrail); it enters
 *          through an inverter pair on vrail, so only rail-swing devices gate the ring [R5]
@@ -39,12 +39,5 @@ XM2p n2 n1 vrail vrail sg13_lv_pmos w=0.6u l=0.53u ng=1
 * the ring (its gate adds about 0.3 fF to n2)
 XMon out n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMop out n2 vrail vrail sg13_lv_pmos w=0.3u l=0.13u ng=1
-* estimated wire loads (kit cparasitic): 1 fF a stage net, 0.5 fF on the NAND2's shared-diffusion
-* node, 1 fF on the enable nets; the same in every stage of RRO and HRRO
-Xc0 n0 VSS cparasitic c=1f
-Xc1 n1 VSS cparasitic c=1f
-Xc2 n2 VSS cparasitic c=1f
-Xcm m0 VSS cparasitic c=0.5f
-Xce1 enb VSS cparasitic c=1f
-Xce2 enr VSS cparasitic c=1f
+* wire loads: none here; the drawn layout's extraction (layout/core.py, signoff extract) gives them
 .ends hrro
