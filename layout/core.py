@@ -299,6 +299,123 @@ def inv_at(x, wn, wp, l, rail_vss, rail_vdd, yn=YN, yp=YP, yg=YG, src_left=True,
     return n, p
 
 
+# ============================================================================================
+# CRO: five NOR4 stages in one row, one orientation.
+# ============================================================================================
+C_L, C_WN, C_WP = 1600, 150, 300       # spice/cro.sp: NMOS 0.15/1.6, PMOS 0.3/1.6
+CYN = 1400
+CYA = CYN + 280 + 180 + 80             # n0 track: joins the NMOS output columns
+CYG = CYA + 80 + 180 + 150             # gate pads
+CYP = CYG + 150 + 180                  # PMOS columns
+CYT1 = CYP + C_WP + 300 + 250          # ntap1
+
+
+def tie_low(gate, n, rail_vss):
+    """A spare NOR input on VSS: gate poly down past the NMOS to a contact, Metal1 to the rail."""
+    yc = CYN - 220
+    rect(L(5), gate[0], yc - 150, gate[1], n.poly.bottom)
+    rect(L(6), (gate[0] + gate[1]) // 2 - 80, yc - 80, (gate[0] + gate[1]) // 2 + 80, yc + 80)
+    xc = (gate[0] + gate[1]) // 2
+    rect(L(8), xc - 150, rail_vss.top - 10, xc + 150, yc + 80)
+
+
+def nor4_stage(x, first, rail_vss, rail_vdd):
+    """One NOR4 stage at x, the same function for all five.
+    PMOS stack from vrail, gates left to right: loop input, stop (stage 0) or VSS, VSS, VSS.
+    NMOS: four in parallel, columns n0 VSS n0 VSS n0, gates in the same order.
+    Returns (loop-input pad, stop pad or None, output strip, right edge)."""
+    ns = chain("nmos", C_WN, C_L, 4, x, CYN)
+    pn, pp = ns[0].pitch, pcell_pitch("pmos", C_WP, C_L)
+    # PMOS chain shifted so that its gates straddle the NMOS gates (the pitches differ by 60 nm)
+    xp = x + (ns[0].gc - x) - pgate_off("pmos", C_WP, C_L) + 3 * (pn - pp) // 2
+    ps = chain("pmos", C_WP, C_L, 4, xp, CYP)
+    gates = []
+    for n, p in zip(ns, ps):
+        g = (min(n.poly.left, p.poly.left), max(n.poly.right, p.poly.right))
+        rect(L(5), g[0], n.poly.top, g[1], p.poly.bottom)
+        gates.append(g)
+    gc = [(g[0] + g[1]) // 2 for g in gates]
+    pad_in = gate_pad(gc[0], CYG)
+    pad_stop = gate_pad(gc[1], CYG) if first else None
+    for k in ([2, 3] if first else [1, 2, 3]):
+        tie_low(gates[k], ns[k], rail_vss)
+    ncol = [ns[0].left] + [n.right for n in ns]
+    pcol = [ps[0].left] + [p.right for p in ps]
+    for k in (1, 3):
+        vstrip(ncol[k], rail_vss.top, ncol[k].top)              # NMOS sources to VSS
+    vstrip(pcol[0], pcol[0].bottom, rail_vdd.bottom)            # stack top to vrail
+    for k in (1, 2, 3):                                         # stack nodes: Metal1 area (M1.d)
+        vstrip(pcol[k], pcol[k].bottom, pcol[k].top + 300)
+    for k in (0, 2, 4):
+        rect(L(8), ncol[k].left, ncol[k].top - 10, ncol[k].right, CYA + 80)
+    rect(L(8), ncol[0].left, CYA - 80, max(ncol[4].right, pcol[4].right), CYA + 80)
+    rect(L(8), pcol[4].left, CYA - 80, pcol[4].right, pcol[4].bottom + 10)
+    out = pya.Box(pcol[4].left, CYA - 80, pcol[4].right, pcol[4].top)
+    return pad_in, pad_stop, out, max(ns[3].act.right, ps[3].act.right)
+
+
+def pcell_pitch(typ, w, l):
+    c = pcell(typ, w=w, l=l, ng="1")
+    cols = boxes(c, L(8))
+    return cols[-1].left - cols[0].left
+
+
+def pgate_off(typ, w, l):
+    return boxes(pcell(typ, w=w, l=l, ng="1"), L(5))[0].center().x
+
+
+def cro():
+    new("cro")
+    vss = pya.Box(0, 0, 0, 780)
+    vdd = pya.Box(0, CYT1, 0, CYT1 + 1000)
+    kw = dict(yn=CYN, yp=CYP, yg=CYG)
+    GAP = 300
+    # enable: one minimum inverter on vrail, en -> stop
+    en_n, en_p = inv_at(400, 150, 150, 130, vss, vdd, **kw)
+    x = max(en_n.act.right, en_p.act.right) + GAP
+    stages = []
+    for k in range(5):
+        pi, psn, out, xr = nor4_stage(x, k == 0, vss, vdd)
+        if k > 0:
+            hwire(stages[-1][2].left, pi.center().x, CYG)
+        stages.append((pi, psn, out))
+        x = xr + GAP
+    bn, bp = inv_at(x, 150, 300, 130, vss, vdd, **kw)
+    hwire(stages[-1][2].left, bn.pad_x, CYG)
+    xend = max(bn.act.right, bp.act.right) + 400
+    # stop: inverter output down to Metal2 below the pads, over to stage 0's second input
+    xs = (min(en_n.right.left, en_p.right.left) + max(en_n.right.right, en_p.right.right)) // 2
+    ys = CYG - 500
+    g1 = stages[0][1].center().x
+    via1(xs, CYG)
+    m2(xs, CYG, xs, ys)
+    m2(xs, ys, g1, ys)
+    m2(g1, ys, g1, CYG)
+    via1(g1, CYG, m1=False)
+    # loop: stage 4's output up to Metal2 above the pads, back to stage 0's loop input
+    xo = stages[-1][2].center().x
+    g0 = stages[0][0].center().x
+    ya = CYG + 500
+    via1(xo, CYG)
+    m2(xo, CYG, xo, ya)
+    m2(xo, ya, g0, ya)
+    m2(g0, ya, g0, CYG)
+    via1(g0, CYG, m1=False)
+    r = rails(0, xend, CYT1, CYP - 310, [(0, xend, "vrail")])
+    # one pSD over the PMOS row: the stages' own pSD would leave slivers between them (pSD.b)
+    rect(L(14), en_p.act.left - 180, CYP - 300, bp.act.right + 180, CYP + C_WP + 300)
+    label("VSS", r["VSS"], True)
+    label("vrail", r["vrail"], True)
+    label("en", pya.Box(en_n.pad_x - 150, CYG - 150, en_n.pad_x + 150, CYG + 150), True)
+    label("out", pya.Box(bn.right.left, CYG - 80, bn.right.right, CYG + 80), True)
+    label("stop", pya.Box(xs - 80, CYG - 80, xs + 80, CYG + 80), False)
+    for k, st in enumerate(stages):
+        o = st[2]
+        label("n%d" % k, pya.Box(o.left, CYG - 80, o.right, CYG + 80), False)
+    save("cro")
+
+
 if __name__ == "__main__":
     ring("hrro", 3)
     ring("rro", 7)
+    cro()

@@ -65,27 +65,5 @@ XM4nd n4 VSS VSS VSS sg13_lv_nmos w=0.15u l=1.6u ng=1
 * output buffer on vrail: a minimum inverter tapping n4
 XMon out n4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMop out n4 vrail vrail sg13_lv_pmos w=0.3u l=0.13u ng=1
-* estimated wire loads (kit cparasitic): 1 fF a stage net, 0.5 fF on each shared-diffusion node
-* of the PMOS stacks, 1 fF on the stop net
-Xc0 n0 VSS cparasitic c=1f
-Xc1 n1 VSS cparasitic c=1f
-Xc2 n2 VSS cparasitic c=1f
-Xc3 n3 VSS cparasitic c=1f
-Xc4 n4 VSS cparasitic c=1f
-Xca0 a0 VSS cparasitic c=0.5f
-Xcb0 b0 VSS cparasitic c=0.5f
-Xcc0 c0 VSS cparasitic c=0.5f
-Xca1 a1 VSS cparasitic c=0.5f
-Xcb1 b1 VSS cparasitic c=0.5f
-Xcc1 c1 VSS cparasitic c=0.5f
-Xca2 a2 VSS cparasitic c=0.5f
-Xcb2 b2 VSS cparasitic c=0.5f
-Xcc2 c2 VSS cparasitic c=0.5f
-Xca3 a3 VSS cparasitic c=0.5f
-Xcb3 b3 VSS cparasitic c=0.5f
-Xcc3 c3 VSS cparasitic c=0.5f
-Xca4 a4 VSS cparasitic c=0.5f
-Xcb4 b4 VSS cparasitic c=0.5f
-Xcc4 c4 VSS cparasitic c=0.5f
-Xcs stop VSS cparasitic c=1f
+* wire loads: none here; the drawn layout's extraction (layout/core.py, signoff extract) gives them
 .ends cro
