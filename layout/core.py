@@ -415,7 +415,115 @@ def cro():
     save("cro")
 
 
+# ============================================================================================
+# Level shifter. Left: the input inverter on vrail in its own NWell. Middle: the pull-downs Mna,
+# Mnb mirrored about their shared VSS column, under the cross-coupled Mpa, Mpb mirrored about their
+# shared VDDA column. Right: the output inverter on VDDA.
+# Gate pads of the pull-downs and the input inverter sit under the NMOS row ('in' on Metal1
+# there); x and y cross over on Metal2, one above and one below the PMOS gate pads, mirror images.
+# ============================================================================================
+SYN = 1700                         # NMOS Activ (room below for pads and inb's via)
+SYJ = SYN + 800 + 180 + 145        # x and y jogs, y's Metal2
+SYG = SYJ + 500                    # PMOS gate pads, output inverter pad
+SYP = SYG + 400                    # PMOS Activ
+SYX = SYG + 500                    # x's Metal2
+SYT1 = SYP + 600 + 300 + 250       # ntap1 strips
+NWSP = 1800                        # NWell to NWell of another net (NW.b1)
+
+
+def pad_below(gate, xc, yn):
+    """Gate contact under the NMOS row: poly from the gate down to a 300 x 300 pad at xc, Metal1
+    260 x 160 (kept 180 below the drain columns)."""
+    yc = yn - 260
+    rect(L(5), gate.left, yc, gate.right, gate.bottom)
+    rect(L(5), xc - 150, yc - 150, xc + 150, yc + 150)
+    rect(L(6), xc - 80, yc - 80, xc + 80, yc + 80)
+    rect(L(8), xc - 130, yc - 80, xc + 130, yc + 80)
+    return pya.Box(xc - 130, yc - 80, xc + 130, yc + 80)
+
+
+def lvlshift():
+    new("lvlshift")
+    vss = pya.Box(0, 0, 0, 780)
+    vdd = pya.Box(0, SYT1, 0, SYT1 + 1000)
+    # input inverter on vrail, source on the left: in -> inb
+    i0n = Mos("nmos", 300, 130, 400, SYN)
+    cp = pcell("pmos", w=600, l=130, ng="1")
+    i0p = Mos("pmos", 600, 130, i0n.gc - boxes(cp, L(5))[0].center().x, SYP)
+    join_poly(i0n, i0p)
+    vstrip(i0n.left, vss.top, i0n.left.top)
+    vstrip(i0p.left, i0p.left.bottom, vdd.bottom)
+    rect(L(8), min(i0n.right.left, i0p.right.left), i0n.right.top - 10,
+         max(i0n.right.right, i0p.right.right), i0p.right.bottom + 10)
+    pin = pad_below(i0n.poly, i0n.gc + 160, SYN)
+    # cross-coupled PMOS: Mpa (x | gate y | VDDA) and Mpb (VDDA | gate x | y), in the VDDA well
+    xpa = i0p.act.right + 310 + NWSP + 310
+    pa, pb = chain("pmos", 150, 500, 2, xpa, SYP)
+    # pull-downs: Mna (x | gate in | VSS) and Mnb (VSS | gate inb | y), centred under the PMOS
+    cn = pcell("nmos", w=800, l=130, ng="1")
+    ncols = boxes(cn, L(8))
+    npitch = ncols[-1].left - ncols[0].left
+    xna = pa.right.center().x - (ncols[-1].center().x)
+    na, nb = chain("nmos", 800, 130, 2, xna, SYN)
+    assert na.pitch == npitch
+    vstrip(na.right, vss.top, na.right.top)                  # shared VSS column
+    vstrip(pa.right, pa.right.bottom, vdd.bottom)            # shared VDDA column
+    pad_a = pad_below(na.poly, na.gc - 160, SYN)
+    pad_b = pad_below(nb.poly, nb.gc + 160, SYN)
+    # 'in' on Metal1 under the NMOS row, from the inverter's pad to Mna's
+    rect(L(8), pin.left, pin.bottom, pad_a.right, pin.top)
+    # x: Mna's drain up to the jog, over to Mpa's drain column; y the mirror image
+    for ncol, pcol in ((na.left, pa.left), (nb.right, pb.right)):
+        rect(L(8), ncol.left, ncol.top - 10, ncol.right, SYJ + 80)
+        rect(L(8), min(ncol.left, pcol.left), SYJ - 80, max(ncol.right, pcol.right), SYJ + 80)
+        rect(L(8), pcol.left, SYJ - 80, pcol.right, pcol.bottom + 10)
+    # PMOS gates down to pads in the gap
+    for p in (pa, pb):
+        rect(L(5), p.poly.left, SYG - 150, p.poly.right, p.poly.bottom)
+        rect(L(6), p.gc - 80, SYG - 80, p.gc + 80, SYG + 80)
+        rect(L(8), p.gc - 150, SYG - 150, p.gc + 150, SYG + 150)
+    # cross-coupling on Metal2: y (Mpb's drain) below the pads to Mpa's gate, x (Mpa's drain)
+    # above the pads to Mpb's gate
+    xy, xx = pb.right.center().x, pa.left.center().x
+    via1(xy, SYJ)
+    m2(xy, SYJ, pa.gc, SYJ)
+    m2(pa.gc, SYJ, pa.gc, SYG)
+    via1(pa.gc, SYG, m1=False)
+    via1(xx, SYX)
+    m2(xx, SYX, pb.gc, SYX)
+    m2(pb.gc, SYX, pb.gc, SYG)
+    via1(pb.gc, SYG, m1=False)
+    # inb: from the inverter's drain (via on the NMOS drain column) to Mnb's pad
+    xi = i0n.right.center().x
+    yi = SYN + 150
+    via1(xi, yi)
+    yv = SYN - 520
+    rect(L(8), pad_b.center().x - 105, yv - 145, pad_b.center().x + 105, pad_b.top)
+    via1(pad_b.center().x, yv, m1=False)
+    m2(xi, yi, pad_b.center().x, yi)
+    m2(pad_b.center().x, yi, pad_b.center().x, yv)
+    # output inverter on VDDA from y
+    x = max(nb.act.right, pb.act.right) + 400
+    on, op = inv_at(x, 400, 300, 130, vss, vdd, yn=SYN, yp=SYP, yg=SYG)
+    hwire(pb.right.left, on.pad_x, SYG)
+    xend = max(on.act.right, op.act.right) + 400
+    rect(L(14), pa.act.left - 180, SYP - 300, op.act.right + 180, SYP + 300 + 300)   # pSD.b
+    # rails and wells: vrail over the inverter, VDDA over the rest
+    r = rails(0, xend, SYT1, SYP - 310,
+              [(i0p.act.left, i0p.act.right, "vrail"), (xpa, xend, "VDDA")])
+    label("VSS", r["VSS"], True)
+    label("vrail", r["vrail"], True)
+    label("VDDA", r["VDDA"], True)
+    label("in", pin, True)
+    label("out", pya.Box(on.right.left, SYG - 80, on.right.right, SYG + 80), True)
+    label("inb", pya.Box(i0n.right.left, SYJ - 80, i0n.right.right, SYJ + 80), False)
+    label("x", pya.Box(pa.left.left, SYJ - 80, pa.left.right, SYJ + 80), False)
+    label("y", pya.Box(pb.right.left, SYG - 80, pb.right.right, SYG + 80), False)
+    save("lvlshift")
+
+
 if __name__ == "__main__":
     ring("hrro", 3)
     ring("rro", 7)
     cro()
+    lvlshift()

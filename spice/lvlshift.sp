@@ -27,8 +27,5 @@ XMpb y x VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1
 * kit flip-flop's clock pin (about 3 fF) and 2 fF of wire
 XMon out y VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMop out y VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-* estimated wire loads (kit cparasitic), 1 fF a net
-Xcb inb VSS cparasitic c=1f
-Xcx x VSS cparasitic c=1f
-Xcy y VSS cparasitic c=1f
+* wire loads: none here; the drawn layout's extraction (layout/core.py, signoff extract) gives them
 .ends lvlshift
