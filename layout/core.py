@@ -107,6 +107,13 @@ def m2(x0, y0, x1, y1):
         rect(L(10), x0 - 100, min(y0, y1) - 145, x0 + 100, max(y0, y1) + 145)
 
 
+def via2_m3(x0, x1, yc):
+    """Metal3 wire 200 wide from x0 to x1 at yc, with a Via2 down to Metal2 at each end."""
+    for x in (x0, x1):
+        rect(L(29), x - V1 // 2, yc - V1 // 2, x + V1 // 2, yc + V1 // 2)
+    rect(L(30), min(x0, x1) - 145, yc - 100, max(x0, x1) + 145, yc + 100)
+
+
 def hwire(x0, x1, yc):
     """Metal1 wire 160 wide at the pad row."""
     rect(L(8), x0, yc - 80, x1, yc + 80)
@@ -392,13 +399,15 @@ def cro():
     m2(xs, ys, g1, ys)
     m2(g1, ys, g1, CYG)
     via1(g1, CYG, m1=False)
-    # loop: stage 4's output up to Metal2 above the pads, back to stage 0's loop input
+    # loop: stage 4's output up on Metal2 above the pads, back along the row on Metal3 (further
+    # from the Metal1 and poly below than Metal2: less capacitance on n4), down to stage 0's
+    # loop input
     xo = stages[-1][2].center().x
     g0 = stages[0][0].center().x
     ya = CYG + 500
     via1(xo, CYG)
     m2(xo, CYG, xo, ya)
-    m2(xo, ya, g0, ya)
+    via2_m3(xo, g0, ya)
     m2(g0, ya, g0, CYG)
     via1(g0, CYG, m1=False)
     r = rails(0, xend, CYT1, CYP - 310, [(0, xend, "vrail")])
