@@ -329,7 +329,8 @@ def tie_low(gate, n, rail_vss):
 def nor4_stage(x, first, rail_vss, rail_vdd):
     """One NOR4 stage at x, the same function for all five.
     PMOS stack from vrail, gates left to right: loop input, stop (stage 0) or VSS, VSS, VSS.
-    NMOS: four in parallel, columns n0 VSS n0 VSS n0, gates in the same order.
+    NMOS: four in parallel, columns VSS n0 VSS n0 VSS, gates in the same order; the n0 track joins
+    columns 1 and 3 and the stack's output over the VSS column 4, and crosses no loop-input poly.
     Returns (loop-input pad, stop pad or None, output strip, right edge)."""
     ns = chain("nmos", C_WN, C_L, 4, x, CYN)
     pn, pp = ns[0].pitch, pcell_pitch("pmos", C_WP, C_L)
@@ -348,14 +349,14 @@ def nor4_stage(x, first, rail_vss, rail_vdd):
         tie_low(gates[k], ns[k], rail_vss)
     ncol = [ns[0].left] + [n.right for n in ns]
     pcol = [ps[0].left] + [p.right for p in ps]
-    for k in (1, 3):
+    for k in (0, 2, 4):
         vstrip(ncol[k], rail_vss.top, ncol[k].top)              # NMOS sources to VSS
     vstrip(pcol[0], pcol[0].bottom, rail_vdd.bottom)            # stack top to vrail
     for k in (1, 2, 3):                                         # stack nodes: Metal1 area (M1.d)
         vstrip(pcol[k], pcol[k].bottom, pcol[k].top + 300)
-    for k in (0, 2, 4):
+    for k in (1, 3):
         rect(L(8), ncol[k].left, ncol[k].top - 10, ncol[k].right, CYA + 80)
-    rect(L(8), ncol[0].left, CYA - 80, max(ncol[4].right, pcol[4].right), CYA + 80)
+    rect(L(8), ncol[1].left, CYA - 80, pcol[4].right, CYA + 80)
     rect(L(8), pcol[4].left, CYA - 80, pcol[4].right, pcol[4].bottom + 10)
     out = pya.Box(pcol[4].left, CYA - 80, pcol[4].right, pcol[4].top)
     return pad_in, pad_stop, out, max(ns[3].act.right, ps[3].act.right)

@@ -21,7 +21,7 @@ for cell in CELLS:
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
-    w = 1000
+    w = 1000 if box.width() < 4 * box.height() else 1600     # long rows get more pixels
     h = max(160, int(w * box.height() / box.width() * 1.08))
     view.save_image(os.path.join(OUT, "layout_%s.png" % cell), w, h)
     print("wrote", os.path.join(OUT, "layout_%s.png" % cell))
