@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim run test pytest signoff sim clean
+.PHONY: all cosim gds extract png run test pytest signoff sim clean
 
 all: cosim
 
@@ -16,19 +16,33 @@ build/cosim/sactick_cosim.so: $(RTL) scripts/build_cosim.sh
 
 cosim: build/cosim/sactick_cosim.so
 
-run: cosim
+# the drawn core: layout/core.py writes build/gds/{rro,hrro,cro,lvlshift}.gds (never committed)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+gds:
+	$(KLAYOUT) -r layout/core.py
+
+# the drawn cells' extracted netlists (Magic, capacitance only) for runs outside signoff (make run,
+# tests): build/extracted/CELL.spice; signoff extracts its own copy in each run
+extract: gds
+	signoff extract signoff/core.toml
+
+# doc/layout_*.png, written by layout/png.py from build/gds
+png: gds
+	$(KLAYOUT) -r layout/png.py
+
+run: cosim extract
 	$(PYTHON) benches/whole.py
 
-pytest: cosim
+pytest: cosim extract
 	$(PYTHON) -m pytest -v tests
 
-signoff: cosim
+signoff: cosim gds
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
 
-sim: cosim
+sim: cosim gds
 	signoff sim signoff/sactick.toml $(BENCH) --corner $(CORNER)
 
 clean:
