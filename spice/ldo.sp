@@ -12,16 +12,31 @@
 * OTA: five transistors, NMOS pair at the same current density as MNd (the tail keeps about
 *   IR = 0.17 V of Vds), PMOS mirror load sized so its Vsg matches the pass device's at the
 *   run-mode load: the pair's drains sit at equal Vds and the systematic offset stays flat
-*   over temperature (rail 0.7031..0.7069 V over -25..125 C at tt, 12 uA load).
+*   over temperature (rail 0.705 / 0.707 / 0.709 V at tt -25 / 27 / 125 C, 13 uA ring load,
+*   scratch .op).
 * Pass: PMOS from VDDA, weak inversion from the bleeder alone (2 uA) to all rings (about 30 uA).
-* Compensation: Miller Cc from the pass gate to the rail in series with Rz = 70 k, above
-*   1/gm_pass at the lightest load (17 k at tt, about 25 k at ss_hot) [R3]; CL decouples the rail.
-* Schematic figures (tb in the helper's scratch, ideal-current ring loads 0/12/30 uA; the
-*   committed bench with the real rings is benches/ldo_loop.sp): phase margin at the bleeder
-*   alone 75 deg tt, 70 ss_hot, 60 ff_hot, 76 ff_cold; rail 0.703 V tt, 0.773 ss_cold,
-*   0.767 ss_hot, 0.641 ff_cold, 0.658 ff_hot (the rail tracks process through Vgs: higher on
-*   slow devices); rail -0.44/+0.39 mV for VDDA 1.14/1.26 V at tt [R9].
-* Current at tt: reference 0.93 uA, OTA 2.8 uA, bleeder 1.84 uA.
+* Compensation: Miller Cc from the pass gate to the rail in series with Rz = 35 k, above
+*   1/gm_pass at the lightest load (about 9 k at tt, 13 k at ss_hot with the 3.7 uA bleeder)
+*   [R3]; CL decouples the rail.
+* Schematic figures, scratch deck (bias + this block, ring load stood in by I = I0*(V/0.7)^4,
+*   13 <-> 27 uA; the committed bench with the real rings is benches/ldo_loop.sp): phase margin
+*   at the bleeder alone 74.6 deg tt, 85.1 ss_cold, 70.3 ss_hot, 75.0 ff_cold, 61.1 ff_hot;
+*   settling to 0.25 mV after either load step 0.33..0.36 us tt, at most 0.48 us (ss_cold);
+*   rail 0.705 V tt, 0.774 ss_cold, 0.767 ss_hot, 0.644 ff_cold, 0.662 ff_hot (the rail tracks
+*   process through Vgs: higher on slow devices); rail -0.52/+0.46 mV for VDDA 1.14/1.26 V at
+*   tt [R9] (the first cut: -0.45/+0.40).
+* Current at tt: reference 0.93 uA, OTA 4.65 uA, bleeder 3.7 uA (step 2: +3.7 uA against the
+*   first cut's 2.8 uA tail and 1.84 uA bleeder, for settling, see below).
+* Settling (step 2): the first cut (Cc 3.75 pF, Rz 70 k, CL 9.6 pF, 2.8 uA tail, L = 4 um pair)
+*   settled in 1.3..1.8 us. Not slew (the pair's input stays within 11 mV, far inside its
+*   +-70 mV linear range) and hardly the OTA's gm (four times the tail gave 1.7 -> 1.1 us, the
+*   tail time constant stayed 0.3 us): the slow part was the closed-loop pole that sits on the
+*   Rz*Cc zero (a doublet; Rz*Cc had to equal CL/gm_pass at the bleeder alone to cancel the
+*   output pole there), with the loop's own Cc/(beta*gm1) close behind. The fix shortens both:
+*   CL 9.6 -> 2.4 pF and the bleeder 1.84 -> 3.7 uA move the bleeder-only output pole
+*   gm_pass/CL up eight times, so Cc (1.1 pF) and Rz (35 k) come down and Rz*Cc is 38 ns;
+*   the pair at L = 1 um (was 4 um) takes its 0.5 pF gate load off the divider node, a pole
+*   near 3 MHz that had cost 20..30 degrees; the tail at 4.65 uA raises gm1.
 .subckt ldo VDDA VSS pbias pcas vrail vfb
 * reference: cascoded bias copy (the consumer pair of spice/bias.sp), Rr about 184 k, MNd diode
 XMr1 ar pbias VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1
@@ -29,24 +44,29 @@ XMr2 vref pcas ar VDDA sg13_lv_pmos w=4u l=1u ng=1
 XRr vref nd VSS rppd w=0.5u l=16.7u b=19
 * MNd: W/L = 4, deep weak inversion at 1 uA, the most negative Vgs slope (-0.63 mV/K at PTAT I)
 XMd nd nd VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-* OTA tail: 3 x MNd, 2.8 uA at tt
-XMt tl nd VSS VSS sg13_lv_nmos w=12u l=1u ng=3
-* input pair: W/L = 6 at 1.4 uA (MNd's density, so Vgs(pair) = Vgs(MNd)); L = 4 um for gain
-XMa da fbn tl VSS sg13_lv_nmos w=24u l=4u ng=4
-XMb pg vref tl VSS sg13_lv_nmos w=24u l=4u ng=4
-* mirror load: W/L = 4, Vsg about 0.43 V at 1.4 uA (the pass device's at 12 uA)
-XMla da da VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
-XMlb pg da VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
+* OTA tail: 5 x MNd, 4.65 uA at tt; gm1 sets the loop's Cc/(beta*gm1) time constant
+XMt tl nd VSS VSS sg13_lv_nmos w=20u l=1u ng=5
+* input pair: W/L = 10 at 2.3 uA (MNd's density, so Vgs(pair) = Vgs(MNd)); L = 1 um keeps its
+* gate (about 0.04 pF) off the divider node: at L = 4 um its 0.5 pF made a 3 MHz pole there
+XMa da fbn tl VSS sg13_lv_nmos w=10u l=1u ng=2
+XMb pg vref tl VSS sg13_lv_nmos w=10u l=1u ng=2
+* mirror load: W/L = 6.6, Vsg about 0.43 V at 2.3 uA (the pass device's at the run-mode load);
+* L = 1 um for a small gate pole at da
+XMla da da VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=2
+XMlb pg da VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=2
 * pass device: W/L = 40, Vsg 0.49 V at 20 uA (tt); 0.39 V of dropout at ss_cold is enough
 XMp vrail pg VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=4
-* compensation: Rz about 70 k (6 segments of 22 um), Cc 3.75 pF (50 x 50 um cmim)
-XRz pg cz VSS rppd w=0.5u l=22u b=5
-XCc cz vrail cap_cmim w=50u l=50u
-* rail decoupling: 9.6 pF (80 x 80 um cmim)
-XCl vrail VSS cap_cmim w=80u l=80u
-* feedback divider and bleeder: R1 about 168 k, R2 about 213 k (same width, 20 segments each)
-XR1 vfb fbn VSS rppd w=0.5u l=15.2u b=19
-XR2 fbn VSS VSS rppd w=0.5u l=19.5u b=19
+* compensation: Rz about 35 k (3 segments of 22 um), Cc 1.1 pF (27 x 27 um cmim): Rz*Cc = 38 ns,
+* the zero near the bleeder-only output pole gm_pass/CL (about 4 MHz)
+XRz pg cz VSS rppd w=0.5u l=22u b=2
+XCc cz vrail cap_cmim w=27u l=27u
+* rail decoupling: 2.4 pF (40 x 40 um cmim); smaller moves the bleeder-only output pole up and
+* lets Rz*Cc shrink; the rings' 300 MHz current is still filtered by CL with the pass device
+XCl vrail VSS cap_cmim w=40u l=40u
+* feedback divider and bleeder: R1 about 84 k, R2 about 107 k (same width, 20 segments each):
+* 3.7 uA, twice the first cut's, so gm_pass at the lightest load (the output pole) doubles
+XR1 vfb fbn VSS rppd w=0.5u l=7.6u b=19
+XR2 fbn VSS VSS rppd w=0.5u l=9.75u b=19
 * estimated wire loads on the internal nets (not yet drawn)
 Xc1 vref VSS cparasitic c=2f
 Xc2 nd VSS cparasitic c=2f
