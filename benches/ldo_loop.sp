@@ -1,27 +1,50 @@
-* ldo_loop: regulator loop gain at each ring mode's load, and the calibration-to-run load step (Sactick)
+* ldo_loop: the rail's three steps on the real rings, edges in flight, loop gain in four loads (Sactick)
 * The analog top's blocks, wired as in spice/sactick_analog.sp except that the regulator's sense
 * input vfb is reached from the rail through the loop break Lb/Cb: in the transient Lb is 1 pH
 * and Cb 1 aF (the loop is closed); for .ac they become 1 MH and 1 F (the loop is open at every
 * frequency of interest, Vac is injected at vfb, loop gain T = -v(vrail)/v(vfb)). The ideal L
-* and C stand only in this bench's loop break, outside the IP.
+* and C, the .ac load (Iload, Gring) and the HRRO enable's two resistors stand only in this
+* bench, outside the IP.
 * Each ring and its level shifter's input stage take the rail through a 0 V source that reads
-* their current. Enables come from kit buffers on VDD. Each level shifter is loaded by a kit
-* flip-flop's clock-pin capacitance (2 fF) rather than the flip-flop itself: the flip-flop is on
-* VDD and does not load the rail, and its 26 devices a copy would cost half again the run time.
-* 1) transient with the loop closed: at 20 ns the three rings start (calibration mode); at
-*    T1 = 1.5 us RRO and CRO stop (run mode); the run ends at 4 us. The rail's mean is taken
-*    over 50 ns windows (about 15 HRRO periods, which removes its ripple). Prints
-*    settle_us  time after T1 when the windowed rail is last more than 0.25 mV from its final
-*               value (mean of the last 0.5 us)
-*    step_mv    peak deviation of the windowed rail from that final value after T1
-*    and each mode's mean ring current (i_cal_ua over T1-0.5 us..T1, i_run_ua over the last 0.5 us).
-* 2) .ac at three loads with the rings disabled but present: the bleeder alone, the run-mode and
-*    the calibration-mode mean ring current from step 1 (as a current sink on the rail).
-*    Prints pm_deg (worst of the three) and ugf_hz (the unity-gain frequency of the worst case),
-*    and pm_bleed_deg, pm_run_deg, pm_cal_deg. A failed measure prints pm_deg = -999.
-Vsa supa 0 {vdd}
+* their current. RRO and CRO enables come from kit buffers on VDD; the HRRO's enable follows the
+* rail as in the analog top (Reh 1 ohm; for .ac it is moved to VSS so the loop is measured with
+* every ring stopped). Each level shifter is loaded by a kit flip-flop's clock-pin capacitance
+* (2 fF): the flip-flop is on VDD and does not load the rail.
+* 1) One transient with the loop closed, at the shared step cap (benches/timestep.inc),
+*    trapezoidal, reltol 1e-3. VDDA and VDD ramp from zero to their corner values in 0.6 us
+*    through 10 ohm; the HRRO runs once the rail is up (run mode). Three steps:
+*      up   from the end of the ramp (0.6 us): the rail settles to its run-mode value
+*      on   at T_ON RRO and CRO are enabled (calibration mode)
+*      off  at T_OFF RRO and CRO stop (run mode)
+*    The rail is read as its mean over a sliding window of TW = 120 ns centred on the time
+*    reported (it removes the HRRO's ripple and all but 0.13 mV pp of the CRO's in calibration
+*    mode; a 40 ns window left 0.45 mV, tt). For each step:
+*      settle_X_us   time after the step at which the windowed rail is last more than 0.25 mV
+*                    from its final value (999 when still outside in the last 0.1 us before the
+*                    final value is taken, or when the final value is not >= 6 tau after the step)
+*      step_X_mv     largest deviation from the final value after the step of the rail's mean
+*                    over TS = 20 ns (centred)
+*      tau_X_us      time constant estimate: the time between the last crossings of a and a/4
+*                    (a = step/3, at most 2 mV) over ln 4
+*      tfin_X_us     time after the step at which the final value's window (TFIN = 0.2 us, to the
+*                    end of the step's span) starts; ntau_X = tfin/tau (>= 6 asked)
+*    i_cal_ua, i_run_ua  mean ring current (rings and shifters' input stages) over the final
+*                    windows of the on and off steps; vrail_run_mv, vrail_cal_mv likewise.
+* 2) Edges in flight (design review R1, V6): at each time point, the number of stages whose
+*    input and output sit on the same side of vrail/2 (1 in the fundamental mode; odd always),
+*    its maximum over the settled part of each ring's run: hrro_edges from the end of the up
+*    step's settling to the end of the run, rro_edges and cro_edges over the last 0.5 us before
+*    T_OFF.
+* 3) .ac of the opened loop with the rings present and stopped, in four load modes: the bleeder
+*    alone, the run-mode and the calibration-mode mean ring current (a current sink), and the
+*    rings' incremental conductance: G = dI/dV of the ring current between the window of the
+*    on step where the rail is off by about step_on_mv (TG = 40 ns from T_ON + 4 ns) and its
+*    final window, as a G element (at AC only) with the calibration current on the rail.
+*    Prints pm_deg (worst of the four), ugf_hz (its unity-gain frequency), pm_bleed_deg,
+*    pm_run_deg, pm_cal_deg, pm_g_deg, g_ring_us. A failed measure prints pm_deg = -999.
+Vsa supa 0 dc {vdd} pwl(0 0 0.6u {vdd})
 Rsa supa vdda 10
-Vsd supd 0 {dvdd}
+Vsd supd 0 dc {dvdd} pwl(0 0 0.6u {dvdd})
 Rsd supd vdd 10
 Xbias vdda 0 pbias pcas bias
 Xldo vdda 0 pbias pcas vrail vfb ldo
@@ -29,8 +52,14 @@ Xldo vdda 0 pbias pcas vrail vfb ldo
 Lb vrail vfb 1p
 Cb vfb vac 1e-18
 Vac vac 0 dc 0 ac 1
-* ring load stand-in for .ac only (0 in the transient)
+* ring load stand-ins for .ac only (0 in the transient): a current sink and a conductance that
+* acts at AC only (its control is v(vrail) less its own value through a 1 s low-pass, so the
+* .ac operating point is the calibration mode's, which converges at every corner)
 Iload vrail 0 dc 0
+Gring vrail 0 vrail glp 0
+Eglp glp0 0 vrail 0 1
+Rglp glp0 glp 1
+Cglp glp 0 1
 * rings and level shifters, each ring with its shifter's input stage on one 0 V ammeter
 Vih vrail rh 0
 Vir vrail rr 0
@@ -44,15 +73,15 @@ Xls_c rc vdda 0 cro_o  clk_c lvlshift
 Xcl_h clk_h 0 cparasitic c=2f
 Xcl_r clk_r 0 cparasitic c=2f
 Xcl_c clk_c 0 cparasitic c=2f
-* enables: PWL through 1 k into kit buffers on VDD, 100 ps edges; all low at t = 0 (the .ac
-* operating point has every ring stopped)
-Vph ph 0 pwl(0 0 20n 0 20.1n {dvdd})
-Vpr pr 0 pwl(0 0 20n 0 20.1n {dvdd} 1.5u {dvdd} 1.5001u 0)
-Vpc pc 0 pwl(0 0 20n 0 20.1n {dvdd} 1.5u {dvdd} 1.5001u 0)
-Rph ph ah 1k
+* HRRO enable: on the rail in the transient (as the analog top ties it), on VSS for .ac
+Reh rh en_h 1
+Rel en_h 0 1e12
+* RRO and CRO enables: PWL through 1 k into kit buffers on VDD, 100 ps edges; low at t = 0
+* T_ON = 3.2 us, T_OFF = 4.2 us (the .control part holds the same times)
+Vpr pr 0 pwl(0 0 3.2u 0 3.2001u {dvdd} 4.2u {dvdd} 4.2001u 0)
+Vpc pc 0 pwl(0 0 3.2u 0 3.2001u {dvdd} 4.2u {dvdd} 4.2001u 0)
 Rpr pr ar 1k
 Rpc pc ac 1k
-Xbh en_h ah vdd 0 sg13g2_buf_1
 Xbr en_r ar vdd 0 sg13g2_buf_1
 Xbc en_c ac vdd 0 sg13g2_buf_1
 * estimated wire loads between blocks, as in the analog top
@@ -62,142 +91,245 @@ Xw_hrro hrro_o 0 cparasitic c=2f
 Xw_pb   pbias  0 cparasitic c=10f
 Xw_pc   pcas   0 cparasitic c=10f
 Xw_rail vrail  0 cparasitic c=10f
-.options method=gear reltol=1e-4
-.save v(vrail) i(vih) i(vir) i(vic) v(vfb)
+.include benches/timestep.inc
+.options method=trap reltol=1e-3
+.save v(vrail) v(vfb) i(vih) i(vir) i(vic)
+.save v(xhrro.n0) v(xhrro.n1) v(xhrro.n2)
+.save v(xrro.n0) v(xrro.n1) v(xrro.n2) v(xrro.n3) v(xrro.n4) v(xrro.n5) v(xrro.n6)
+.save v(xcro.n0) v(xcro.n1) v(xcro.n2) v(xcro.n3) v(xcro.n4)
 .control
-tran 0.2n 4u
-* resample on a uniform 0.2 ns grid: a window's mean is then the mean of a slice
-linearize v(vrail) i(vih) i(vir) i(vic)
+* step times (the PWL sources above hold the same T_ON and T_OFF) and the end of the run
+let t_up = 0.6u
+let t_on = 3.2u
+let t_off = 4.2u
+let t_end = 5.2u
+tran $&tstep_max $&t_end
+* resample on a uniform grid of the step cap: a window's mean is then a difference of integrals
+linearize v(vrail) i(vih) i(vir) i(vic) v(xhrro.n0) v(xhrro.n1) v(xhrro.n2) v(xrro.n0) v(xrro.n1) v(xrro.n2) v(xrro.n3) v(xrro.n4) v(xrro.n5) v(xrro.n6) v(xcro.n0) v(xcro.n1) v(xcro.n2) v(xcro.n3) v(xcro.n4)
+set tplot = $curplot
+let dt = $&tstep_max
 let vr = v(vrail)
 let itot = i(vih) + i(vir) + i(vic)
-let dt = 0.2n
-* index of a time t on the grid: t/dt
-let k1 = floor(1.5u/dt)
-let k0 = k1 - floor(0.5u/dt)
 let ke = length(vr) - 1
-let kf = ke - floor(0.5u/dt)
-* each mode's mean ring current (rings plus their shifters' input stages)
-let i_cal = mean(itot[k0,k1])
-let i_run = mean(itot[kf,ke])
-let vfin = mean(vr[kf,ke])
+let nw = floor(120n/dt + 0.5)
+let nh = floor(nw/2)
+let ns = floor(20n/dt + 0.5)
+let nsh = floor(ns/2)
+let nfin = floor(0.2u/dt + 0.5)
+let ng = floor(40n/dt + 0.5)
+* windowed rail, centred: wm[c - nh] is the mean of vr over the TW window centred on index c,
+* ws[c - nsh] the same over the TS window (for the step's peak)
+let iv = integ(vr)
+let wm = (iv[nw,ke] - iv[0,ke-nw])/(nw*dt)
+let ws = (iv[ns,ke] - iv[0,ke-ns])/(ns*dt)
+let idx = vector(ke + 1)
+* the three steps: start, end of span; results into vectors indexed 0 (up), 1 (on), 2 (off)
+compose tst values $&t_up $&t_on $&t_off
+compose tsp values $&t_on $&t_off $&t_end
+let settle = vector(3)
+let stepm = vector(3)
+let tau = vector(3)
+let tfin = vector(3)
+let ntau = vector(3)
+let vfin = vector(3)
+let ifin = vector(3)
+let s = 0
+while s lt 3
+  let ks = floor(tst[s]/dt + 0.5)
+  let kz = floor(tsp[s]/dt + 0.5)
+  if kz gt ke
+    let kz = ke
+  end
+  let kf = kz - nfin
+  let vf = mean(vr[kf,kz])
+  let vfin[s] = vf
+  let ifin[s] = mean(itot[kf,kz])
+  let tfin[s] = (kf - ks)*dt
+* window centres after the step, up to the start of the final window
+  let ka = ks + 1
+  let dev = abs(wm[ka-nh,kf-nh] - vf)
+  let jj = idx[ka,kf]
+  let stepm[s] = vecmax(abs(ws[ka-nsh,kf-nsh] - vf))
+  let kl = vecmax((dev gt 0.25m)*jj)
+  if kl lt ka
+    let kl = ka
+  end
+  let settle[s] = (kl - ks)*dt
+* time constant: last crossings of a and a/4 by the TW-windowed deviation
+  let a = vecmax(dev)/3
+  if a gt 2m
+    let a = 2m
+  end
+  let k1 = vecmax((dev gt a)*jj)
+  let k2 = vecmax((dev gt a/4)*jj)
+  let tau[s] = (k2 - k1)*dt/ln(4)
+  if tau[s] le 0
+    let tau[s] = dt
+  end
+  let ntau[s] = tfin[s]/tau[s]
+* not settled: still outside within 0.1 us of the final window, or final value < 6 tau late
+  if kl gt kf - floor(0.1u/dt)
+    let settle[s] = 999e-6
+  end
+  if ntau[s] lt 6
+    let settle[s] = 999e-6
+  end
+  let s = s + 1
+end
+let settle_up_us = settle[0]*1e6
+let settle_on_us = settle[1]*1e6
+let settle_off_us = settle[2]*1e6
+let step_up_mv = stepm[0]*1e3
+let step_on_mv = stepm[1]*1e3
+let step_off_mv = stepm[2]*1e3
+let tau_up_us = tau[0]*1e6
+let tau_on_us = tau[1]*1e6
+let tau_off_us = tau[2]*1e6
+let tfin_up_us = tfin[0]*1e6
+let tfin_on_us = tfin[1]*1e6
+let tfin_off_us = tfin[2]*1e6
+let ntau_up = ntau[0]
+let ntau_on = ntau[1]
+let ntau_off = ntau[2]
+let i_cal = ifin[1]
+let i_run = ifin[2]
 let i_cal_ua = i_cal*1e6
 let i_run_ua = i_run*1e6
+let vrail_cal_mv = vfin[1]*1e3
+let vrail_run_mv = vfin[2]*1e3
+echo "settle_up_us = $&settle_up_us"
+echo "settle_on_us = $&settle_on_us"
+echo "settle_off_us = $&settle_off_us"
+echo "step_up_mv = $&step_up_mv"
+echo "step_on_mv = $&step_on_mv"
+echo "step_off_mv = $&step_off_mv"
+echo "tau_up_us = $&tau_up_us"
+echo "tau_on_us = $&tau_on_us"
+echo "tau_off_us = $&tau_off_us"
+echo "tfin_up_us = $&tfin_up_us"
+echo "tfin_on_us = $&tfin_on_us"
+echo "tfin_off_us = $&tfin_off_us"
+echo "ntau_up = $&ntau_up"
+echo "ntau_on = $&ntau_on"
+echo "ntau_off = $&ntau_off"
 echo "i_cal_ua = $&i_cal_ua"
 echo "i_run_ua = $&i_run_ua"
-* rail in 50 ns windows (250 points) after T1, against its final value
-let nw = 250
-let kw = k1
-let tlast = 1.5u
-let dmax = 0
-while kw + nw le ke
-  let vw = mean(vr[kw,kw+nw-1])
-  let d = abs(vw - vfin)
-  if d gt dmax
-    let dmax = d
-  end
-  if d gt 0.25m
-    let tlast = (kw + nw)*dt
-  end
-  let kw = kw + nw
-end
-let settle_us = (tlast - 1.5u)*1e6
-* a rail still outside the band within the last 0.1 us has not settled: a failing figure
-if tlast gt 4u - 0.1u
-  let settle_us = 999
-end
-let step_mv = dmax*1e3
-let vrail_run_mv = vfin*1e3
+echo "vrail_cal_mv = $&vrail_cal_mv"
 echo "vrail_run_mv = $&vrail_run_mv"
-echo "settle_us = $&settle_us"
-echo "step_mv = $&step_mv"
-* loop gain: open the break, stop the rings (PWL values at t = 0), load the rail with each
-* mode's mean current: the bleeder alone, run mode, calibration mode
+* rings' incremental conductance from the on step: the TG window from T_ON + 4 ns against the
+* final window of the on step
+let kg = floor((t_on + 4n)/dt + 0.5)
+let vg = mean(vr[kg,kg+ng])
+let ig = mean(itot[kg,kg+ng])
+let g_ring = (ig - i_cal)/(vg - vfin[1])
+let g_ring_us = g_ring*1e6
+let vg_off_mv = (vg - vfin[1])*1e3
+echo "g_ring_us = $&g_ring_us"
+echo "g_window_mv = $&vg_off_mv"
+* edges in flight: stage i's input is node i-1 (node n-1 for stage 0)
+let vh = vr/2
+let ah0 = v(xhrro.n0) gt vh
+let ah1 = v(xhrro.n1) gt vh
+let ah2 = v(xhrro.n2) gt vh
+let eh = (ah2 eq ah0) + (ah0 eq ah1) + (ah1 eq ah2)
+let ar0 = v(xrro.n0) gt vh
+let ar1 = v(xrro.n1) gt vh
+let ar2 = v(xrro.n2) gt vh
+let ar3 = v(xrro.n3) gt vh
+let ar4 = v(xrro.n4) gt vh
+let ar5 = v(xrro.n5) gt vh
+let ar6 = v(xrro.n6) gt vh
+let er = (ar6 eq ar0) + (ar0 eq ar1) + (ar1 eq ar2) + (ar2 eq ar3) + (ar3 eq ar4) + (ar4 eq ar5) + (ar5 eq ar6)
+let ac0 = v(xcro.n0) gt vh
+let ac1 = v(xcro.n1) gt vh
+let ac2 = v(xcro.n2) gt vh
+let ac3 = v(xcro.n3) gt vh
+let ac4 = v(xcro.n4) gt vh
+let ec = (ac4 eq ac0) + (ac0 eq ac1) + (ac1 eq ac2) + (ac2 eq ac3) + (ac3 eq ac4)
+let kh = floor((t_up + settle[0])/dt + 0.5)
+if kh gt ke - 10
+  let kh = floor((t_on - 0.5u)/dt + 0.5)
+end
+let k0 = floor((t_off - 0.5u)/dt + 0.5)
+let k1 = floor(t_off/dt + 0.5)
+let hrro_edges = vecmax(eh[kh,ke])
+let rro_edges = vecmax(er[k0,k1])
+let cro_edges = vecmax(ec[k0,k1])
+echo "hrro_edges = $&hrro_edges"
+echo "rro_edges = $&rro_edges"
+echo "cro_edges = $&cro_edges"
+* loop gain: open the break, stop every ring (the enables' PWL values at t = 0, the HRRO's on
+* VSS), supplies at their DC values; load the rail with each mode in turn
 set irun = "$&i_run"
 set ical = "$&i_cal"
+set gring = "$&g_ring"
 alter lb = 1e6
 alter cb = 1
-alter iload dc = 0
-ac dec 40 1k 1g
-let lg = -v(vrail)/v(vfb)
-let mag = db(lg)
-let ph = 180/pi*cph(lg)
-let fr = real(frequency)
-let nf = length(fr)
-let pm = -999
-let ugf = 0
-let k = 0
-while k lt nf - 1
-  if mag[k] ge 0
-    if mag[k+1] lt 0
-      let x = mag[k]/(mag[k] - mag[k+1])
-      let pm = 180 + ph[k] + x*(ph[k+1] - ph[k])
-      let ugf = fr[k]*exp(x*ln(fr[k+1]/fr[k]))
-    end
+alter reh = 1e12
+alter rel = 1
+let pms = vector(4)
+let ugfs = vector(4)
+let m = 0
+while m lt 4
+  if m eq 0
+    alter iload dc = 0
+    alter gring gain = 0
   end
-  let k = k + 1
-end
-set pm0 = "$&pm"
-set ugf0 = "$&ugf"
-alter iload dc = $irun
-ac dec 40 1k 1g
-let lg = -v(vrail)/v(vfb)
-let mag = db(lg)
-let ph = 180/pi*cph(lg)
-let fr = real(frequency)
-let nf = length(fr)
-let pm = -999
-let ugf = 0
-let k = 0
-while k lt nf - 1
-  if mag[k] ge 0
-    if mag[k+1] lt 0
-      let x = mag[k]/(mag[k] - mag[k+1])
-      let pm = 180 + ph[k] + x*(ph[k+1] - ph[k])
-      let ugf = fr[k]*exp(x*ln(fr[k+1]/fr[k]))
-    end
+  if m eq 1
+    alter iload dc = $irun
+    alter gring gain = 0
   end
-  let k = k + 1
-end
-set pm1 = "$&pm"
-set ugf1 = "$&ugf"
-alter iload dc = $ical
-ac dec 40 1k 1g
-let lg = -v(vrail)/v(vfb)
-let mag = db(lg)
-let ph = 180/pi*cph(lg)
-let fr = real(frequency)
-let nf = length(fr)
-let pm = -999
-let ugf = 0
-let k = 0
-while k lt nf - 1
-  if mag[k] ge 0
-    if mag[k+1] lt 0
-      let x = mag[k]/(mag[k] - mag[k+1])
-      let pm = 180 + ph[k] + x*(ph[k+1] - ph[k])
-      let ugf = fr[k]*exp(x*ln(fr[k+1]/fr[k]))
-    end
+  if m eq 2
+    alter iload dc = $ical
+    alter gring gain = 0
   end
-  let k = k + 1
+  if m eq 3
+    alter iload dc = $ical
+    alter gring gain = $gring
+  end
+  ac dec 40 1k 1g
+  let lg = -v(vrail)/v(vfb)
+  let mag = db(lg)
+  let ph = 180/pi*cph(lg)
+  let fr = real(frequency)
+  let nf = length(fr)
+  let pm = -999
+  let ugf = 0
+  let k = 0
+  while k lt nf - 1
+    if mag[k] ge 0
+      if mag[k+1] lt 0
+        let x = mag[k]/(mag[k] - mag[k+1])
+        let pm = 180 + ph[k] + x*(ph[k+1] - ph[k])
+        let ugf = fr[k]*exp(x*ln(fr[k+1]/fr[k]))
+      end
+    end
+    let k = k + 1
+  end
+  set pmv = "$&pm"
+  set ugfv = "$&ugf"
+  setplot $tplot
+  let pms[m] = $pmv
+  let ugfs[m] = $ugfv
+  let m = m + 1
 end
-set pm2 = "$&pm"
-set ugf2 = "$&ugf"
-let p0 = $pm0
-let p1 = $pm1
-let p2 = $pm2
-let pm_deg = p0
-let ugf_hz = $ugf0
-if p1 lt pm_deg
-  let pm_deg = p1
-  let ugf_hz = $ugf1
+let pm_deg = vecmin(pms)
+let ugf_hz = ugfs[0]
+let m = 0
+while m lt 4
+  if pms[m] eq pm_deg
+    let ugf_hz = ugfs[m]
+  end
+  let m = m + 1
 end
-if p2 lt pm_deg
-  let pm_deg = p2
-  let ugf_hz = $ugf2
-end
-echo "pm_bleed_deg = $pm0"
-echo "pm_run_deg = $pm1"
-echo "pm_cal_deg = $pm2"
+let pm_bleed_deg = pms[0]
+let pm_run_deg = pms[1]
+let pm_cal_deg = pms[2]
+let pm_g_deg = pms[3]
+echo "pm_bleed_deg = $&pm_bleed_deg"
+echo "pm_run_deg = $&pm_run_deg"
+echo "pm_cal_deg = $&pm_cal_deg"
+echo "pm_g_deg = $&pm_g_deg"
 echo "pm_deg = $&pm_deg"
 echo "ugf_hz = $&ugf_hz"
 .endc

@@ -8,25 +8,27 @@
 *   Vref = I*Rr + Vgs(MNd). I is PTAT (weak-inversion beta multiplier), Vgs of the wide diode is
 *   CTAT; Rr is sized so the two cancel: Vref = 0.394 V, +-0.7 mV over -25..125 C at tt.
 *   One diode's flat point lies near 0.40 V in this kit (two stacked near 0.78 V), so the rail
-*   takes a gain: vrail = Vref*(R1+R2)/R2 = 1.80*Vref, and the divider R1/R2 is the 2 uA bleeder.
+*   takes a gain: vrail = Vref*(R1+R2)/R2 = 1.80*Vref, and the divider R1/R2 is the 3.7 uA bleeder.
 * OTA: five transistors, NMOS pair at the same current density as MNd (the tail keeps about
 *   IR = 0.17 V of Vds), PMOS mirror load sized so its Vsg matches the pass device's at the
 *   run-mode load: the pair's drains sit at equal Vds and the systematic offset stays flat
-*   over temperature (rail 0.705 / 0.707 / 0.709 V at tt -25 / 27 / 125 C, 13 uA ring load,
-*   scratch .op).
-* Pass: PMOS from VDDA, weak inversion from the bleeder alone (2 uA) to all rings (about 30 uA).
+*   over temperature.
+* Pass: PMOS from VDDA, weak inversion from the bleeder alone (3.7 uA) to all rings (about 18 uA).
 * Compensation: Miller Cc from the pass gate to the rail in series with Rz = 35 k, above
-*   1/gm_pass at the lightest load (about 9 k at tt, 13 k at ss_hot with the 3.7 uA bleeder)
-*   [R3]; CL decouples the rail.
-* Schematic figures, scratch deck (bias + this block, ring load stood in by I = I0*(V/0.7)^4,
-*   13 <-> 27 uA; the committed bench with the real rings is benches/ldo_loop.sp): phase margin
-*   at the bleeder alone 74.6 deg tt, 85.1 ss_cold, 70.3 ss_hot, 75.0 ff_cold, 61.1 ff_hot;
-*   settling to 0.25 mV after either load step 0.33..0.36 us tt, at most 0.48 us (ss_cold);
-*   rail 0.705 V tt, 0.774 ss_cold, 0.767 ss_hot, 0.644 ff_cold, 0.662 ff_hot (the rail tracks
-*   process through Vgs: higher on slow devices); rail -0.52/+0.46 mV for VDDA 1.14/1.26 V at
-*   tt [R9] (the first cut: -0.45/+0.40).
-* Current at tt: reference 0.93 uA, OTA 4.65 uA, bleeder 3.7 uA (step 2: +3.7 uA against the
-*   first cut's 2.8 uA tail and 1.84 uA bleeder, for settling, see below).
+*   1/gm_pass at the lightest load (estimated with n = 1.3: about 9 k at tt, 14 k at ss_hot
+*   with the 3.7 uA bleeder) [R3]; CL decouples the rail.
+* Schematic figures, benches/ldo_loop.sp (real bias, rings and level shifters; signoff sim at
+*   each corner): settling to 0.25 mV after RRO and CRO start / stop 0.30 / 0.29 us tt,
+*   0.40 / 0.38 ss_cold, 0.38 / 0.37 ss_hot, 0.25 / 0.24 ff_cold, 0.25 / 0.23 ff_hot (time
+*   constant 0.05..0.09 us); worst phase margin (bleeder alone) 72.8 deg tt, 83.4 ss_cold,
+*   68.8 ss_hot, 73.1 ff_cold, 61.2 ff_hot; rail 0.707 V tt, 0.776 ss_cold, 0.772 ss_hot,
+*   0.644 ff_cold, 0.663 ff_hot in run mode (the rail tracks process through Vgs: higher on
+*   slow devices). Scratch .op (ring load 13 uA as I ~ V^4): rail 0.705 / 0.707 / 0.709 V at
+*   tt -25 / 27 / 125 C; rail -0.52/+0.46 mV for VDDA 1.14/1.26 V at tt [R9] (first cut
+*   -0.45/+0.40).
+* Current at tt: reference 0.93 uA, OTA 4.65 uA, bleeder 3.7 uA. The regulator's own VDDA
+*   current rose from 5.5 to 9.0 uA at tt (+3.4 uA; scratch .op with a 6.9 uA ring load) for
+*   the settling below.
 * Settling (step 2): the first cut (Cc 3.75 pF, Rz 70 k, CL 9.6 pF, 2.8 uA tail, L = 4 um pair)
 *   settled in 1.3..1.8 us. Not slew (the pair's input stays within 11 mV, far inside its
 *   +-70 mV linear range) and hardly the OTA's gm (four times the tail gave 1.7 -> 1.1 us, the
@@ -35,8 +37,9 @@
 *   output pole there), with the loop's own Cc/(beta*gm1) close behind. The fix shortens both:
 *   CL 9.6 -> 2.4 pF and the bleeder 1.84 -> 3.7 uA move the bleeder-only output pole
 *   gm_pass/CL up eight times, so Cc (1.1 pF) and Rz (35 k) come down and Rz*Cc is 38 ns;
-*   the pair at L = 1 um (was 4 um) takes its 0.5 pF gate load off the divider node, a pole
-*   near 3 MHz that had cost 20..30 degrees; the tail at 4.65 uA raises gm1.
+*   the pair at L = 1 um (was 4 um) takes most of its gate load off the divider node (an
+*   estimated 0.5 pF on 47 k, a pole near 3 MHz): the bleeder-only phase margin rose 20 deg
+*   (scratch, tt and ff_hot); the tail at 4.65 uA raises gm1.
 .subckt ldo VDDA VSS pbias pcas vrail vfb
 * reference: cascoded bias copy (the consumer pair of spice/bias.sp), Rr about 184 k, MNd diode
 XMr1 ar pbias VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1
@@ -47,11 +50,11 @@ XMd nd nd VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * OTA tail: 5 x MNd, 4.65 uA at tt; gm1 sets the loop's Cc/(beta*gm1) time constant
 XMt tl nd VSS VSS sg13_lv_nmos w=20u l=1u ng=5
 * input pair: W/L = 10 at 2.3 uA (MNd's density, so Vgs(pair) = Vgs(MNd)); L = 1 um keeps its
-* gate (about 0.04 pF) off the divider node: at L = 4 um its 0.5 pF made a 3 MHz pole there
+* gate capacitance (16 times less than at L = 4 um) from making a pole at the divider node
 XMa da fbn tl VSS sg13_lv_nmos w=10u l=1u ng=2
 XMb pg vref tl VSS sg13_lv_nmos w=10u l=1u ng=2
-* mirror load: W/L = 6.6, Vsg about 0.43 V at 2.3 uA (the pass device's at the run-mode load);
-* L = 1 um for a small gate pole at da
+* mirror load: W/L = 6.6, scaled from the first cut's 4 with the tail so its Vsg stays near the
+* pass device's at the run-mode load (flat offset); L = 1 um for a small gate pole at da
 XMla da da VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=2
 XMlb pg da VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=2
 * pass device: W/L = 40, Vsg 0.49 V at 20 uA (tt); 0.39 V of dropout at ss_cold is enough
