@@ -34,7 +34,8 @@
 *    input and output sit on the same side of vrail/2 (1 in the fundamental mode; odd always),
 *    its maximum over the settled part of each ring's run: hrro_edges from the end of the up
 *    step's settling to the end of the run, rro_edges and cro_edges over the last 0.5 us before
-*    T_OFF.
+*    T_OFF. settle_X_cyc: the HRRO's rising edges from each step to its settle time, which the
+*    product's waits (HRRO cycles) must exceed at every corner.
 * 3) .ac of the opened loop with the rings present and stopped, in four load modes: the bleeder
 *    alone, the run-mode and the calibration-mode mean ring current (a current sink), and the
 *    rings' incremental conductance: G = dI/dV of the ring current between the window of the
@@ -255,6 +256,27 @@ let k1 = floor(t_off/dt + 0.5)
 let hrro_edges = vecmax(eh[kh,ke])
 let rro_edges = vecmax(er[k0,k1])
 let cro_edges = vecmax(ec[k0,k1])
+* HRRO edges within each step's settling (rising crossings of vrail/2 at its stage node n0, from
+* the step to the settle time): the product's waits W_UP, W_ON and W_OFF count HRRO cycles, so
+* each must exceed the most of these over the corners (rtl/sactick_pkg.sv)
+let rh = (ah0[1,ke] - ah0[0,ke-1]) gt 0
+let cyc = vector(3)
+let s = 0
+while s lt 3
+  let ks = floor(tst[s]/dt + 0.5)
+  let kl = ks + floor(settle[s]/dt + 0.5)
+  if kl gt ke - 1
+    let kl = ke - 1
+  end
+  let cyc[s] = mean(rh[ks,kl])*(kl - ks + 1)
+  let s = s + 1
+end
+let settle_up_cyc = cyc[0]
+let settle_on_cyc = cyc[1]
+let settle_off_cyc = cyc[2]
+echo "settle_up_cyc = $&settle_up_cyc"
+echo "settle_on_cyc = $&settle_on_cyc"
+echo "settle_off_cyc = $&settle_off_cyc"
 echo "hrro_edges = $&hrro_edges"
 echo "rro_edges = $&rro_edges"
 echo "cro_edges = $&cro_edges"

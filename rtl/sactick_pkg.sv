@@ -1,19 +1,25 @@
 // sactick_pkg: the product values of the calibration logic's waits, in HRRO cycles.
 // One source for sactick_logic, sequencer and the d_cosim wrapper's defaults; benches/whole.py
 // reads them from here too.
-//   W_UP   from reset release to the rings' enable: the HRRO runs only once the rail (and so
-//          the bias) is up, so this covers the rail's last settling, not the bias start-up
+//   W_UP   from reset release to the rings' enable: the HRRO runs as soon as the rail rises,
+//          which it does unregulated before the bias has started, so this covers the bias's
+//          start-up and the rail's settling after it
 //   W_ON   from the rings' enable to the count window: the rail's recovery from the load step
 //   W_OFF  from the rings' stop to the first output period: the rail's recovery again
-// W_ON and W_OFF come from ldo_loop's settle_us (design review R2): the rail settles to 0.25 mV
-// in 1.30..1.80 us at the five corners (signoff sim ldo_loop, schematic), which is 410..560 HRRO
-// cycles at 225..400 MHz. 384 (1.1 us at 350 MHz) falls short of that by 10..30 %: a cut for
-// the whole-circuit bench's time (design review R8), listed open under R2 in
-// doc/design_review.rst; the whole bench prints the rail error at the first output edge. W_UP = 256 covers only the rail's last settling
-// once the HRRO runs; the whole bench measures the rail at the first output edge (rail_err_mv).
+// Each wait covers the measured settling of its own step of the rail, counted in HRRO edges by
+// benches/ldo_loop.sp (settle_*_cyc: HRRO rising edges from the step until the rail stays within
+// 0.25 mV of a final value taken >= 8 time constants later), schematic regulator and bias with
+// the drawn rings extracted, signoff sim at the five corners (2026-12-24):
+//   start-up (from the end of a 0.6 us supply ramp)  130..513 edges, most at ss_cold (2.0 us:
+//            the bias's own start-up sets it, doc/failures.md A16)
+//   up-step (RRO and CRO enabled)                     83..131 edges, most at ss_cold (0.40 us)
+//   down-step (RRO and CRO stopped)                   84..129 edges, most at ss_cold (0.38 us)
+// W_UP = 768 is 1.5 times the most (and counts from the reset's release, after the ramp);
+// W_ON = W_OFF = 224 are 1.7 times the most and 7 time constants of the slowest step
+// (ss_cold: tau 0.097 us at 327 MHz is 32 edges).
 package sactick_pkg;
-    localparam int W_UP      = 256;
-    localparam int W_ON      = 384;
-    localparam int W_OFF     = 384;
+    localparam int W_UP      = 768;
+    localparam int W_ON      = 224;
+    localparam int W_OFF     = 224;
     localparam int WDOG_LOG2 = 18;   // watchdog: 2^18 HRRO cycles after the window opens
 endpackage
