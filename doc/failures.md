@@ -110,6 +110,39 @@ flip-flops. Fix: 4 us (calibration 1.5 us, run 2.5 us); the flip-flops, which ar
 not load the rail, replaced by their clock-pin capacitance. Shown by: signoff sim ldo_loop at tt
 (time in its log).
 
+**A12. The rail settled in 1.3..1.8 us after the calibration-to-run load step (step 2).** Not
+slew (the OTA's input stayed within 11 mV of its +-70 mV linear range) and hardly the OTA's gm (four
+times the tail: 1.7 -> 1.1 us, the tail's time constant stayed near 0.3 us). Cause: a pole-zero
+doublet: Rz*Cc (70 k x 3.75 pF = 0.26 us) sat on the bleeder-only output pole gm_pass/CL, and at
+the ring loads that zero lies below the unity-gain frequency with a slow closed-loop pole on it;
+the input pair at L = 4 um also put about 0.5 pF (estimated) on the divider node, a pole near
+3 MHz that made a smaller Cc cost phase margin fast. Fix: CL 9.6 -> 2.4 pF and the bleeder 1.84
+-> 3.7 uA (the bleeder-only output pole eight times higher), Cc 1.1 pF, Rz 35 k (Rz*Cc 38 ns),
+pair at L = 1 um, tail 2.8 -> 4.65 uA; +3.4 uA of VDDA at tt. Shown by: scratch sweeps of tail
+and Cc (tt), then benches/ldo_loop.sp at the five corners: settling after either ring step
+0.24..0.40 us, worst phase margin 61.2 deg (ff_hot, bleeder alone).
+
+**A13. A 40 ns window could not read 0.25 mV in calibration mode.** The CRO's ripple left 0.45 mV
+pp in a 40 ns mean of the rail (tt). Fix: ldo_loop reads the rail through a 120 ns centred window
+(0.13 mV pp).
+
+**A14. The .ac operating point with the rings' conductance failed at ss_cold.** A G element plus a
+-59 uA current source on the rail: gmin and source stepping both failed. Fix: the conductance acts
+at AC only (its control is the rail less its own value through a 1 s low-pass), so the operating
+point is the calibration mode's.
+
+**A15. ldo_loop printed no figures and pm = -999 in its first runs.** `let dt` made before
+`linearize` stayed in the old plot, and `.save` without v(vfb) left the .ac without vfb. Fix: dt
+is set after `linearize`; v(vfb) is saved.
+
+**A16 (open, recorded). The rail's start-up settling is the bias's, not the regulator's.** Until
+the bias current comes up, the rail sits unregulated at 0.67..0.76 V; the bias comes up about
+0.7 us after a 0.6 us ramp at tt and 1.3 us at ss_cold, the rail overshoots (to about 0.86 V at
+ss_cold) and settles within 0.04 us of the bias current reaching 0.07 % of its final value. The
+HRRO runs on that rail the whole time, so W_UP covers the bias start-up: ldo_loop's
+settle_up_cyc is 130..513 HRRO edges (ss_cold most), and W_UP = 768 (rtl/sactick_pkg.sv). A
+faster bias start-up would shorten W_UP; spice/bias.sp was not changed in step 2.
+
 ## rings and level shifter
 
 **B1. Inverter rings at 0.13 um could not hold 200..450 MHz.** The first cut of the HRRO stage
@@ -150,6 +183,24 @@ temperature, so every run was at 27 C (the log's "Doing analysis at TEMP = 27" n
 Fix: `option temp` after each `reset`. ring_start, in its first version, lost run 1's vectors at
 the reset in the same way (a vector belongs to its plot); it now prints run 1's figures before the
 reset and carries fRRO into run 2 as a shell variable.
+
+**B5. Drawn core, DRC: a gate pad 55 nm from its drain column (M1.b).** A pad centred on a
+0.13 um gate. Fix: the pad moves 160 nm over the source side (layout/core.py).
+
+**B6. Drawn core, DRC: Metal1 under its minimum area on the CRO's inner PMOS-stack nodes (M1.d).**
+Fix: those columns extend 300 nm.
+
+**B7. Drawn core, DRC: pSD slivers between neighbouring stages (pSD.b).** The PCells' own pSD left
+gaps under the minimum. Fix: one pSD rectangle over each PMOS row (CRO, lvlshift).
+
+**B8. Drawn core: an inverter's PMOS placed at an absolute offset**, which made a cell 29 um
+wide; the script placed it at x plus an absolute position. Fixed in layout/core.py.
+
+**B9. The drawn CRO ran 25 % slow after extraction (7.25 against 9.66 MHz bare schematic, tt).**
+Cause: an 8 um n0 track crossing the previous stage's gate poly, and the loop's return on Metal2
+over the PMOS row. Fix: NMOS columns in the order VSS n0 VSS n0 VSS, the return on Metal3: the
+stage node's wiring fell from 2.7 to 1.9 fF, fCRO 8.04 MHz extracted at tt (core_cro, signoff run
+signoff/core.toml).
 
 ## whole circuit and benches
 
