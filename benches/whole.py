@@ -2,33 +2,54 @@
 """whole: the production trim emulated at -25, 50 and 125 C, then the whole circuit at the run's
 corner and temperature, with k = 6.
 
-Every run is one ngspice run of the same deck text: the analog top as transistors (spice/
-sactick_analog.sp and the leaf cells), the kit's standard cells at the analog-digital boundary and
-the calibration logic (rtl/) in d_cosim through Verilator. The trim runs and the final run differ
-only in temperature, supply and pin values (cal_k10, c2, c1, c0), so that ngspice draws the same
-mismatch for every device in all four runs (design review R7; the same-seed test in tests/ shows
-it). The four runs are separate ngspice processes with one seed; running them in one session
-(temperature changed between runs) was not tried.
+Two deck kinds share one block of device lines (device_lines below): the analog top Xa, the kit
+buffer of each enable, the kit buffer at the root of each clock tree and the kit buffer of
+clk_out with its load, every kit device in the same order. ngspice draws the kit's mismatch per
+instance in netlist order, so with one seed a trim deck and the final deck draw the same value
+for every device (design review R7; tests/test_same_draw.py shows it for ring and buffer
+devices, and a second seed as the live check).
 
-The production trim (datasheet) reads N from a k = 10 count and fHRRO from clk_out with c0 = 256.
-Its emulation here, on the same netlist and mismatch draw:
-  - N  = round(1024 * fRRO / fCRO), the RRO and CRO frequencies measured in calibration mode after
-         W_ON, over the first TMEAS seconds of the logic's window (what a k = 10 count gives within
-         one count);
-  - fHRRO measured in run mode: after TMEAS of the window the trim run pulls rst_n low (a reset in
-         mid-calibration stops the RRO and CRO, as the sequencer does before W_OFF), waits W_OFF
-         HRRO cycles of rail recovery and measures fHRRO over the last TRUN seconds.
-The trim's logic runs with cal_k10 = 0 and c0 = 256. The final run prints hrro_mode_pct, fHRRO
-over the last 0.4 us before the rings' enable against fHRRO in run mode: how far the rail is from
-settled when W_UP ends (doc/failures.md F5).
+Trim runs (design review V1, V2; architecture, Numbers): the analog top alone, no logic, no
+d_cosim, no bridges, no reset sequence. The supplies ramp from zero through 10 ohm; the enables
+come from PWL sources through 1 kohm into the same kit buffers the logic drives. The run
+measures what production reads, each on a rail that has had the product's wait since the step
+before it, the waits counted in the HRRO clock (the logic's ck_hrro) as the sequencer counts them:
+  - run mode (HRRO alone; RRO and CRO stopped): W_UP + 2 HRRO edges after the ramp (the reset
+    synchroniser's two and W_UP), then fHRRO over T_RUNMODE (production counts clk_out over many
+    output periods);
+  - calibration mode: the enables rise at the end of that window; W_ON HRRO edges after the
+    enable the window opens, and R = fRRO / fCRO is measured over N_CRO_PERIODS CRO periods
+    from the first CRO edge in it (what a k = 10 count gives within one count:
+    N = round(1024 R)).
+Run mode comes first: it needs no W_OFF, so it costs the least simulated time. The .control part
+runs the transient in short legs and counts the HRRO edges that have passed to place the enable
+(and to stop), and the Python analysis counts them again on the raw file and checks that the
+enable came where it should. Each trim run prints the rail's drift over each measurement window
+(windowed means at its start and end) and its wall seconds.
 
-Figures (name = number): err_pct (worst of three output periods, |f/1 MHz - 1| in %), works,
-idd_ua (VDDA over the three output periods), n_count, code, rail_err_mv (rail at the first output
-edge against its settled value), and for the record c2, c1, c0, the trim's N and fHRRO, f_out_khz,
-hrro_mode_pct, sim_s. All figures come from the schematic (no layout is drawn yet).
+Final run: the whole circuit with the logic in d_cosim through Verilator, rst_n low through the
+ramp, then high, low, high; k = 6, the trimmed coefficients; calibration and three output
+periods. SACTICK_SUPPLY_ORDER=1 changes only its supply and reset lines: the specification's
+10 us ramp from zero, VDDA rising 5 us after VDD, rst_n released (its high-low-high sequence
+ending) before VDDA is up (design review R11, P3; `make supply-order`).
+
+Figures (name = number), all from the schematic (no layout is drawn yet):
+  works, err_pct (worst |error| of the three output periods, %), err1_pct..err3_pct (signed),
+  idd_ua (VDDA over the three output periods), n_count, code, code_check, cal_fault,
+  rail_win_mv (|mean rail over the count window - settled calibration-mode rail|),
+  rail_err_mv (|rail at the first output edge - settled run-mode rail|),
+  rail_cal_drift_mv and rail_run_drift_mv (how settled those two references are: the change
+  between the last two windows that make them), hrro_mode_pct, f_hrro_mhz, f_out_khz,
+  duty_min_pct, duty_max_pct, c2, c1, c0, trim_n_i, trim_r_i, trim_fhrro_mhz_i,
+  trim_run_drift_mv_i, trim_cal_drift_mv_i, trim_s_i, trim_sim_us_i, final_s, final_sim_us,
+  sim_s. A measure that fails prints 999 (and works = 0), never a passing figure.
+
+The time-step cap comes from benches/timestep.inc (design review V3), the one place for every
+deck; SACTICK_TSTEP overrides it for `make converge` only. SACTICK_TRIM_JOBS=3 runs the three
+trim runs of a point at once (make converge only, never in CI).
 
 Outside signoff (make run) it runs at the typical corner with its own header and writes to
-build/run/whole/.
+build/run/whole/ (SACTICK_TEMP sets the final run's temperature).
 """
 from __future__ import annotations
 
@@ -49,16 +70,20 @@ import sactick_model as sm  # noqa: E402
 
 TRIM_TEMPS = (-25.0, 50.0, 125.0)
 TRIM_VDD = 1.2                  # production trim: VDDA = VDD = 1.2 V
-TRAMP = 0.6e-6                  # supply ramp from zero
-T_RST = (0.1e-6, 0.05e-6, 0.05e-6)  # after the ramp: rst_n low, then high, low, high (R4)
-TMEAS = 0.6e-6                  # ratio measurement after the window opens (trim runs): 5 CRO
-                                # periods at tt, timed by interpolated edges to about 1e-5
-TRUN = 0.3e-6                   # fHRRO measurement in run mode, after W_OFF (trim runs)
-TSTEP = 200e-12                 # maximum time step, trapezoidal: the 3-stage HRRO reads about 0.5 % low
-                                # against 10 ps, the same in trim and final run (extrapolated from
-                                # -0.39 % at 160 ps; 200 ps itself not measured; doc/failures.md F2)
+TRAMP = 0.6e-6                  # supply ramp from zero (trim runs and the final run)
+T_RST = (0.1e-6, 0.05e-6, 0.05e-6)  # final run, after the ramp: rst_n low, then high, low, high (R4)
+SUPPLY_ORDER_RAMP = 10e-6       # supply-order variant: the specification's 10 us ramp from zero
+SUPPLY_ORDER_DELAY = 5e-6       # VDDA starts rising this long after VDD
+T_RUNMODE = 0.3e-6              # trim: fHRRO in run mode over this long (about 90 HRRO periods)
+N_CRO_PERIODS = 5               # trim: R over this many CRO periods (k = 10 within one count)
+R_SOURCE = 1000                 # trim: source impedance of the enables, of the order of a kit
+                                # cell's output resistance
+T_EDGE = 30e-12                 # edges of the trim's enable sources, as the final run's bridges
+FINAL_TAIL = 3.25e-6            # final run: after cal_done, three output periods and a margin
 K_FINAL = 6
+BAD = 999.0                     # printed where a measure failed
 COSIM_SO = os.path.join(ROOT, "build", "cosim", "sactick_cosim.so")
+TIMESTEP_INC = os.path.join(ROOT, "benches", "timestep.inc")
 
 
 def log(msg: str) -> None:
@@ -72,6 +97,23 @@ def rtl_param(name: str) -> int:
     if not m:
         raise SystemExit(f"whole: parameter {name} not found in rtl/sactick_pkg.sv")
     return int(m.group(1))
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def tstep_max() -> float:
+    """The maximum time step: SACTICK_TSTEP (make converge only), else benches/timestep.inc."""
+    text = os.environ.get("SACTICK_TSTEP")
+    if not text:
+        m = re.search(r"(?m)^\.csparam\s+tstep_max\s*=\s*(\S+)", open(TIMESTEP_INC).read())
+        if not m:
+            raise SystemExit("whole: no `.csparam tstep_max=` line in benches/timestep.inc")
+        text = m.group(1)
+    m = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpnum]?)s?", text.strip().lower())
+    if not m:
+        raise SystemExit(f"whole: unreadable time step {text!r}")
+    return float(m.group(1)) * SPICE_SCALE[m.group(2)]
 
 
 def own_header(corner_temp: float, seed: int | None = None) -> str:
@@ -118,15 +160,265 @@ def pin_params(k10: int, coef: sm.Coefficients) -> str:
     return "\n".join(f".param p_{n}={v}" for n, v in zip(PIN_NAMES, vals)) + "\n"
 
 
-def deck(header: str, netlist: str, temp: float, vdda: float, vdd: float, k10: int,
-         coef: sm.Coefficients, mode: str, raw: str, w_on: int, w_off: int) -> str:
-    """One deck text; runs differ only in .temp, the supply and pin .params, and the control part
-    that decides when to stop (mode 'trim' or 'final')."""
+def device_lines() -> str:
+    """Every kit device of the whole-circuit bench, in one order for the trim and final decks:
+    one mismatch draw for both (R7). The nets at the logic's side (en_*_l, ck_*, clk_out_l) are
+    driven and read by the logic's bridges in the final deck and by sources in the trim deck."""
+    return """* ---- the analog top; each enable leaves the logic through a kit buffer on VDD
+Xa vdda 0 en_rro_b en_cro_b clk_rro clk_cro clk_hrro sactick_analog
+Xbuf_rro en_rro_b en_rro_l vdd 0 sg13g2_buf_1
+Xbuf_cro en_cro_b en_cro_l vdd 0 sg13g2_buf_1
+* each level shifter drives the root buffer of its clock tree (a kit buffer on VDD), whose
+* output ck_* is the clock the logic sees
+Xck_rro  ck_rro  clk_rro  vdd 0 sg13g2_buf_1
+Xck_cro  ck_cro  clk_cro  vdd 0 sg13g2_buf_1
+Xck_hrro ck_hrro clk_hrro vdd 0 sg13g2_buf_1
+Xw_out clk_out 0 cparasitic c=10f
+* clk_out leaves through a kit buffer on VDD into 10 fF
+Xbuf_out clk_out clk_out_l vdd 0 sg13g2_buf_1
+"""
+
+
+def set_conditions(header: str, temp: float, vdda: float, vdd: float) -> str:
     hdr = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
     hdr = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdda}", hdr)
-    hdr = re.sub(r"(?m)^\.param dvdd=.*$", f".param dvdd={vdd}", hdr)
+    return re.sub(r"(?m)^\.param dvdd=.*$", f".param dvdd={vdd}", hdr)
+
+
+def control_count_edges(node: str, after: str, out: str) -> str:
+    """ngspice .control lines: out = number of rising edges of node after the time in vector
+    `after`, in the points simulated so far (vth is a vector of the deck)."""
+    return f"""let hv = v({node})
+let nn = length(hv)
+let cc = (hv[0,nn-2] lt vth) and (hv[1,nn-1] ge vth) and (time[1,nn-1] gt {after})
+let {out} = floor(mean(cc) * (nn - 1) + 0.5)
+let tnow = time[nn-1]"""
+
+
+def control_place_edge(k: int, out: str) -> str:
+    """ngspice .control lines: run in legs until just before the k-th rising edge of ck_hrro
+    after the time in vector `after`, each leg ending short of it by the local period (from the
+    last 8 edges); with at most 6 edges to go, `out` = that edge's time from the local period."""
+    return f"""let found = 0
+set sts = "$&after"
+delete all
+stop when time > $sts
+resume
+while found eq 0
+  let legs = legs + 1
+  if legs gt 400
+    echo "trim: the edge was never found"
+    break
+  end
+{control_count_edges('ck_hrro', 'after', 'nedg')}
+  let tstop = tnow + 20n
+  if nedg ge 9
+    let kl = nedg - 8
+    let tla = -1
+    let tkl = -1
+    meas tran tla when v(ck_hrro)=$&vth rise=$&nedg td=$&after
+    meas tran tkl when v(ck_hrro)=$&vth rise=$&kl td=$&after
+    let tper = (tla - tkl) / 8
+    let rem = {k} - nedg
+    if rem le 6
+      let {out} = tla + rem * tper
+      let found = 1
+    else
+      let tstop = tla + 0.6 * (rem - 3) * tper
+    end
+  end
+  if found eq 0
+    set sts = "$&tstop"
+    delete all
+    stop when time > $sts
+    resume
+  end
+end
+if {out} lt tnow
+  echo "trim: the edge was passed before it was placed"
+  let {out} = tnow
+end"""
+
+
+def control_cro_window(w_on: int) -> str:
+    """ngspice .control lines: run until N_CRO_PERIODS + 1 CRO edges have passed after the
+    W_ON-th HRRO edge after the enable (tenx, the enable's crossing at the analog top)."""
+    return f"""let found = 0
+while found eq 0
+  let legs = legs + 1
+  if legs gt 400
+    echo "trim: the CRO edges never came"
+    break
+  end
+  set sts = "$&tstop"
+  delete all
+  stop when time > $sts
+  resume
+  let tenx = -1
+  meas tran tenx when v(en_cro_b)=$&vth rise=1
+  let twin = -1
+  if tenx gt 0
+    meas tran twin when v(ck_hrro)=$&vth rise={w_on} td=$&tenx
+  end
+  let tnow = time[length(time)-1]
+  let tstop = tnow + 0.2u
+  if twin gt 0
+{control_count_edges('ck_cro', 'twin', 'ncro')}
+    let tstop = tnow + 0.2u
+    if ncro ge {N_CRO_PERIODS + 1}
+      let found = 1
+    else
+      if ncro ge 2
+        let kl = ncro - 1
+        let tca = -1
+        let tcb = -1
+        meas tran tca when v(ck_cro)=$&vth rise=$&ncro td=$&twin
+        meas tran tcb when v(ck_cro)=$&vth rise=$&kl td=$&twin
+        let tstop = tca + ({N_CRO_PERIODS + 1} - ncro) * (tca - tcb) + 2n
+      end
+    end
+  end
+end"""
+
+
+def trim_deck(header: str, netlist: str, temp: float, vdd: float, raw: str,
+              w_up: int, w_on: int, tstep: float, w_off: int | None = None,
+              order: str = "cal_first") -> str:
+    """A trim run's deck: the analog top alone, the enables from sources (see the module text).
+    order 'cal_first': enable on the (W_UP + 2)-th HRRO edge after the ramp, R from the W_ON-th
+    edge after the enable, stop the rings, fHRRO from the W_OFF-th edge after the stop.
+    order 'run_first': fHRRO from the (W_UP + 2)-th HRRO edge after the ramp, enable T_RUNMODE
+    later, R from the W_ON-th edge after the enable."""
+    hdr = set_conditions(header, temp, vdd, vdd)
     vth = 0.5 * vdd
-    t_up = TRAMP + T_RST[0]
+    saves = ["v(ck_hrro)", "v(ck_rro)", "v(ck_cro)", "v(en_cro_b)", "v(en_rro_b)", "v(xa.vrail)",
+             "i(vvdda)"]
+    head = f"""
+set filetype=binary
+let vth = {vth}
+let after = {TRAMP}
+let tper = 3n
+let tev = 0
+let legs = 0
+stop when time > 1p
+run
+{control_place_edge(w_up + 2, 'tev')}"""
+    if order == "run_first":
+        control = f"""{head}
+let ten = tev + {T_RUNMODE}
+let ten2 = ten + {T_EDGE}
+set tes = "$&ten"
+set tes2 = "$&ten2"
+alter @ven_rro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
+alter @ven_cro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
+let tstop = ten + {w_on} * tper + 0.3u
+{control_cro_window(w_on)}
+write {raw} {' '.join(saves)}
+"""
+    elif order == "cal_first":
+        assert w_off is not None
+        control = f"""{head}
+let ten = tev
+let ten2 = ten + {T_EDGE}
+set tes = "$&ten"
+set tes2 = "$&ten2"
+alter @ven_rro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
+alter @ven_cro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
+let tstop = ten + {w_on} * tper + 0.3u
+{control_cro_window(w_on)}
+* stop both rings (the sequencer stops them after the arithmetic; here right after the window)
+let toff = tnow + 100p
+let toff2 = toff + {T_EDGE}
+set tos = "$&toff"
+set tos2 = "$&toff2"
+alter @ven_rro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} $tos {vdd} $tos2 0 ]
+alter @ven_cro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} $tos {vdd} $tos2 0 ]
+let tstop = toff + {w_off} * tper + {T_RUNMODE} + 5n
+let found = 0
+while found eq 0
+  let legs = legs + 1
+  if legs gt 400
+    echo "trim: the run-mode window never ended"
+    break
+  end
+  set sts = "$&tstop"
+  delete all
+  stop when time > $sts
+  resume
+  let tnow = time[length(time)-1]
+  let tdis = -1
+  meas tran tdis when v(en_cro_b)=$&vth fall=1
+  let tw2 = -1
+  if tdis gt 0
+    meas tran tw2 when v(ck_hrro)=$&vth rise={w_off} td=$&tdis
+  end
+  let tstop = tnow + 0.2u
+  if tw2 gt 0
+    let tend = tw2 + {T_RUNMODE} + 2 * tper
+    if tnow ge tend
+      let found = 1
+    else
+      let tstop = tend
+    end
+  end
+end
+write {raw} {' '.join(saves)}
+"""
+    else:
+        raise ValueError(f"unknown trim order {order!r}")
+    return f"""* Sactick trim run (the analog top alone); benches/whole.py writes this deck
+{hdr}
+* ---- leaf cells
+{netlist}
+* ---- analog top
+.include {os.path.join(ROOT, 'spice', 'sactick_analog.sp')}
+* ---- supplies from zero through 10 ohm
+Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
+Rvdda vdda_s vdda 10
+Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
+Rvdd vdd_s vdd 10
+{device_lines()}
+* ---- the logic's side: the enables from sources through {R_SOURCE} ohm (the .control part
+* sets when they rise); clk_out held low; ck_* unloaded, as into the final deck's bridges
+Ven_rro en_rro_s 0 PWL(0 0 1 0)
+Ren_rro en_rro_s en_rro_l {R_SOURCE}
+Ven_cro en_cro_s 0 PWL(0 0 1 0)
+Ren_cro en_cro_s en_cro_l {R_SOURCE}
+Vout clk_out_s 0 0
+Rout clk_out_s clk_out_l {R_SOURCE}
+.save {' '.join(saves)}
+.options reltol=1e-3
+.tran {tstep} 30u 0 {tstep}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def final_deck(header: str, netlist: str, temp: float, vdda: float, vdd: float, k10: int,
+               coef: sm.Coefficients, raw: str, tstep: float, supply_order: bool = False) -> str:
+    """The final run's deck: the same device lines with the logic in d_cosim."""
+    hdr = set_conditions(header, temp, vdda, vdd)
+    vth = 0.5 * vdd
+    if supply_order:
+        # VDD from zero over 10 us; VDDA from zero over 10 us starting 5 us later; rst_n low
+        # through VDD's ramp, then high, low, high: released while VDDA is still rising.
+        t_vdd_up = SUPPLY_ORDER_RAMP
+        supplies = f"""* ---- supply order (design review R11, P3): VDD ramps from zero over 10 us, VDDA over
+* 10 us from 5 us later; both through 10 ohm
+Vvdda vdda_s 0 PWL(0 0 {SUPPLY_ORDER_DELAY} 0 {SUPPLY_ORDER_DELAY + SUPPLY_ORDER_RAMP} {{vdd}})
+Rvdda vdda_s vdda 10
+Vvdd vdd_s 0 PWL(0 0 {SUPPLY_ORDER_RAMP} {{dvdd}})
+Rvdd vdd_s vdd 10"""
+    else:
+        t_vdd_up = TRAMP
+        supplies = f"""* ---- supplies from zero through 10 ohm
+Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
+Rvdda vdda_s vdda 10
+Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
+Rvdd vdd_s vdd 10"""
+    t_up = t_vdd_up + T_RST[0]
     t_rst = [0.0, t_up, t_up + T_RST[1], t_up + T_RST[1] + T_RST[2]]
     rst_pwl = (f"0 0 {t_rst[1]} 0 {t_rst[1] + 50e-12} {vdd} {t_rst[2]} {vdd} {t_rst[2] + 50e-12} 0 "
                f"{t_rst[3]} 0 {t_rst[3] + 50e-12} {vdd}")
@@ -137,73 +429,33 @@ def deck(header: str, netlist: str, temp: float, vdda: float, vdd: float, k10: i
                      + [f"o_{b}" for b in N_BITS] + [f"o_{b}" for b in CODE_BITS])
     out_a = " ".join(["en_rro_l", "en_cro_l", "clk_out_l", "cal_done", "cal_fault"]
                      + [f"a_{b}" for b in N_BITS] + [f"a_{b}" for b in CODE_BITS])
-    saves = ["v(clk_hrro)", "v(clk_rro)", "v(clk_cro)", "v(en_cro_b)", "v(rst_a)", "v(clk_out)", "v(cal_done)",
-             "v(cal_fault)", "v(xa.vrail)", "i(vvdda)"]
-    if mode == "final":
-        saves += [f"v(a_{b})" for b in N_BITS + CODE_BITS]
-    tmax = 60e-6 if mode == "final" else 30e-6
-    if mode == "trim":
-        # Pause when the logic enables the RRO and CRO; from the HRRO period just before, find
-        # when the window opens; after TMEAS of counting, pull rst_n low (a reset in mid-
-        # calibration stops both rings, as the sequencer does before W_OFF), wait W_OFF HRRO
-        # cycles of rail recovery and measure fHRRO in the run-mode load over TRUN.
-        control = f"""
-stop when v(en_cro_b) > {vth}
-run
-let t_en = time[length(time)-1]
-let ts = t_en - 0.3u
-set tss = "$&ts"
-meas tran tha when v(clk_hrro)={vth} rise=1 td=$tss
-meas tran thb when v(clk_hrro)={vth} rise=31 td=$tss
-let thr = (thb - tha) / 30
-let t_rst = t_en + {w_on + 8} * thr + {TMEAS}
-let tstop = t_rst + {w_off} * thr + {TRUN}
-set trs = "$&t_rst"
-let t_rst2 = t_rst + 50p
-set trs2 = "$&t_rst2"
-alter @vrst[pwl] = [ {rst_pwl} $trs {vdd} $trs2 0 ]
-set tstops = "$&tstop"
-delete all
-stop when time > $tstops
-resume
-"""
-    else:
-        control = f"""
+    saves = ["v(ck_hrro)", "v(ck_rro)", "v(ck_cro)", "v(en_cro_l)", "v(en_cro_b)", "v(rst_a)",
+             "v(clk_out)", "v(cal_done)", "v(cal_fault)", "v(xa.vrail)", "i(vvdda)"]
+    saves += [f"v(a_{b})" for b in N_BITS + CODE_BITS]
+    tmax = 60e-6 + (SUPPLY_ORDER_DELAY + SUPPLY_ORDER_RAMP if supply_order else 0.0)
+    control = f"""
+set filetype=binary
 stop when v(cal_done) > {vth}
 run
 let t_cd = time[length(time)-1]
-let tstop = t_cd + 3.25u
+let tstop = t_cd + {FINAL_TAIL}
 set tstops = "$&tstop"
 delete all
 stop when time > $tstops
 resume
+write {raw} {' '.join(saves)}
 """
-    return f"""* Sactick whole circuit ({mode} run); benches/whole.py writes this deck
+    return f"""* Sactick whole circuit (final run); benches/whole.py writes this deck
 {hdr}
 * ---- leaf cells
 {netlist}
 * ---- analog top
 .include {os.path.join(ROOT, 'spice', 'sactick_analog.sp')}
-* ---- pin values of this run (the only lines, with .temp and the supply, that differ between runs)
+* ---- pin values of this run
 {pin_params(k10, coef)}
-* ---- supplies from zero through 10 ohm
-Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
-Rvdda vdda_s vdda 10
-Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
-Rvdd vdd_s vdd 10
-* ---- the analog top; each enable leaves the logic through a kit buffer on VDD
-Xa vdda 0 en_rro_b en_cro_b clk_rro clk_cro clk_hrro sactick_analog
-Xbuf_rro en_rro_b en_rro_l vdd 0 sg13g2_buf_1
-Xbuf_cro en_cro_b en_cro_l vdd 0 sg13g2_buf_1
-* each level shifter drives the root buffer of its clock tree (a kit buffer on VDD), whose
-* output is the clock the logic sees, through the bridge
-Xck_rro  ck_rro  clk_rro  vdd 0 sg13g2_buf_1
-Xck_cro  ck_cro  clk_cro  vdd 0 sg13g2_buf_1
-Xck_hrro ck_hrro clk_hrro vdd 0 sg13g2_buf_1
-Xw_out clk_out 0 cparasitic c=10f
-* clk_out leaves through a kit buffer on VDD into 10 fF
-Xbuf_out clk_out clk_out_l vdd 0 sg13g2_buf_1
-* ---- rst_n: low through the ramp, then high, low, high once both supplies are up (R4)
+{supplies}
+{device_lines()}
+* ---- rst_n: low through the ramp, then high, low, high once VDD is up (R4)
 Vrst rst_a 0 PWL({rst_pwl})
 {pins}
 * ---- bridges (thresholds at half of VDD; delays 1 ps, not the 1 ns default)
@@ -213,101 +465,188 @@ apin [{pin_a}] [{pin_d}] m_in
 acosim [d_hrro d_rro d_cro d_rst {pin_d}] [{out_d}] m_cosim
 .model m_cosim d_cosim(simulation="{COSIM_SO}")
 aout [{out_d}] [{out_a}] m_out
-.model m_out dac_bridge(out_low=0 out_high={vdd} out_undef={vth} t_rise=30p t_fall=30p)
+.model m_out dac_bridge(out_low=0 out_high={vdd} out_undef={vth} t_rise={T_EDGE} t_fall={T_EDGE})
 .save {' '.join(saves)}
 .options reltol=1e-3 xtrtol=7
-.tran {TSTEP} {tmax} 0 {TSTEP}
+.tran {tstep} {tmax} 0 {tstep}
 .control
-set filetype=binary
 {control}
-write {raw} {' '.join(saves)}
 .endc
 .end
 """
 
 
-def run_ngspice(path: str, folder: str) -> float:
-    t0 = time.time()
-    with open(path + ".log", "w") as log_f:
-        r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder,
-                           stdout=log_f, stderr=subprocess.STDOUT)
-    dt = time.time() - t0
+def start_ngspice(path: str, folder: str) -> subprocess.Popen:
+    log_f = open(path + ".log", "w")
+    return subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder,
+                            stdout=log_f, stderr=subprocess.STDOUT)
+
+
+def check_ngspice(proc: subprocess.Popen, path: str) -> None:
+    rc = proc.wait()
     text = open(path + ".log").read()
     bad = [ln for ln in text.splitlines()
            if re.search(r"\b(error|fatal|aborted|timestep too small)\b", ln, re.I)
            and "meas" not in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise SystemExit(f"whole: ngspice failed on {path} (exit {r.returncode}): "
-                         + "; ".join(bad[:3]))
-    return dt
+    if rc != 0 or bad:
+        raise SystemExit(f"whole: ngspice failed on {path} (exit {rc}): " + "; ".join(bad[:3]))
 
 
-def analyse_trim(raw: str, vdd: float, w_on: int) -> tuple[float, float, float, float]:
-    """(ratio, fHRRO in run mode, fRRO, fCRO) from a trim run's raw file."""
+def nth_edge_after(edges: np.ndarray, t0: float, n: int) -> float | None:
+    """The n-th edge (1-based) strictly after t0, or None."""
+    e = edges[edges > t0]
+    return float(e[n - 1]) if len(e) >= n else None
+
+
+def analyse_trim(raw: str, vdd: float, w_up: int, w_on: int, w_off: int,
+                 order: str = "cal_first") -> dict:
+    """A trim run's measures from its raw file, the HRRO edges counted again here; raises
+    ValueError when a window or edge is missing or an enable came elsewhere than the waits put
+    it."""
     d = ngraw.read_raw(raw)
     t = d["time"]
     vth = 0.5 * vdd
+    rail = d["v(xa.vrail)"]
+    eh = ngraw.rising_edges(t, d["v(ck_hrro)"], vth)
+    t_up = nth_edge_after(eh, TRAMP, w_up + 2)
     en = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)
-    rst = ngraw.falling_edges(t, d["v(rst_a)"], vth, 1e-9)
-    if len(en) == 0:
-        raise SystemExit("whole: the logic never enabled the RRO and CRO in a trim run")
-    t_en = en[0]
-    rst = rst[rst > t_en]
-    if len(rst) == 0:
-        raise SystemExit("whole: the trim run's reset after the window never came")
-    f_up = ngraw.frequency(t, d["v(clk_hrro)"], vth, t_en - 0.3e-6, t_en - 0.02e-6, 30)
-    t_win = t_en + (w_on + 8) / f_up
-    f_r = ngraw.frequency(t, d["v(clk_rro)"], vth, t_win, rst[0], 30)
-    f_c = ngraw.frequency(t, d["v(clk_cro)"], vth, t_win, rst[0], 3)
-    f_h = ngraw.frequency(t, d["v(clk_hrro)"], vth, t[-1] - TRUN, t[-1], 30)
-    return f_r / f_c, f_h, f_r, f_c
+    if t_up is None or len(en) == 0:
+        raise ValueError("no W_UP edge or no enable in the trim run")
+    t_en = float(en[0])
+    near = eh[(eh > t_up - 20e-9) & (eh < t_up + 20e-9)]
+    th = float(np.median(np.diff(near))) if len(near) > 2 else float("nan")
+    # the enable: on the W_UP edge (cal_first) or T_RUNMODE after it (run_first), plus the
+    # source's edge and the buffer's delay
+    late = t_en - (t_up + (T_RUNMODE if order == "run_first" else 0.0))
+    if not -0.5 * th < late < 0.5 * th + 200e-12:
+        raise ValueError(f"the enable came {late*1e9:.3f} ns off its place")
+    # calibration mode: the W_ON-th HRRO edge after the enable opens the window
+    t_win = nth_edge_after(eh, t_en, w_on)
+    if t_win is None:
+        raise ValueError("the run stopped before W_ON HRRO edges after the enable")
+    ec = ngraw.rising_edges(t, d["v(ck_cro)"], vth, t_win)
+    if len(ec) < N_CRO_PERIODS + 1:
+        raise ValueError(f"only {len(ec)} CRO edges after the window opened")
+    c = ec[:N_CRO_PERIODS + 1]
+    f_c = N_CRO_PERIODS / (c[-1] - c[0])
+    f_r = ngraw.frequency(t, d["v(ck_rro)"], vth, c[0], c[-1], 30)
+    cal_drift = ngraw.mean_over(t, rail, c[-2], c[-1]) - ngraw.mean_over(t, rail, c[0], c[1])
+    # run mode: from the W_UP edge to the enable (run_first), or from the W_OFF-th HRRO edge
+    # after the rings' stop over T_RUNMODE (cal_first)
+    if order == "run_first":
+        r0, r1 = t_up, t_en
+    else:
+        dis = ngraw.falling_edges(t, d["v(en_cro_b)"], vth, t_en)
+        if len(dis) == 0 or dis[0] < c[-1]:
+            raise ValueError("the rings were not stopped after the window")
+        r0 = nth_edge_after(eh, float(dis[0]), w_off)
+        if r0 is None or t[-1] < r0 + T_RUNMODE:
+            raise ValueError("the run stopped before the run-mode window ended")
+        r1 = r0 + T_RUNMODE
+    e_run = eh[(eh >= r0 - 1e-15) & (eh <= r1)]
+    if len(e_run) < 20:
+        raise ValueError("too few HRRO edges in the run-mode window")
+    f_h = (len(e_run) - 1) / (e_run[-1] - e_run[0])
+    w = 20 / f_h
+    run_drift = (ngraw.mean_over(t, rail, e_run[-1] - w, e_run[-1])
+                 - ngraw.mean_over(t, rail, e_run[0], e_run[0] + w))
+    return {"r": f_r / f_c, "f_h": f_h, "f_r": f_r, "f_c": f_c,
+            "run_drift_mv": run_drift * 1e3, "cal_drift_mv": cal_drift * 1e3,
+            "t_run": float(e_run[0]), "t_win": t_win, "sim_us": float(t[-1]) * 1e6}
 
 
-def analyse_final(raw: str, vdd: float) -> dict:
+def analyse_final(raw: str, vdd: float, w_on: int) -> dict:
+    """The final run's figures; every measure that fails leaves BAD in its figure."""
     d = ngraw.read_raw(raw)
     t = d["time"]
     vth = 0.5 * vdd
-    fig: dict = {"works": 0}
-    cd = ngraw.rising_edges(t, d["v(cal_done)"], vth)
-    up = ngraw.rising_edges(t, d["v(clk_out)"], vth)
-    dn = ngraw.falling_edges(t, d["v(clk_out)"], vth)
+    rail = d["v(xa.vrail)"]
+    fig: dict = {"works": 0, "err_pct": BAD, "err1_pct": BAD, "err2_pct": BAD, "err3_pct": BAD,
+                 "rail_win_mv": BAD, "rail_cal_drift_mv": BAD, "rail_err_mv": BAD,
+                 "rail_run_drift_mv": BAD, "idd_ua": BAD, "f_hrro_mhz": BAD, "f_out_khz": BAD,
+                 "duty_min_pct": BAD, "duty_max_pct": BAD, "hrro_mode_pct": BAD}
     fault = bool(np.max(d["v(cal_fault)"]) > vth)
     fig["cal_fault"] = int(fault)
     fig["n_count"] = int(sum((d[f"v(a_{b})"][-1] > vth) << (15 - i) for i, b in enumerate(N_BITS)))
     fig["code"] = int(sum((d[f"v(a_{b})"][-1] > vth) << (9 - i) for i, b in enumerate(CODE_BITS)))
-    if len(cd) == 0 or len(up) < 4:
-        log(f"cal_done edges {len(cd)}, clk_out rising edges {len(up)}: the run did not finish")
-        fig["err_pct"] = 100.0
-        return fig
-    e = up[up >= cd[0] - 1e-9][:4]
+    fig["final_sim_us"] = float(t[-1]) * 1e6
+    eh = ngraw.rising_edges(t, d["v(ck_hrro)"], vth)
+    ec = ngraw.rising_edges(t, d["v(ck_cro)"], vth)
+    en_up = ngraw.rising_edges(t, d["v(en_cro_l)"], vth)
+    en_dn = ngraw.falling_edges(t, d["v(en_cro_l)"], vth)
+
+    # ---- the count window and the settled calibration-mode rail
+    if len(en_up):
+        t_open = nth_edge_after(eh, en_up[0], w_on)
+        t_close = nth_edge_after(ec, t_open, 2 ** K_FINAL) if t_open is not None else None
+        stops = en_dn[en_dn > en_up[0]]
+        if t_close is not None and len(stops):
+            # the arithmetic phase: whole CRO periods from the window's close to the rings' stop;
+            # its last half is the settled calibration-mode rail, and the change between its
+            # last two quarters says how settled that is
+            ea = ec[(ec >= t_close) & (ec <= stops[0])]
+            if len(ea) >= 5:
+                h = (len(ea) - 1) // 2
+                q = max(h // 2, 1)
+                v_cal = ngraw.mean_over(t, rail, ea[-1 - h], ea[-1])
+                fig["rail_win_mv"] = float(abs(ngraw.mean_over(t, rail, t_open, t_close) - v_cal)
+                                           * 1e3)
+                fig["rail_cal_drift_mv"] = float(abs(ngraw.mean_over(t, rail, ea[-1 - q], ea[-1])
+                                                     - ngraw.mean_over(t, rail, ea[-1 - 2 * q],
+                                                                       ea[-1 - q])) * 1e3)
+                log(f"  count window {t_open*1e6:.3f}..{t_close*1e6:.3f} us, arithmetic phase "
+                    f"{len(ea) - 1} CRO periods to the stop at {stops[0]*1e6:.3f} us")
+    if fig["rail_win_mv"] == BAD:
+        log("no count window or no arithmetic phase found: rail_win_mv = 999")
+
+    # ---- the output periods
+    cd = ngraw.rising_edges(t, d["v(cal_done)"], vth)
+    up = ngraw.rising_edges(t, d["v(clk_out)"], vth)
+    dn = ngraw.falling_edges(t, d["v(clk_out)"], vth)
+    e = up[up >= cd[0] - 1e-9][:4] if len(cd) else up[:0]
     if len(e) < 4:
-        fig["err_pct"] = 100.0
+        log(f"cal_done edges {len(cd)}, clk_out rising edges after it {len(e)}: the run did "
+            "not finish")
         return fig
     periods = np.diff(e)
-    errs = np.abs(1.0 / periods / sm.F_TARGET_HZ - 1.0) * 100.0
+    errs = (1.0 / periods / sm.F_TARGET_HZ - 1.0) * 100.0
+    for i, x in enumerate(errs):
+        fig[f"err{i + 1}_pct"] = float(x)
+    fig["err_pct"] = float(np.max(np.abs(errs)))
     duties = []
     for a, b in zip(e[:-1], e[1:]):
         f = dn[(dn > a) & (dn < b)]
         duties.append((f[0] - a) / (b - a) * 100.0 if len(f) else 0.0)
-    fig["err_pct"] = float(np.max(errs))
     fig["f_out_khz"] = float(3.0 / (e[-1] - e[0]) / 1e3)
     fig["duty_min_pct"] = float(min(duties))
     fig["duty_max_pct"] = float(max(duties))
     fig["idd_ua"] = float(-ngraw.mean_over(t, d["i(vvdda)"], e[0], e[-1]) * 1e6)
-    f_run = ngraw.frequency(t, d["v(clk_hrro)"], vth, e[0], e[-1], 50)
-    en = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)
-    if len(en):
-        f_up = ngraw.frequency(t, d["v(clk_hrro)"], vth, en[0] - 0.4e-6, en[0] - 0.02e-6, 50)
-        fig["hrro_mode_pct"] = float((f_up / f_run - 1.0) * 100.0)
+    f_run = ngraw.frequency(t, d["v(ck_hrro)"], vth, e[0], e[-1], 50)
     fig["f_hrro_mhz"] = float(f_run / 1e6)
-    # Rail at the first output edge against its settled value, each averaged over 20 HRRO periods.
+    en_l = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)
+    if len(en_l):
+        try:
+            f_up = ngraw.frequency(t, d["v(ck_hrro)"], vth, en_l[0] - 0.4e-6, en_l[0] - 0.02e-6, 50)
+            fig["hrro_mode_pct"] = float((f_up / f_run - 1.0) * 100.0)
+        except ValueError as exc:
+            log(f"hrro_mode_pct not measured: {exc}")
+    # Rail at the first output edge (20 HRRO periods about it) against the settled run-mode
+    # rail: the mean over the last 0.5 us of the run; rail_run_drift_mv is its change from the
+    # 0.5 us before, which shows whether it is settled.
     w = 20.0 / f_run
-    v0 = ngraw.mean_over(t, d["v(xa.vrail)"], e[0] - w / 2, e[0] + w / 2)
-    v1 = ngraw.mean_over(t, d["v(xa.vrail)"], t[-1] - w, t[-1])
+    v0 = ngraw.mean_over(t, rail, e[0] - w / 2, e[0] + w / 2)
+    v1 = ngraw.mean_over(t, rail, t[-1] - 0.5e-6, t[-1])
+    v2 = ngraw.mean_over(t, rail, t[-1] - 1.0e-6, t[-1] - 0.5e-6)
     fig["rail_err_mv"] = float(abs(v0 - v1) * 1e3)
-    fig["works"] = int(all(x <= 5.0 for x in errs) and all(40.0 <= x <= 60.0 for x in duties)
+    fig["rail_run_drift_mv"] = float(abs(v1 - v2) * 1e3)
+    fig["works"] = int(all(abs(x) <= 5.0 for x in errs) and all(40.0 <= x <= 60.0 for x in duties)
                        and not fault)
     return fig
+
+
+def print_figures(fig: dict) -> None:
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
 
 
 def main() -> int:
@@ -315,8 +654,7 @@ def main() -> int:
     inside = "SIGNOFF_HEADER" in os.environ
     if inside:
         header = open(os.environ["SIGNOFF_HEADER"]).read()
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        netlist = open(netlist_path).read()
+        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
         folder = os.environ["SIGNOFF_DIR"]
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdda = float(os.environ["SIGNOFF_VDD"])
@@ -326,56 +664,102 @@ def main() -> int:
         temp = float(os.environ.get("SACTICK_TEMP", "27"))
         header = own_header(temp)
         netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
-        folder = os.path.join(ROOT, "build", "run", "whole")
+        folder = os.environ.get("SACTICK_OUT", os.path.join(ROOT, "build", "run", "whole"))
         os.makedirs(folder, exist_ok=True)
         own_spiceinit(folder)
         vdda = vdd = 1.2
         corner = "tt (make run)"
     if not os.path.exists(COSIM_SO):
         raise SystemExit(f"whole: {COSIM_SO} is missing: build it with `make cosim`")
-    w_on = rtl_param("W_ON")
-    w_off = rtl_param("W_OFF")
-    log(f"corner {corner}, {temp} C, VDDA {vdda} V, VDD {vdd} V; folder {folder}")
+    w_up, w_on, w_off = rtl_param("W_UP"), rtl_param("W_ON"), rtl_param("W_OFF")
+    tstep = tstep_max()
+    supply_order = os.environ.get("SACTICK_SUPPLY_ORDER", "") not in ("", "0")
+    jobs = max(1, int(os.environ.get("SACTICK_TRIM_JOBS", "1")))
+    order = os.environ.get("SACTICK_TRIM_ORDER", "cal_first")
+    if order not in ("cal_first", "run_first"):
+        raise SystemExit(f"whole: SACTICK_TRIM_ORDER must be cal_first or run_first, not {order}")
+    keep = bool(os.environ.get("SACTICK_KEEP_RAW"))
+    log(f"corner {corner}, {temp} C, VDDA {vdda} V, VDD {vdd} V; waits W_UP {w_up}, W_ON {w_on}, "
+        f"W_OFF {w_off} HRRO cycles; trim order {order}; time step {tstep*1e12:.0f} ps; "
+        f"{'supply order; ' if supply_order else ''}folder {folder}")
+    print(f"tstep_ps = {tstep*1e12:.6g}")
 
-    # ---- production trim, emulated
-    trim_coef = sm.Coefficients(0, 0, 256 << 8)
-    ns, fs = [], []
+    # ---- production trim, emulated on the analog top alone
+    fig: dict = {}
+    runs = []
     for i, tt in enumerate(TRIM_TEMPS):
         path = os.path.join(folder, f"trim{i}.sp")
         raw = os.path.join(folder, f"trim{i}.raw")
-        open(path, "w").write(deck(header, netlist, tt, TRIM_VDD, TRIM_VDD, 0, trim_coef, "trim",
-                                   raw, w_on, w_off))
-        log(f"trim run at {tt:g} C ...")
-        dt = run_ngspice(path, folder)
-        r, f_h, f_r, f_c = analyse_trim(raw, TRIM_VDD, w_on)
-        if not os.environ.get("SACTICK_KEEP_RAW"):
-            os.remove(raw)
-        n = sm.n_from_ratio(r)
-        ns.append(n)
-        fs.append(f_h)
-        log(f"  {dt:.0f} s: fRRO {f_r/1e6:.3f} MHz, fCRO {f_c/1e6:.4f} MHz, R {r:.5f}, N {n}, "
-            f"fHRRO {f_h/1e6:.3f} MHz")
-        print(f"trim_n_{i} = {n}")
-        print(f"trim_fhrro_mhz_{i} = {f_h/1e6:.6f}")
-    coef = sm.trim(ns, fs)
+        open(path, "w").write(trim_deck(header, netlist, tt, TRIM_VDD, raw, w_up, w_on, tstep,
+                                        w_off, order))
+        runs.append((i, tt, path, raw))
+    ns, fs, trim_ok = [], [], True
+    pending = list(runs)
+    while pending:
+        batch, pending = pending[:jobs], pending[jobs:]
+        started = []
+        for i, tt, path, raw in batch:
+            log(f"trim run at {tt:g} C ...")
+            started.append((i, tt, path, raw, time.time(), start_ngspice(path, os.path.dirname(path))))
+        for i, tt, path, raw, t0, proc in started:
+            check_ngspice(proc, path)
+            dt = time.time() - t0
+            print(f"trim_s_{i} = {dt:.1f}")
+            try:
+                m = analyse_trim(raw, TRIM_VDD, w_up, w_on, w_off, order)
+            except ValueError as exc:
+                log(f"  trim run at {tt:g} C failed its measure: {exc}")
+                print(f"trim_n_{i} = {BAD:g}\ntrim_fhrro_mhz_{i} = {BAD:g}")
+                trim_ok = False
+                continue
+            finally:
+                if not keep and os.path.exists(raw):
+                    os.remove(raw)
+            n = sm.n_from_ratio(m["r"])
+            ns.append(n)
+            fs.append(m["f_h"])
+            log(f"  {tt:g} C, {dt:.0f} s wall, {m['sim_us']:.3f} us simulated: fHRRO "
+                f"{m['f_h']/1e6:.3f} MHz in run mode ({T_RUNMODE*1e6:.2f} us from "
+                f"{m['t_run']*1e6:.3f} us; rail drift {m['run_drift_mv']:+.3f} mV); fRRO "
+                f"{m['f_r']/1e6:.3f} MHz, fCRO {m['f_c']/1e6:.4f} MHz, R {m['r']:.5f}, N {n} "
+                f"(window from {m['t_win']*1e6:.3f} us; rail drift {m['cal_drift_mv']:+.3f} mV)")
+            print(f"trim_n_{i} = {n}\ntrim_r_{i} = {m['r']:.7f}\n"
+                  f"trim_fhrro_mhz_{i} = {m['f_h']/1e6:.6f}\n"
+                  f"trim_run_drift_mv_{i} = {m['run_drift_mv']:.4f}\n"
+                  f"trim_cal_drift_mv_{i} = {m['cal_drift_mv']:.4f}\n"
+                  f"trim_sim_us_{i} = {m['sim_us']:.4f}", flush=True)
+    try:
+        coef = sm.trim(ns, fs) if trim_ok else None
+    except ValueError as exc:
+        log(f"trim fit failed: {exc}")
+        coef = None
+    if coef is None:
+        print_figures({"works": 0, "err_pct": BAD, "rail_win_mv": BAD, "rail_err_mv": BAD})
+        print(f"sim_s = {time.time() - t_start:.1f}")
+        return 0
     log(f"coefficients c2 = {coef.c2}, c1 = {coef.c1}, c0 = {coef.c0} (raw pin values)")
     print(f"c2 = {coef.c2}\nc1 = {coef.c1}\nc0 = {coef.c0}")
 
     # ---- final run at the row's conditions, k = 6
     path = os.path.join(folder, "final.sp")
     raw = os.path.join(folder, "final.raw")
-    open(path, "w").write(deck(header, netlist, temp, vdda, vdd, 0, coef, "final", raw, w_on, w_off))
+    open(path, "w").write(final_deck(header, netlist, temp, vdda, vdd, 0, coef, raw, tstep,
+                                     supply_order))
     log(f"final run at {temp:g} C, k = {K_FINAL} ...")
-    dt = run_ngspice(path, folder)
-    fig = analyse_final(raw, vdd)
-    if not os.environ.get("SACTICK_KEEP_RAW"):
+    t0 = time.time()
+    check_ngspice(start_ngspice(path, folder), path)
+    dt = time.time() - t0
+    fig = analyse_final(raw, vdd, w_on)
+    if not keep:
         os.remove(raw)
     code_model, _ = sm.poly_eval(coef, fig["n_count"])
-    log(f"  {dt:.0f} s: n_count {fig['n_count']}, code {fig['code']} (arithmetic of the model on "
-        f"that count: {code_model}), works {fig['works']}, error {fig['err_pct']:.3f} %")
     fig["code_check"] = int(code_model == fig["code"])
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    fig["final_s"] = round(dt, 1)
+    log(f"  {dt:.0f} s wall, {fig['final_sim_us']:.3f} us simulated: n_count {fig['n_count']}, "
+        f"code {fig['code']} (the model's arithmetic on that count: {code_model}), works "
+        f"{fig['works']}, error {fig['err_pct']:.3f} %, rail_win_mv {fig['rail_win_mv']:.3f}, "
+        f"rail_err_mv {fig['rail_err_mv']:.3f}")
+    print_figures(fig)
     print(f"sim_s = {time.time() - t_start:.1f}")
     return 0
 

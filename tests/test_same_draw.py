@@ -1,18 +1,17 @@
 """Design review R7: the trim runs and the final run of the whole bench see one mismatch draw.
 
-The whole bench (benches/whole.py) writes one deck text for its three trim runs and its final
-run, differing only in temperature, supply and pin values, and runs them as separate ngspice
-runs with one seed. This test writes a trim deck (-25 C, trim pins) and a final deck (85 C,
-other pins) with the kit's mismatch models and one seed, and prints the drawn threshold shift
-(delvto) of devices in each ring: the two must be equal, and a run with another seed must
-differ, which shows that the printed value is a live draw.
+The whole bench (benches/whole.py) writes two kinds of deck: a trim deck (the analog top alone,
+its enables from sources) and the final deck (the same device lines with the logic in d_cosim).
+Both hold the kit devices in one order (whole.device_lines), so one seed must draw the same
+values in both. This test writes a trim deck (-25 C) and a final deck (85 C, 1.14 V, other pins)
+with the kit's mismatch models and one seed, and prints the drawn threshold shift (delvto) of
+stage devices in each ring and of every device of the six kit buffers: the two must be equal. A
+final deck with another seed must differ, which shows that the printed value is a live draw.
 """
 import os
 import re
 import subprocess
 import sys
-
-import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -20,8 +19,12 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import sactick_model as sm  # noqa: E402
 import whole  # noqa: E402
 
+BUFFERS = ("xbuf_rro", "xbuf_cro", "xck_rro", "xck_cro", "xck_hrro", "xbuf_out")
+
+
 def ring_devices() -> list[str]:
-    """The first two stage MOS instances of each ring (not its enable path), as ngspice names them inside the analog top."""
+    """The first two stage MOS instances of each ring (not its enable path), as ngspice names
+    them inside the analog top."""
     names = []
     for ring, inst in (("hrro", "xhrro"), ("rro", "xrro"), ("cro", "xcro")):
         text = open(os.path.join(ROOT, "spice", f"{ring}.sp")).read()
@@ -33,10 +36,20 @@ def ring_devices() -> list[str]:
     return names
 
 
+def buffer_devices() -> list[str]:
+    """Every MOS of the kit's sg13g2_buf_1 in each of the bench's six kit buffers."""
+    lib = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                            "spice", "sg13g2_stdcell.spice")).read()
+    body = re.search(r"(?ims)^\.subckt sg13g2_buf_1 .*?^\.ends", lib).group(0)
+    mos = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(n|p)mos", body)
+    assert len(mos) >= 3, "sg13g2_buf_1 not read"
+    return [f"n.{b}.{m.lower()}.nsg13_lv_{kind}mos" for b in BUFFERS for m, kind in mos]
+
+
 def drawn(tmp_path, name: str, text: str) -> dict[str, float]:
-    devices = ring_devices()
+    devices = ring_devices() + buffer_devices()
     control = "\n".join(["op"] + [f"print @{d}[delvto]" for d in devices])
-    text = re.sub(r"(?s)\.control.*?\.endc", f".control\n{control}\n.endc", text)
+    text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{control}\n.endc", text)
     text = re.sub(r"(?m)^\.tran .*$", "", text)
     path = tmp_path / name
     path.write_text(text)
@@ -54,20 +67,20 @@ def drawn(tmp_path, name: str, text: str) -> dict[str, float]:
 
 def test_trim_and_final_run_draw_alike(tmp_path):
     netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
-    trim_coef = sm.Coefficients(0, 0, 256 << 8)
     run_coef = sm.Coefficients(123456, -654321, 300 << 8)
-    common = dict(netlist=netlist, raw="x.raw", w_on=whole.rtl_param("W_ON"), w_off=whole.rtl_param("W_OFF"))
-    trim = whole.deck(whole.own_header(27.0, seed=11), temp=-25.0, vdda=1.2, vdd=1.2, k10=0, coef=trim_coef,
-                      mode="trim", **common)
-    final = whole.deck(whole.own_header(27.0, seed=11), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
-                       mode="final", **common)
-    other = whole.deck(whole.own_header(27.0, seed=12), temp=85.0, vdda=1.14, vdd=1.14, k10=0, coef=run_coef,
-                       mode="final", **common)
+    tstep = whole.tstep_max()
+    trim = whole.trim_deck(whole.own_header(27.0, seed=11), netlist, temp=-25.0, vdd=1.2,
+                           raw="x.raw", w_up=whole.rtl_param("W_UP"), w_on=whole.rtl_param("W_ON"),
+                           tstep=tstep)
+    final = whole.final_deck(whole.own_header(27.0, seed=11), netlist, temp=85.0, vdda=1.14,
+                             vdd=1.14, k10=0, coef=run_coef, raw="x.raw", tstep=tstep)
+    other = whole.final_deck(whole.own_header(27.0, seed=12), netlist, temp=85.0, vdda=1.14,
+                             vdd=1.14, k10=0, coef=run_coef, raw="x.raw", tstep=tstep)
     a = drawn(tmp_path, "trim.sp", trim)
     b = drawn(tmp_path, "final.sp", final)
     c = drawn(tmp_path, "other.sp", other)
-    print("seed 11, trim deck :", a)
-    print("seed 11, final deck:", b)
-    print("seed 12, final deck:", c)
+    for d in a:
+        print(f"{d:45s} seed 11 trim {a[d]:+.6e}  final {b[d]:+.6e}  seed 12 final {c[d]:+.6e}")
     assert a == b
-    assert any(abs(a[d] - c[d]) > 1e-6 for d in a)
+    for group in (ring_devices(), buffer_devices()):
+        assert any(abs(a[d] - c[d]) > 1e-6 for d in group)
