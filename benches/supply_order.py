@@ -3,7 +3,7 @@
 `make supply-order`, recorded, not in CI).
 
 At ss_cold and ff_cold, through `signoff sim signoff/sactick.toml whole --corner C --samples 0
---out build/supply_order/C` with SACTICK_SUPPLY_ORDER=1: the trim as usual, then a final run
+--at temp=-25 --out build/supply_order/C` with SACTICK_SUPPLY_ORDER=1: the trim as usual, then a final run
 with the specification's 10 us ramp from zero, VDDA rising 5 us after VDD, and rst_n released
 (its high-low-high sequence ending) while VDDA is still rising. Judged by err_pct <= 2.0 %
 (acc_corners' limit), printed with works. The two corners run one after the other unless
@@ -19,6 +19,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("ss_cold", "ff_cold")
+TEMP = "-25"        # the two corners' own temperature: without --at, signoff sim adds the
+                    # 0 and 85 C points that tt's rows name, three runs at once
 LIMIT_PCT = 2.0
 
 
@@ -26,7 +28,7 @@ def start(corner: str) -> tuple[subprocess.Popen, str]:
     out = os.path.join("build", "supply_order", corner)
     env = dict(os.environ, SACTICK_SUPPLY_ORDER="1")
     cmd = ["signoff", "sim", "signoff/sactick.toml", "whole", "--corner", corner, "--samples", "0",
-           "--out", out]
+           "--at", f"temp={TEMP}", "--out", out]
     log = open(os.path.join(ROOT, "build", "supply_order", f"{corner}.log"), "w")
     return subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT), out
 

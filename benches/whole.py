@@ -13,19 +13,26 @@ Trim runs (design review V1, V2; architecture, Numbers): the analog top alone, n
 d_cosim, no bridges, no reset sequence. The supplies ramp from zero through 10 ohm; the enables
 come from PWL sources through 1 kohm into the same kit buffers the logic drives. The run
 measures what production reads, each on a rail that has had the product's wait since the step
-before it, the waits counted in the HRRO clock (the logic's ck_hrro) as the sequencer counts them:
-  - run mode (HRRO alone; RRO and CRO stopped): W_UP + 2 HRRO edges after the ramp (the reset
-    synchroniser's two and W_UP), then fHRRO over T_RUNMODE (production counts clk_out over many
-    output periods);
-  - calibration mode: the enables rise at the end of that window; W_ON HRRO edges after the
-    enable the window opens, and R = fRRO / fCRO is measured over N_CRO_PERIODS CRO periods
-    from the first CRO edge in it (what a k = 10 count gives within one count:
-    N = round(1024 R)).
-Run mode comes first: it needs no W_OFF, so it costs the least simulated time. The .control part
-runs the transient in short legs and counts the HRRO edges that have passed to place the enable
-(and to stop), and the Python analysis counts them again on the raw file and checks that the
-enable came where it should. Each trim run prints the rail's drift over each measurement window
-(windowed means at its start and end) and its wall seconds.
+before it, the waits counted in the HRRO clock (the logic's ck_hrro) as the sequencer counts them
+(W_UP from the ramp's end, plus the reset synchroniser's two edges):
+  - calibration mode: the enables rise on the (W_UP + 2)-th HRRO edge after the ramp; W_ON HRRO
+    edges after the enable the window opens, and R = fRRO / fCRO is measured over N_CRO_PERIODS
+    CRO periods from the first CRO edge in it (what a k = 10 count gives within one count:
+    N = round(1024 R));
+  - run mode (HRRO alone; RRO and CRO stopped): the enables fall right after that window; W_OFF
+    HRRO edges later, fHRRO over T_RUNMODE (production counts clk_out over many output periods).
+This order (SACTICK_TRIM_ORDER=cal_first, the default) measures each quantity exactly where the
+product's waits put the chip's own count window and first output period, so each is settled
+whenever the product's waits are. The other order (run_first: fHRRO right after W_UP, then the
+enable, W_ON and R) saves W_OFF of simulated time, but its fHRRO is settled only if W_UP alone
+covers the rail's start-up, which the product does not need (W_UP + W_ON does): at tt with
+W_UP = 256 its run-mode rail drifted 16.5 mV over the window at -25 C, fHRRO read 7 % high and
+the final run's error was 3.5 %; cal_first at the same point read fHRRO to 0.07 % of the step-1
+figure with 0.34 mV of drift.
+The .control part runs the transient in short legs and counts the HRRO edges that have passed to
+place the enable (and to stop), and the Python analysis counts them again on the raw file and
+checks that the enable came where it should. Each trim run prints the rail's drift over each
+measurement window (windowed means at its start and end) and its wall seconds.
 
 Final run: the whole circuit with the logic in d_cosim through Verilator, rst_n low through the
 ramp, then high, low, high; k = 6, the trimmed coefficients; calibration and three output
@@ -198,7 +205,9 @@ let tnow = time[nn-1]"""
 def control_place_edge(k: int, out: str) -> str:
     """ngspice .control lines: run in legs until just before the k-th rising edge of ck_hrro
     after the time in vector `after`, each leg ending short of it by the local period (from the
-    last 8 edges); with at most 6 edges to go, `out` = that edge's time from the local period."""
+    last 8 edges), the last leg half a period after the edge before it; then `out` = that edge's
+    time, one local period after the last edge. The HRRO's period may still fall by a percent an
+    edge there (ss_cold, W_UP = 256), so no longer extrapolation is used."""
     return f"""let found = 0
 set sts = "$&after"
 delete all
@@ -220,11 +229,15 @@ while found eq 0
     meas tran tkl when v(ck_hrro)=$&vth rise=$&kl td=$&after
     let tper = (tla - tkl) / 8
     let rem = {k} - nedg
-    if rem le 6
+    if rem le 1
       let {out} = tla + rem * tper
       let found = 1
     else
-      let tstop = tla + 0.6 * (rem - 3) * tper
+      if rem le 4
+        let tstop = tla + (rem - 0.5) * tper
+      else
+        let tstop = tla + 0.6 * (rem - 2) * tper
+      end
     end
   end
   if found eq 0
@@ -237,7 +250,8 @@ end
 if {out} lt tnow
   echo "trim: the edge was passed before it was placed"
   let {out} = tnow
-end"""
+end
+echo placed edge {k} at $&{out} s, local period $&tper s, after leg $&legs"""
 
 
 def control_cro_window(w_on: int) -> str:

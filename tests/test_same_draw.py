@@ -71,7 +71,7 @@ def test_trim_and_final_run_draw_alike(tmp_path):
     tstep = whole.tstep_max()
     trim = whole.trim_deck(whole.own_header(27.0, seed=11), netlist, temp=-25.0, vdd=1.2,
                            raw="x.raw", w_up=whole.rtl_param("W_UP"), w_on=whole.rtl_param("W_ON"),
-                           tstep=tstep)
+                           tstep=tstep, w_off=whole.rtl_param("W_OFF"))
     final = whole.final_deck(whole.own_header(27.0, seed=11), netlist, temp=85.0, vdda=1.14,
                              vdd=1.14, k10=0, coef=run_coef, raw="x.raw", tstep=tstep)
     other = whole.final_deck(whole.own_header(27.0, seed=12), netlist, temp=85.0, vdda=1.14,
@@ -84,3 +84,18 @@ def test_trim_and_final_run_draw_alike(tmp_path):
     assert a == b
     for group in (ring_devices(), buffer_devices()):
         assert any(abs(a[d] - c[d]) > 1e-6 for d in group)
+
+
+def test_trim_and_final_decks_list_the_same_kit_devices_in_order():
+    """Every subcircuit instance (the analog top, the kit buffers, the load) of the final deck
+    stands in the trim deck, in the same order, and neither deck has another."""
+    netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
+    tstep = whole.tstep_max()
+    trim = whole.trim_deck(whole.own_header(27.0), netlist, temp=50.0, vdd=1.2, raw="x.raw",
+                           w_up=300, w_on=500, tstep=tstep, w_off=500)
+    final = whole.final_deck(whole.own_header(27.0), netlist, temp=27.0, vdda=1.2, vdd=1.2,
+                             k10=0, coef=sm.Coefficients(0, 0, 256 << 8), raw="x.raw",
+                             tstep=tstep, supply_order=True)
+    inst = [re.findall(r"(?im)^x.*$", d) for d in (trim, final)]
+    assert inst[0] == inst[1]
+    assert [ln.split()[0].lower() for ln in inst[0]][:1] == ["xa"] and len(inst[0]) == 8
