@@ -25,10 +25,11 @@ This order (SACTICK_TRIM_ORDER=cal_first, the default) measures each quantity ex
 product's waits put the chip's own count window and first output period, so each is settled
 whenever the product's waits are. The other order (run_first: fHRRO right after W_UP, then the
 enable, W_ON and R) saves W_OFF of simulated time, but its fHRRO is settled only if W_UP alone
-covers the rail's start-up, which the product does not need (W_UP + W_ON does): at tt with
-W_UP = 256 its run-mode rail drifted 16.5 mV over the window at -25 C, fHRRO read 7 % high and
-the final run's error was 3.5 %; cal_first at the same point read fHRRO to 0.07 % of the step-1
-figure with 0.34 mV of drift.
+covers the rail's start-up, which the product does not need (W_UP + W_ON does). Measured
+(schematic, `signoff sim signoff/sactick.toml whole --corner tt --at temp=27 --samples 0`, the
+waits 256/384/384): run_first read fHRRO 335.12, 303.94, 293.47 MHz at -25, 50, 125 C with the
+rail drifting -16.5, -4.9, -1.1 mV over the run-mode window, and the final run's error was
+3.53 %; cal_first read 313.12, 296.12, 292.34 MHz with -0.34, -0.28, -0.28 mV, and 0.137 %.
 The .control part runs the transient in short legs and counts the HRRO edges that have passed to
 place the enable (and to stop), and the Python analysis counts them again on the raw file and
 checks that the enable came where it should. Each trim run prints the rail's drift over each
