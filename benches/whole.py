@@ -142,6 +142,21 @@ def own_header(corner_temp: float, seed: int | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
+DRAWN = ("rro", "hrro", "cro", "lvlshift")
+
+
+def own_netlist() -> str:
+    """The leaf cells for runs outside signoff: bias and ldo as schematics, the drawn cells as
+    their extracted netlists (build/extracted/CELL.spice, written by `make extract`)."""
+    lines = [f".include {os.path.join(ROOT, 'spice', c + '.sp')}" for c in ("bias", "ldo")]
+    for c in DRAWN:
+        path = os.path.join(ROOT, "build", "extracted", c + ".spice")
+        if not os.path.exists(path):
+            raise SystemExit(f"whole: {path} is missing: run `make extract`")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
 def own_spiceinit(folder: str) -> None:
     osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
@@ -296,6 +311,22 @@ while found eq 0
 end"""
 
 
+def trim_supplies(order: str) -> str:
+    """The trim deck's supplies: from zero through 10 ohm, or (op_start) at their value from the
+    operating point on, through the same 10 ohm."""
+    if order == "op_start":
+        return """* ---- supplies at their value from the operating point on, through 10 ohm (no power-up)
+Vvdda vdda_s 0 {vdd}
+Rvdda vdda_s vdda 10
+Vvdd vdd_s 0 {dvdd}
+Rvdd vdd_s vdd 10"""
+    return f"""* ---- supplies from zero through 10 ohm
+Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
+Rvdda vdda_s vdda 10
+Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
+Rvdd vdd_s vdd 10"""
+
+
 def trim_deck(header: str, netlist: str, temp: float, vdd: float, raw: str,
               w_up: int, w_on: int, tstep: float, w_off: int | None = None,
               order: str = "cal_first") -> str:
@@ -311,14 +342,14 @@ def trim_deck(header: str, netlist: str, temp: float, vdd: float, raw: str,
     head = f"""
 set filetype=binary
 let vth = {vth}
-let after = {TRAMP}
+let after = {0.0 if order == "op_start" else TRAMP}
 let tper = 3n
 let tev = 0
 let legs = 0
 stop when time > 1p
 run
-{control_place_edge(w_up + 2, 'tev')}"""
-    if order == "run_first":
+{control_place_edge(w_on if order == "op_start" else w_up + 2, 'tev')}"""
+    if order in ("run_first", "op_start"):
         control = f"""{head}
 let ten = tev + {T_RUNMODE}
 let ten2 = ten + {T_EDGE}
@@ -387,11 +418,7 @@ write {raw} {' '.join(saves)}
 {netlist}
 * ---- analog top
 .include {os.path.join(ROOT, 'spice', 'sactick_analog.sp')}
-* ---- supplies from zero through 10 ohm
-Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
-Rvdda vdda_s vdda 10
-Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
-Rvdd vdd_s vdd 10
+{trim_supplies(order)}
 {device_lines()}
 * ---- the logic's side: the enables from sources through {R_SOURCE} ohm (the .control part
 * sets when they rise); clk_out held low; ck_* unloaded, as into the final deck's bridges
@@ -523,7 +550,10 @@ def analyse_trim(raw: str, vdd: float, w_up: int, w_on: int, w_off: int,
     vth = 0.5 * vdd
     rail = d["v(xa.vrail)"]
     eh = ngraw.rising_edges(t, d["v(ck_hrro)"], vth)
-    t_up = nth_edge_after(eh, TRAMP, w_up + 2)
+    if order == "op_start":
+        t_up = nth_edge_after(eh, 0.0, w_on)
+    else:
+        t_up = nth_edge_after(eh, TRAMP, w_up + 2)
     en = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)
     if t_up is None or len(en) == 0:
         raise ValueError("no W_UP edge or no enable in the trim run")
@@ -532,7 +562,7 @@ def analyse_trim(raw: str, vdd: float, w_up: int, w_on: int, w_off: int,
     th = float(np.median(np.diff(near))) if len(near) > 2 else float("nan")
     # the enable: on the W_UP edge (cal_first) or T_RUNMODE after it (run_first), plus the
     # source's edge and the buffer's delay
-    late = t_en - (t_up + (T_RUNMODE if order == "run_first" else 0.0))
+    late = t_en - (t_up + (0.0 if order == "cal_first" else T_RUNMODE))
     if not -0.5 * th < late < 0.5 * th + 200e-12:
         raise ValueError(f"the enable came {late*1e9:.3f} ns off its place")
     # calibration mode: the W_ON-th HRRO edge after the enable opens the window
@@ -548,7 +578,7 @@ def analyse_trim(raw: str, vdd: float, w_up: int, w_on: int, w_off: int,
     cal_drift = ngraw.mean_over(t, rail, c[-2], c[-1]) - ngraw.mean_over(t, rail, c[0], c[1])
     # run mode: from the W_UP edge to the enable (run_first), or from the W_OFF-th HRRO edge
     # after the rings' stop over T_RUNMODE (cal_first)
-    if order == "run_first":
+    if order in ("run_first", "op_start"):
         r0, r1 = t_up, t_en
     else:
         dis = ngraw.falling_edges(t, d["v(en_cro_b)"], vth, t_en)
@@ -678,7 +708,7 @@ def main() -> int:
     else:
         temp = float(os.environ.get("SACTICK_TEMP", "27"))
         header = own_header(temp)
-        netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
+        netlist = own_netlist()
         folder = os.environ.get("SACTICK_OUT", os.path.join(ROOT, "build", "run", "whole"))
         os.makedirs(folder, exist_ok=True)
         own_spiceinit(folder)
@@ -690,9 +720,10 @@ def main() -> int:
     tstep = tstep_max()
     supply_order = os.environ.get("SACTICK_SUPPLY_ORDER", "") not in ("", "0")
     jobs = max(1, int(os.environ.get("SACTICK_TRIM_JOBS", "1")))
-    order = os.environ.get("SACTICK_TRIM_ORDER", "cal_first")
-    if order not in ("cal_first", "run_first"):
-        raise SystemExit(f"whole: SACTICK_TRIM_ORDER must be cal_first or run_first, not {order}")
+    order = os.environ.get("SACTICK_TRIM_ORDER", "op_start")
+    if order not in ("op_start", "cal_first", "run_first"):
+        raise SystemExit(f"whole: SACTICK_TRIM_ORDER must be op_start, cal_first or run_first, "
+                         f"not {order}")
     keep = bool(os.environ.get("SACTICK_KEEP_RAW"))
     log(f"corner {corner}, {temp} C, VDDA {vdda} V, VDD {vdd} V; waits W_UP {w_up}, W_ON {w_on}, "
         f"W_OFF {w_off} HRRO cycles; trim order {order}; time step {tstep*1e12:.0f} ps; "

@@ -5,7 +5,7 @@ its enables from sources) and the final deck (the same device lines with the log
 Both hold the kit devices in one order (whole.device_lines), so one seed must draw the same
 values in both. This test writes a trim deck (-25 C) and a final deck (85 C, 1.14 V, other pins)
 with the kit's mismatch models and one seed, and prints the drawn threshold shift (delvto) of
-stage devices in each ring and of every device of the six kit buffers: the two must be equal. A
+devices in each drawn ring (its extracted netlist) and of every device of the six kit buffers: the two must be equal. A
 final deck with another seed must differ, which shows that the printed value is a live draw.
 """
 import os
@@ -23,14 +23,15 @@ BUFFERS = ("xbuf_rro", "xbuf_cro", "xck_rro", "xck_cro", "xck_hrro", "xbuf_out")
 
 
 def ring_devices() -> list[str]:
-    """The first two stage MOS instances of each ring (not its enable path), as ngspice names
-    them inside the analog top."""
+    """The first two MOS instances of each ring's simulated netlist (the drawn rings' extracted
+    netlists, build/extracted/RING.spice from `make extract`) that are not shorted dummies, as
+    ngspice names them inside the analog top."""
     names = []
     for ring, inst in (("hrro", "xhrro"), ("rro", "xrro"), ("cro", "xcro")):
-        text = open(os.path.join(ROOT, "spice", f"{ring}.sp")).read()
-        mos = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(n|p)mos", text)
-        mos = [(m, kind) for m, kind in mos if not m.lower().startswith("xme")]   # stage devices
-        assert len(mos) >= 2, f"no stage MOS instances found in spice/{ring}.sp"
+        text = open(os.path.join(ROOT, "build", "extracted", f"{ring}.spice")).read()
+        mos = re.findall(r"(?im)^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_(n|p)mos", text)
+        mos = [(m, kind) for m, d, g, src, kind in mos if len({d, g, src}) > 1]
+        assert len(mos) >= 2, f"no MOS instances found in build/extracted/{ring}.spice"
         for m, kind in mos[:2]:
             names.append(f"n.xa.{inst}.{m.lower()}.nsg13_lv_{kind}mos")
     return names
@@ -66,7 +67,7 @@ def drawn(tmp_path, name: str, text: str) -> dict[str, float]:
 
 
 def test_trim_and_final_run_draw_alike(tmp_path):
-    netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
+    netlist = whole.own_netlist()
     run_coef = sm.Coefficients(123456, -654321, 300 << 8)
     tstep = whole.tstep_max()
     trim = whole.trim_deck(whole.own_header(27.0, seed=11), netlist, temp=-25.0, vdd=1.2,
@@ -89,7 +90,7 @@ def test_trim_and_final_run_draw_alike(tmp_path):
 def test_trim_and_final_decks_list_the_same_kit_devices_in_order():
     """Every subcircuit instance (the analog top, the kit buffers, the load) of the final deck
     stands in the trim deck, in the same order, and neither deck has another."""
-    netlist = f".include {os.path.join(ROOT, 'spice', 'sactick_leaves.sp')}"
+    netlist = whole.own_netlist()
     tstep = whole.tstep_max()
     trim = whole.trim_deck(whole.own_header(27.0), netlist, temp=50.0, vdd=1.2, raw="x.raw",
                            w_up=300, w_on=500, tstep=tstep, w_off=500)
