@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim gds extract png run test pytest signoff sim clean
+.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check clean
 
 all: cosim
 
@@ -44,6 +44,19 @@ test: pytest signoff
 
 sim: cosim gds
 	signoff sim signoff/sactick.toml $(BENCH) --corner $(CORNER)
+
+# Recorded, not in CI (their results are written in the README):
+# the tt point at the shared time-step cap and at 50 ps (design review V3)
+converge: cosim extract
+	$(PYTHON) benches/converge.py | tee build/converge.log
+
+# the whole circuit at ss_cold and ff_cold with the supplies in the wrong order (R11, P3)
+supply-order: cosim gds
+	$(PYTHON) benches/supply_order.py | tee build/supply_order.log
+
+# the trim from the operating point against the trim after a power-up, at tt
+trim-check: cosim extract
+	$(PYTHON) benches/trim_check.py | tee build/trim_check.log
 
 clean:
 	rm -rf build

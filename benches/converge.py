@@ -30,10 +30,12 @@ def figures(text: str) -> dict[str, float]:
             for m in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
 
 
-def point(name: str, tstep: str | None) -> dict[str, float]:
+def point(name: str, tstep: str | None, extra: dict[str, str] | None = None,
+          folder: str = "converge") -> dict[str, float]:
     env = dict(os.environ)
+    env.update(extra or {})
     env.setdefault("SACTICK_TRIM_JOBS", "3")
-    env["SACTICK_OUT"] = os.path.join(ROOT, "build", "converge", name)
+    env["SACTICK_OUT"] = os.path.join(ROOT, "build", folder, name)
     env.pop("SACTICK_TSTEP", None)
     if tstep:
         env["SACTICK_TSTEP"] = tstep

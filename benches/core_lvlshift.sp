@@ -47,7 +47,7 @@ Xl vrail vdda 0 tap ch lvlshift
 Xf q ch d vd vd 0 sg13g2_dfrbpq_1
 Xi d q vd 0 sg13g2_inv_1
 
-.save v(vd) v(vrail) v(tap) v(ch) v(q) v(xl.x) v(xl.y)
+.save v(vd) v(vrail) v(tap) v(ch) v(q) v(xl.x) v(xl.y) i(vdda)
 .control
 set num_threads=1
 let tstop = 17/fin
@@ -107,5 +107,12 @@ echo "ls_mpw_high_ps = $&ls_mpw_high_ps"
 echo "ls_mpw_low_ps = $&ls_mpw_low_ps"
 echo "ls_margin_ps = $&ls_margin_ps"
 echo "ls_duty_pct = $&ls_duty_pct"
+* the shifter's VDDA current (its only VDDA load here) over periods 8..16, for the README's
+* schematic against extracted comparison
+let ta8 = 8/fin
+let ta16 = 16/fin
+meas tran ivdda avg i(vdda) from=$&ta8 to=$&ta16
+let ls_idd_ua = -ivdda*1e6
+echo "ls_idd_ua = $&ls_idd_ua"
 .endc
 .end

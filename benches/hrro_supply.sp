@@ -2,23 +2,25 @@
 * The analog top (spice/sactick_analog.sp: bias, ldo with vfb on the rail, three rings, three
 * level shifters, HRRO enable tied on) in run mode: en_rro and en_cro held low by kit buffers on
 * VDD; each clock loaded by a kit flip-flop's clock pin. VDDA and VDD come from one PWL each
-* through 10 ohm and move together: 0 -> 0.95*{vdd} in 0.3 us, hold to 2.5 us; to 1.05*{vdd}
-* over 0.5 us, hold to 5.0 us; to {vdd} over 0.5 us, hold to 7.5 us (at tt: 1.14, 1.26, 1.20 V).
-* Each supply change is followed by 2 us for the rail: the 0.9 us plateaus of the previous cut
-* were still drifting (0.2..0.5 % within a window), see doc/failures.md A11.
+* through 10 ohm and move together: 0 -> 0.95*{vdd} in 0.3 us, hold to 2.3 us (the rail's
+* start-up, ldo_loop's settle_up_us: 0.94 us at tt, is the bias's); to 1.05*{vdd} over 0.3 us,
+* hold to 3.6 us; to {vdd} over 0.3 us, hold to 4.9 us (at tt: 1.14, 1.26, 1.20 V): each supply
+* change has 1 us for the rail, which settles a load step in 0.3 us at tt (ldo_loop).
+* (Step 1's regulator, settling in 1.3..1.8 us, needed 2 us plateaus: doc/failures.md A11; the
+* settling check below still fails the bench if a plateau drifts.)
 * Maximum time step: the shared cap of benches/timestep.inc (200 ps, trapezoidal; design review V3),
 * the same as the whole bench's. The 3-stage ring then reads about 0.5 % low, the same on every
 * plateau, so dev_pct, a ratio, keeps about 0.01 % (doc/failures.md F2).
-* fHRRO is measured at clk_hrro over the last 0.2 us of each plateau, as 50 periods from the
+* fHRRO is measured at clk_hrro over the last 0.35 us of each plateau, as 100 periods from the
 * first rising crossing of half the window's peak (the plateau's VDDA). Each plateau is checked
-* for settling: the first and the second 25 periods must agree within 0.05 % (about 0.1 mV of
+* for settling: the first and the second 50 periods must agree within 0.05 % (about 0.1 mV of
 * rail), or dev_pct prints 999 (a failing figure); a failed measure prints no figure at all.
 * Prints: f_hrro_mhz (at {vdd}), f_lo_mhz, f_hi_mhz, dev_pct = max |f - f(vdd)| / f(vdd) in %.
 .include spice/sactick_analog.sp
 .include benches/timestep.inc
-Vsa supa 0 pwl(0 0 0.3u {0.95*vdd} 2.5u {0.95*vdd} 3.0u {1.05*vdd} 5.0u {1.05*vdd} 5.5u {vdd})
+Vsa supa 0 pwl(0 0 0.3u {0.95*vdd} 2.3u {0.95*vdd} 2.6u {1.05*vdd} 3.6u {1.05*vdd} 3.9u {vdd})
 Rsa supa vdda 10
-Vsd supd 0 pwl(0 0 0.3u {0.95*dvdd} 2.5u {0.95*dvdd} 3.0u {1.05*dvdd} 5.0u {1.05*dvdd} 5.5u {dvdd})
+Vsd supd 0 pwl(0 0 0.3u {0.95*dvdd} 2.3u {0.95*dvdd} 2.6u {1.05*dvdd} 3.6u {1.05*dvdd} 3.9u {dvdd})
 Rsd supd vdd 10
 Xtop vdda 0 en_rro en_cro clk_rro clk_cro clk_hrro sactick_analog
 * run mode: both enables low through kit buffers (inputs tied low through 1 k)
@@ -33,25 +35,25 @@ Xff_c q_c clk_cro 0 vdd vdd 0 sg13g2_dfrbpq_1
 .options reltol=1e-4
 .save v(clk_hrro)
 .control
-tran $&tstep_max 7.5u 0 $&tstep_max
+tran $&tstep_max 4.9u 0 $&tstep_max
 * windows (start times) of the three plateaus: 0.95, 1.05 and 1.00 times {vdd}
 * (.meas results are not vectors here, so every measure is a .control meas)
 let tw = vector(3)
-let tw[0] = 2.3u
-let tw[1] = 4.8u
-let tw[2] = 7.3u
+let tw[0] = 1.94u
+let tw[1] = 3.24u
+let tw[2] = 4.54u
 let fq = vector(3)
 let sq = vector(3)
 let m = 0
 while m lt 3
   let t0 = tw[m]
-  let t1 = tw[m] + 0.2u
+  let t1 = tw[m] + 0.35u
   meas tran vpk max v(clk_hrro) from=$&t0 to=$&t1
   let thr = vpk/2
   meas tran ta when v(clk_hrro)=$&thr rise=1 td=$&t0
-  meas tran tb when v(clk_hrro)=$&thr rise=26 td=$&t0
-  meas tran tc when v(clk_hrro)=$&thr rise=51 td=$&t0
-  let fq[m] = 50/(tc - ta)
+  meas tran tb when v(clk_hrro)=$&thr rise=51 td=$&t0
+  meas tran tc when v(clk_hrro)=$&thr rise=101 td=$&t0
+  let fq[m] = 100/(tc - ta)
   let sq[m] = abs((tb - ta) - (tc - tb))/(tc - ta)*2
   let m = m + 1
 end
