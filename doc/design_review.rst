@@ -1,11 +1,12 @@
 Sactick design review table
 ==========================
 
-Each fault found in the plan (R1..R11, from the plan's review) and each case of the second
-review (S1, S2), with its severity, the fix or the reason for none, and the test or run that
+Each fault found in the plan (R1..R11, from the plan's review), each case of the second
+review (S1, S2), each finding of the review of step 1 (V1..V6) and of the plan for steps 2 and 3
+(P1..P4; P5 belongs to step 3), with its severity, the fix or the reason for none, and the test or run that
 answers it. A result names the run that made it and whether it came from the schematic, the
-model or an extracted layout. "Step 2" and "step 3" are the next issues of the build (corners,
-mismatch, model, logic bench and flow; the drawn core).
+model or an extracted layout. "Step 2" is this build's corners, waits, CI time and drawn core;
+"step 3" is the model, the logic's bench and flow, and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +26,11 @@ mismatch, model, logic bench and flow; the drawn core).
        inputs tied to VSS.
      - benches/ring_start.sp prints the edges in flight of each ring and its first-period
        frequency against the settled one. Schematic, `signoff sim signoff/sactick.toml ring_start` at tt and ss_cold: one edge in flight in each ring at both corners; the first period within 0.005 % of the settled one for RRO and CRO, +1.8 % (tt) and +1.9 % (ss_cold) for the HRRO, whose enable is tied on in use. ff_hot not yet run on the h = 3 rings (the h = 5 rings passed it).
+       Step 2: ring_start is retired; ldo_loop starts each ring from its enable on the real bias
+       and regulator and prints hrro_edges, rro_edges, cro_edges, held to 1 by the project's own
+       rows (V6). Extracted rings, `signoff sim signoff/sactick.toml ldo_loop` at the five corners
+       (2026-12-24): 1, 1, 1 at every corner. signoff/core.toml's hrro_mode, rro_mode and cro_mode
+       rows hold each drawn ring alone to 1 at tt, ss_cold, ff_cold and ff_hot.
    * - R2
      - The rail is not settled when the count window opens and when the first output period
        starts: the first period 1 to 5 % fast.
@@ -33,6 +39,11 @@ mismatch, model, logic bench and flow; the drawn core).
        calibration-to-run load step (rtl/sactick_logic.sv parameters).
      - ldo_loop prints settle_us and step_mv; whole prints rail_err_mv at the first output edge.
        Schematic, ldo_loop at the five corners: settle_us 1.30 (ff_cold) to 1.80 (ss_hot), step_mv 12.2 to 21.2. Open: W_ON = W_OFF = 384 HRRO cycles (1.1 us at 350 MHz) is 10..30 % short of that settling, a cut for CI time (R8); whole's rail_err_mv at the first output edge, CI run of 2026-12-23: 0.44 to 1.44 mV over the seven points run (target 0.25 mV), while the output error stays at 0.07 to 0.37 %.
+       Step 2 (V2, P3): the regulator settles in 0.23..0.40 us (doc/failures.md A12); W_UP = 768,
+       W_ON = W_OFF = 224 from ldo_loop's settle_*_cyc (rtl/sactick_pkg.sv); whole prints
+       rail_win_mv and rail_err_mv, held to 0.25 mV by the project's rows rail_window and
+       rail_first_edge. Extracted core, `signoff sim ... whole` at the five corners (2026-12-24):
+       rail_win_mv 0.0005..0.0021, rail_err_mv 0.0009..0.0058.
    * - R3
      - A plain Miller cap cannot give 45 degrees at the bleeder-only load (right-half-plane
        zero near the unity-gain frequency).
@@ -40,6 +51,9 @@ mismatch, model, logic bench and flow; the drawn core).
      - rppd nulling resistor Rz >= 1/gm_pass at the lightest load, in series with the Miller cap.
      - ldo_loop's pm_deg is the worst over the ring modes, bleeder-only load included.
        Schematic, ldo_loop, CI run of 2026-12-23: worst-mode pm_deg (the bleeder-only load at every corner) 74.5 at tt, 85.9 ss_cold, 69.4 ss_hot, 75.2 ff_cold, 62.9 ff_hot (limit 45).
+       Step 2, new regulator (CL 2.4 pF, Cc 1.1 pF, Rz 35 k), ldo_loop at the five corners
+       with the extracted rings (2026-12-24): bleeder-only pm 72.9 tt, 83.5 ss_cold, 68.9 ss_hot,
+       73.0 ff_cold, 61.2 ff_hot, the worst of the four modes at each corner.
    * - R4
      - The HRRO held off by a flop that it clocks itself; a reset that never makes an edge in
        Verilator.
@@ -78,6 +92,7 @@ mismatch, model, logic bench and flow; the drawn core).
        waits W_UP 256, W_ON and W_OFF 384; a radix-16 evaluation (11 CRO cycles, not 40); the
        trim runs stop after the ratio window and a run-mode W_OFF.
      - The first whole run at tt is timed in the README. A whole point would have taken about 58 min at first; after the cuts in doc/failures.md F1 it took 1753 s at tt in the CI run of 2026-12-23 (29 core-minutes against the planned 10: open). The README gives the CI run's wall time.
+       Step 2: see V1 and the README's CI table.
    * - R9
      - Line regulation credited to the OTA loop, which follows Vref 1:1; a rail change also
        moves R.
@@ -98,6 +113,7 @@ mismatch, model, logic bench and flow; the drawn core).
      - `make supply-order` (recorded, not in CI): the whole circuit at ss_cold and ff_cold with
        the specification's 10 us ramp, VDDA 5 us after VDD, rst_n released before VDDA is up,
        judged by err_pct <= 2.0 %. Result: see below (step 2).
+       `make supply-order`, extracted core: see the README (recorded result).
    * - S1
      - A bias that never starts passes t95_us: its leakage is the "final" value, reached at
        once.
@@ -112,6 +128,94 @@ mismatch, model, logic bench and flow; the drawn core).
      - The model (step 2) predicts N from its own ring table, and uses the run's n_count only
        where the two differ by at most one raw count (16 at k = 6); otherwise its own N.
      - Not built yet: the rule stands in the model's entry of signoff/pending.
+   * - V1
+     - CI cannot land on a 2-core machine: a whole point took 14.7 to 29 core-minutes and ten of
+       them ran before the drawn core, the model and the flow arrive.
+     - high
+     - The trim runs are decks of the analog top alone (same kit devices in the same order as the
+       final deck, tests/test_same_draw.py), enabled by kit buffers from sources, started from the
+       operating point with the supplies up: no logic, reset sequence or power-up wait; a regulator
+       that settles four times faster shortens the product's W_ON and W_OFF; hrro_supply on the
+       shared cap with 1 us plateaus; ring_start retired; every bench costed in step-1 points.
+     - Unit: one step-1 point = 567.7 s wall (commit 7242866, whole at tt 27 C, signoff sim, this
+       8-core machine with three such runs at once). Side by side, started together on one
+       machine: the step-1 deck 640.3 s, this step's deck (extracted core, W_UP 768, W_ON and
+       W_OFF 224) 552.0 s: 0.86 step-1 points (target 0.9). The CI table in the README gives
+       every bench's runs and core-minutes from the CI run.
+   * - V2
+     - The trim emulation measured fHRRO on a rail still settling, cancelling the rail error
+       that a chip shows in its first output periods; W_ON and W_OFF short of the settling.
+     - medium
+     - The trim measures fHRRO in run mode and R in calibration mode, each after the product's
+       W_ON of its own load step on a settled rail (drift over each window printed); waits from
+       the measured settling of each step (R2); whole prints rail_win_mv, rail_err_mv and each
+       output period's signed error; the project's rows hold both rail figures to 0.25 mV.
+     - Extracted core, `signoff sim ... whole` at the five corners (2026-12-24): the trims' rail
+       drift over their windows -0.007..+0.011 mV; rail_win_mv at most 0.0021, rail_err_mv at most
+       0.0058; the three periods' errors within 0.02 % of each other (tt: +0.435, +0.455,
+       +0.435 %). `make trim-check` compares this trim with a power-up trim (README).
+   * - V3
+     - The time step's effect on the figures was not shown; the model will compare absolute
+       frequencies.
+     - medium
+     - One cap, benches/timestep.inc (200 ps), read by whole, ldo_loop and hrro_supply; `make
+       converge` runs the tt point at the cap and at 50 ps.
+     - `make converge` (recorded, not in CI): README, "Recorded runs".
+   * - V4
+     - ldo_loop loaded the rail with a DC current sink in .ac: the rings' conductance (several
+       times I/V) was left out.
+     - medium
+     - A fourth .ac mode: the rings' incremental conductance dI/dV from the up-step's transient
+       (the rail off by step_on_mv against settled) as an AC-only conductance with the
+       calibration current; pm_deg is the worst of four modes.
+     - ldo_loop at the five corners (extracted rings, 2026-12-24): g_ring_us 69.8..101.8, pm_g_deg
+       104..112; the worst mode is the bleeder alone everywhere (61.2 deg at ff_hot). g_ring is an
+       estimate: gear with reltol 1e-4 read it 15 % higher at tt (doc/failures.md, ldo_loop).
+   * - V5
+     - The corner points never test the quadratic between trim points at the skewed processes.
+     - medium
+     - The model sweeps temperature at each process corner; `make temp-skew` runs whole at ss and
+       ff at 0 and 85 C.
+     - Step 3 (the model and `make temp-skew`); acc_model_k10 stands in signoff/pending.
+   * - V6
+     - R1 was unshown at the fast corner on the real rail: ring_start fed the rings from a source.
+     - medium
+     - Edges in flight of each ring, started from its enable on the real bias and regulator, in
+       ldo_loop's transient at every corner, held by the project's rows hrro_one_edge,
+       rro_one_edge, cro_one_edge; ring_start retired.
+     - See R1: 1 edge in each ring at the five corners.
+   * - P1
+     - A whole point could not reach the planned cost with the longer waits and parasitics.
+     - high
+     - Costed bottom-up first (README, CI time); trim runs from the operating point (no power-up
+       wait); a faster regulator (A12, +3.4 uA at tt, phase margin 61.2 deg at ff_hot); waits from
+       measured settling.
+     - See V1: 0.86 step-1 points with the drawn core extracted and the measured waits.
+   * - P2
+     - The CI budget left items out and was counted on the faster machine.
+     - high
+     - A cost table per bench from the CI run's own folders (scripts/ci_table.py), every bench,
+       configuration and fault included.
+     - README, "CI time".
+   * - P3
+     - The count window opened on a rail that no figure measured; W_UP covered 0.6..13.2 % of
+       HRRO error; the supply-order run was to be judged by works.
+     - high
+     - W_UP, W_ON, W_OFF from each step's settling, measured in ldo_loop from a settled state to
+       a final value at least six time constants later (ntau printed); rail_win_mv held to
+       0.25 mV; supply-order judged by err_pct <= 2.0 %.
+     - ldo_loop (2026-12-24): settle_up_cyc 130..513, settle_on_cyc 83..131, settle_off_cyc
+       84..129 HRRO edges, ntau 8.2..37; whole's hrro_mode_pct at tt -0.02 % (step 1: 5.6 %).
+       Supply order: README.
+   * - P4
+     - The level shifter sat near its limit before extraction, at corners not checked.
+     - medium
+     - signoff/core.toml holds the drawn, extracted shifter at tt, ss_cold, ff_cold and ff_hot and
+       over three fixed-seed samples at ss_cold: its shortest output pulse at the kit flip-flop's
+       clock pin against that flip-flop's Liberty minimum clock pulse width at 1.5 times the HRRO.
+     - Extracted, `signoff run signoff/core.toml` (2026-12-24): margin 608 ps tt, 433 ss_cold,
+       548 ff_cold, 591 ff_hot; 377, 520, 545 ps over the samples at ss_cold; duty at most
+       64.6 %. The output stage did not need to change.
 
 Departures from the architecture
 --------------------------------
