@@ -258,15 +258,24 @@ Each change to a block, a port or a budget of architecture.md, with its reason.
        0.64 V at ff_cold to 0.77 V at ss_cold (ldo_loop's vrail_run_mv).
      - doc/failures.md A1; ldo_loop at the five corners
    * - waits
-     - W_UP = 256 (not 2^12), W_ON = W_OFF = 384 HRRO cycles, in rtl/sactick_pkg.sv. W_UP covers
-       only the rail's last settling (the HRRO runs only once the rail is up); W_ON and W_OFF
-       are short of the measured 1.3..1.8 us settling, for CI time (open, R2).
-     - rtl/sactick_pkg.sv
-   * - trim emulation of fHRRO
-     - measured in run mode after a reset in mid-calibration (rst_n is a pin) stops the RRO and
-       CRO and W_OFF HRRO cycles pass, instead of after the full k = 6 window, the arithmetic and
-       W_OFF: the same load step and the same wait, a third of the simulated time.
-     - benches/whole.py
+     - W_UP = 768 (not 2^12), W_ON = W_OFF = 224 HRRO cycles, in rtl/sactick_pkg.sv, each 1.5 to
+       1.7 times the most HRRO edges that its own step of the rail takes to settle to 0.25 mV over
+       the five corners (ldo_loop's settle_*_cyc). W_UP covers the bias's start-up too: the HRRO
+       runs on the unregulated rail before the bias is up (doc/failures.md A16).
+     - rtl/sactick_pkg.sv, benches/ldo_loop.sp
+   * - regulator sizes
+     - rail decoupling 2.4 pF (not 9.6), Cc 1.1 pF, Rz 35 k, OTA tail 4.65 uA (budget 3), bleeder
+       3.7 uA (budget 2): the rail settles in 0.23..0.40 us instead of 1.3..1.8 us (A12), at
+       +3.4 uA of VDDA at tt; the rail's ripple at the HRRO's frequency is larger (0.8 mV pp in
+       20 ns at tt, run mode), averaged out over the windows that the figures use.
+     - spice/ldo.sp, benches/ldo_loop.sp
+   * - trim emulation
+     - the trim runs are decks of the analog top alone with the enables from sources, started
+       from the operating point with the supplies up (no power-up, no logic): fHRRO in run mode
+       after W_ON HRRO edges of the HRRO's own start, then R after the enable and W_ON. The chip's
+       production trim reads the same quantities after a power-up; `make trim-check` compares
+       the two at tt.
+     - benches/whole.py, benches/trim_check.py
    * - evaluation
      - radix-16 shift and add, 11 CRO cycles from N to done, not about 40; cal_k10 and the
        coefficients are sampled in the CRO domain on the edge that opens the window.
