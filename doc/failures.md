@@ -268,3 +268,32 @@ when XSPICE 'A' devices are present ("Reducing trtol to 1 for xspice 'A' devices
 truncation-error step. Fix: `.options xtrtol=7`, which ngspice offers to override it; the step
 stays capped at 200 ps (F2; its accuracy extrapolated, not measured). A trim run then took about
 250 s, and fHRRO moved by 0.4 % (313.3 against 314.5 MHz), the same in trim and final run.
+
+## step 2: waits, trim and CI time
+
+**F7. hrro_supply's settling check failed at the shared 200 ps cap.** With 1 us plateaus and the
+200 ps cap, the nominal plateau's first and second 25 HRRO periods differed by 568 ppm against the
+500 ppm limit (`signoff sim ... hrro_supply --corner tt`, build/x/hs2), and the 7.5 us version at
+200 ps already read 480 ppm: the crossing times of a 200 ps grid, not the rail, set it over
+25 periods (78 ns). Fix: 100 periods (50 against 50, 0.31 us) in the last 0.35 us of each
+plateau: 13, 104 and 362 ppm, dev_pct 0.214 % (build/x/hs3, extracted rings).
+
+**F8. The trim run's enable came 2 ns late at ss_cold (helper's run, W_UP = 256, power-up trim).**
+The enable was extrapolated six HRRO edges ahead from an 8-edge mean while the period still fell
+from 4.0 to 3.2 ns; the bench's own check printed 999 and works = 0, as meant. Fix: the last leg
+stops one edge short and places the enable one period ahead (benches/whole.py,
+control_place_edge).
+
+**F9. The power-up trim read fHRRO 7 % high when measured first (run_first order, W_UP = 256).**
+fHRRO 335.12 against 313.12 MHz at -25 C, tt, the rail drifting -16.5 mV over the window; the
+final error was 3.53 %. Cause: W_UP covered only part of the rail's start-up, which the bias's
+start-up sets (A16). Fix: the trim starts from the operating point (no power-up to wait for),
+and W_UP = 768 covers the measured start-up at every corner.
+
+**F10. A test's pattern matched a deck comment.** The same-draw test's `.control` pattern hit the
+words ".control part" in a comment of the trim deck. Fix: the pattern is anchored to whole lines.
+
+**F11. Two make targets built the co-simulation library at once and both failed.** `make
+converge` and `make supply-order` started together after an RTL change; both ran
+scripts/build_cosim.sh into the same folder (Verilator's g++ stopped). Fix, as a way of working:
+`make cosim` first, then the recorded targets.
