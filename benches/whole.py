@@ -349,29 +349,26 @@ let legs = 0
 stop when time > 1p
 run
 {control_place_edge(w_on if order == "op_start" else w_up + 2, 'tev')}"""
-    if order in ("run_first", "op_start"):
-        control = f"""{head}
-let ten = tev + {T_RUNMODE}
-let ten2 = ten + {T_EDGE}
+    # enable RRO and CRO at ten (after the run-mode window, or on the W_UP edge), then run
+    # through the W_ON wait and the ratio window
+    enable = f"""let ten2 = ten + {T_EDGE}
 set tes = "$&ten"
 set tes2 = "$&ten2"
 alter @ven_rro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
 alter @ven_cro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
 let tstop = ten + {w_on} * tper + 0.3u
-{control_cro_window(w_on)}
+{control_cro_window(w_on)}"""
+    if order in ("run_first", "op_start"):
+        control = f"""{head}
+let ten = tev + {T_RUNMODE}
+{enable}
 write {raw} {' '.join(saves)}
 """
     elif order == "cal_first":
         assert w_off is not None
         control = f"""{head}
 let ten = tev
-let ten2 = ten + {T_EDGE}
-set tes = "$&ten"
-set tes2 = "$&ten2"
-alter @ven_rro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
-alter @ven_cro[pwl] = [ 0 0 $tes 0 $tes2 {vdd} ]
-let tstop = ten + {w_on} * tper + 0.3u
-{control_cro_window(w_on)}
+{enable}
 * stop both rings (the sequencer stops them after the arithmetic; here right after the window)
 let toff = tnow + 100p
 let toff2 = toff + {T_EDGE}
