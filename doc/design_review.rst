@@ -160,7 +160,9 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - medium
      - One cap, benches/timestep.inc (200 ps), read by whole, ldo_loop and hrro_supply; `make
        converge` runs the tt point at the cap and at 50 ps.
-     - `make converge` (recorded, not in CI): README, "Recorded runs".
+     - `make converge` (recorded, not in CI), tt 27 C, extracted core (2026-12-24): the 200 ps
+       cap reads fHRRO 0.79 % low in the trim (50 C) and 0.72 % low in the final run against
+       50 ps; err_pct 0.455 % at the cap, 0.238 % at 50 ps (-0.22 points).
    * - V4
      - ldo_loop loaded the rail with a DC current sink in .ac: the rings' conductance (several
        times I/V) was left out.
