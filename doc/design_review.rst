@@ -113,7 +113,9 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - `make supply-order` (recorded, not in CI): the whole circuit at ss_cold and ff_cold with
        the specification's 10 us ramp, VDDA 5 us after VDD, rst_n released before VDDA is up,
        judged by err_pct <= 2.0 %. Result: see below (step 2).
-       `make supply-order`, extracted core: see the README (recorded result).
+       `make supply-order`, extracted core (2026-12-24, recorded, not in CI): ss_cold err_pct
+       0.200 %, works 1, rail_win_mv 0.0009; ff_cold err_pct 0.121 %, works 1, rail_win_mv 0.277
+       (the window opens while VDDA still rises): both within 2.0 %.
    * - S1
      - A bias that never starts passes t95_us: its leakage is the "final" value, reached at
        once.
@@ -208,7 +210,7 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
        0.25 mV; supply-order judged by err_pct <= 2.0 %.
      - ldo_loop (2026-12-24): settle_up_cyc 130..513, settle_on_cyc 83..131, settle_off_cyc
        84..129 HRRO edges, ntau 8.2..37; whole's hrro_mode_pct at tt -0.02 % (step 1: 5.6 %).
-       Supply order: README.
+       Supply order: see R11 (err_pct 0.200 % ss_cold, 0.121 % ff_cold).
    * - P4
      - The level shifter sat near its limit before extraction, at corners not checked.
      - medium
