@@ -228,7 +228,9 @@ Fix: trapezoidal integration, a fixed cap, the same in every run that a figure c
 final run), and for the rings h = 3 with 0.53 um stages, whose slower edges read -0.10 % at 80 ps
 and -0.22 % at 120 ps where the 5-stage, 0.315 um ring read -0.27 % and -0.67 %. The whole bench
 first used 120 ps and now 200 ps (about -0.5 %, extrapolated from the 160 ps figure of -0.39 %, not
-measured), for CI time.
+measured), for CI time. Step 2 measured it (`make converge`, tt, extracted core): against 50 ps
+the 200 ps cap reads the HRRO 0.79 % low in the trim and 0.72 % low in the final run, and moves
+err_pct from 0.238 to 0.455 %; the cap is one line, benches/timestep.inc.
 
 **F3. clk_out never moved in the first whole run.** The kit buffer on clk_out was written
 `Xbuf_out clk_out_l clk_out ...`, with its output on the bridge's node: the sg13g2_buf_1 ports
