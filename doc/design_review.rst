@@ -221,6 +221,15 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
        548 ff_cold, 591 ff_hot; 377, 520, 545 ps over the samples at ss_cold; duty at most
        64.6 %. The output stage did not need to change.
 
+Also noted in step 2, not ranked and open: on the extracted core the quadratic's residue between
+trim points is larger than the 0.35 % that the architecture's error budget gives it. At tt (CI run
+of 2026-12-24) the trimmed quadratic at the final runs' own counts predicts fHRRO/1 MHz 0.7 % low
+at 0 C (325.6 against 328.0 MHz at N 17456), 0.35 % low at 27 C and 0.3 % high at 85 C: fHRRO
+falls 5.1 % from -25 to 50 C but 1.3 % from 50 to 125 C while N rises 718 and 371 counts. The
+rows hold (0.628 % at 0 C against 1.0 %); the model (step 3) will give the residue over the whole
+range at each process corner, and the rail's and the rings' temperature shapes are where to look
+first.
+
 Departures from the architecture
 --------------------------------
 
