@@ -155,7 +155,9 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - Extracted core, `signoff sim ... whole` at the five corners (2026-12-24): the trims' rail
        drift over their windows -0.007..+0.011 mV; rail_win_mv at most 0.0021, rail_err_mv at most
        0.0058; the three periods' errors within 0.02 % of each other (tt: +0.435, +0.455,
-       +0.435 %). `make trim-check` compares this trim with a power-up trim (README).
+       +0.435 %). `make trim-check` (recorded, tt 27 C): the trim from the operating point
+       against a trim after a power-up with the product's waits: N within 4 counts and fHRRO
+       within 0.062 % at the three temperatures, the same code (320) and err_pct (0.455 %).
    * - V3
      - The time step's effect on the figures was not shown; the model will compare absolute
        frequencies.

@@ -10,10 +10,12 @@ a third, half-length ring (HRRO, about 300 MHz) by the result. The technique is 
 reference paper on a dual-ring silicon oscillator ("A 0.6 V, 200 kHz silicon oscillator with
 ring-oscillator temperature compensation in 90 nm CMOS", sections II and III-A to III-C).
 
-This is the first step of the build: the whole circuit as first-cut transistors, calibrating and
-clocking at the typical corner. Corners, mismatch, the Python model, the logic's own bench and
-flow, and the drawn core are the next steps; what is not met or not built yet is listed in
-[signoff/pending](signoff/pending).
+This is step 2 of the build: the whole circuit calibrates and clocks at every corner and over
+mismatch with the three rings and their level shifter drawn (one KLayout script) and simulated
+from their extracted netlists, the product's waits taken from the rail's measured settling, and
+CI costed to fit two cores. The model, the logic's own bench and flow, and the datasheet are
+step 3; what is not met or not built yet is listed in [signoff/pending](signoff/pending).
+
 
 ## Block diagram
 
@@ -37,58 +39,131 @@ flow, and the drawn core are the next steps; what is not met or not built yet is
 | file | block |
 |---|---|
 | spice/bias.sp | self-biased beta multiplier with an rppd resistor, cascoded mirrors, start-up branch |
-| spice/ldo.sp | ring rail regulator: 5T OTA, PMOS pass device, Miller cap with rppd nulling resistor, cap_cmim decoupling |
-| spice/rro.sp, hrro.sp, cro.sp | the three rings on sg13_lv devices (7 and 3 inverter stages, 5 NOR4 stages) |
-| spice/lvlshift.sp | cross-coupled level shifter from the rail to VDDA |
+| spice/ldo.sp | ring rail regulator: 5T OTA, PMOS pass device, Miller cap with rppd nulling resistor, cap_cmim decoupling; settles a ring step in 0.23..0.40 us |
+| spice/rro.sp, hrro.sp, cro.sp | the three rings on sg13_lv devices (7 and 3 inverter stages, 5 NOR4 stages); drawn |
+| spice/lvlshift.sp | cross-coupled level shifter from the rail to VDDA; drawn |
 | spice/sactick_analog.sp | the analog top |
-| rtl/*.sv | calibration logic (sequencer, counters, shift-and-add evaluation, divider) |
+| rtl/*.sv | calibration logic (sequencer, counters, shift-and-add evaluation, divider); the waits in rtl/sactick_pkg.sv |
+| layout/core.py | the drawn core: rro, hrro, cro, lvlshift from the kit's PCells and plain rectangles (`make gds`); layout/png.py draws doc/layout_*.png |
+| benches/ | whole.py (the whole circuit), ldo_loop, hrro_supply, bias_startup, core_* (each drawn block alone), converge.py, supply_order.py, trim_check.py (recorded runs) |
+| signoff/ | sactick.toml (kind models: every locked row, on the extracted core), core.toml (kind analog: DRC, LVS and each drawn block's own rows), the copied limits, pending |
+
+The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 um², CRO
+230.2 um², level shifter 48.2 um² (three instances in the analog top), 550 um² in all
+(CELL.area_um2 of `signoff run signoff/core.toml`, CI run below). Pictures, made by layout/png.py:
+[rro](doc/layout_rro.png), [hrro](doc/layout_hrro.png), [cro](doc/layout_cro.png),
+[lvlshift](doc/layout_lvlshift.png).
+
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and from one run:
-**CI run of 2026-12-23** (`.ci/run` on a clean clone of commit 8b3fb55, `signoff run
-signoff/sactick.toml`, build/signoff/sactick/report.json), unless the row says otherwise. The
-model, the logic's own bench and flow, and the drawn core are not built yet (signoff/pending).
+All figures below come from one run unless the row says otherwise: **CI run of 2026-12-24**
+(`.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME; `signoff run
+signoff/sactick.toml` and `signoff run signoff/core.toml`, build/signoff/*/spec/values.csv).
+"Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted
+netlist (Magic, capacitance only, through signoff) with the bias and the regulator as schematics
+with their estimated wire loads, as every locked row now runs; "schematic" means no drawn block
+takes part. The model, the logic's own bench and flow are step 3 (signoff/pending).
 
 | row | limit | figure | where | kind |
 |---|---|---|---|---|
-| acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | not built (step 2) | | model |
-| acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.080 % (0 C), 0.188 % (85 C) | tt | schematic |
-| acc_corners: output error, k = 6 | ±2.0 % | 0.137 % tt, 0.288 % ss_cold, 0.367 % ss_hot, 0.065 % ff_cold, 0.144 % ff_hot | five corners | schematic |
-| hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.340 % (fHRRO 300.6 MHz at 1.2 V) | tt, 27 C | schematic |
-| ldo_pm: regulator phase margin, worst ring load | ≥ 45° | 74.5° tt, 85.9° ss_cold, 69.4° ss_hot, 75.2° ff_cold, 62.9° ff_hot (the bleeder-only load is the worst at each) | five corners | schematic |
-| bias_startup: to 95 % after a 10 us ramp | ≤ 5 us | 0 us (tt, ss_hot, ff_cold, ff_hot), 0.96 us (ss_cold) | five corners | schematic |
+| acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | not built (step 3) | | model |
+| acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.628 % (0 C), 0.270 % (85 C) | tt | extracted |
+| acc_corners: output error, k = 6 | ±2.0 % | 0.455 % tt, 0.200 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | five corners | extracted |
+| hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.214 % (fHRRO 322.9 MHz at 1.2 V) | tt, 27 C | extracted |
+| ldo_pm: regulator phase margin, worst of four loads | ≥ 45° | 72.9° tt, 83.5° ss_cold, 68.9° ss_hot, 73.0° ff_cold, 61.2° ff_hot (the bleeder-only load is the worst at each) | five corners | extracted |
+| bias_startup: to 95 % after a 10 us ramp | ≤ 5 us | 0 us (tt, ss_hot, ff_cold, ff_hot), 0.975 us (ss_cold) | five corners | schematic |
 | bias_startup_mc | ≤ 5 us | 0 us in every sample | tt, 5 samples | schematic |
-| idd_analog: VDDA current once calibrated | ≤ 32 uA | 21.1 uA | tt | schematic |
-| works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1000.66 kHz, duty 49.8 %, code 299, n_count 15360) | tt | schematic |
-| works_corners | 1 | 1 at all five corners | five corners | schematic |
-| acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.149 %, 0.223 %, 0.129 % (works = 1 in each) | tt, 3 samples | schematic |
-| model_agrees: model against transistors | ±0.5 % | not built (step 2) | | model |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not built (step 2) | | logic |
-| stretch: acc_model_1v2 (±0.5 %), jitter (≤ 5 ns), drift_uncompensated | | not built (step 2) | | model |
+| idd_analog: VDDA current once calibrated | ≤ 32 uA | 26.1 uA (step 1: 21.1; the faster regulator takes 3.4 uA more) | tt | extracted |
+| works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1004.4 kHz, duty 50.0 %, code 320, n_count 17712) | tt | extracted |
+| works_corners | 1 | 1 at all five corners | five corners | extracted |
+| acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.334 %, 0.252 %, 0.327 % | tt, 3 samples | extracted |
+| model_agrees: model against transistors | ±0.5 % | not built (step 3) | | model |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not built (step 3) | | logic |
+| stretch: acc_model_1v2 (±0.5 %), jitter (≤ 5 ns), drift_uncompensated | | not built (step 3) | | model |
 
-Also measured in that run (no row holds them): the rail's error at the first output edge,
-rail_err_mv, 0.44 to 1.44 mV (design review R2 aims at 0.25 mV: the waits W_ON and W_OFF are short
-of the rail's settling, an open item); at tt the trim fitted c2 = 11355944, c1 = -5607692,
-c0 = 767108 (raw pin values) from N = 14753, 15572, 16123 and fHRRO = 313.34, 296.11,
-292.31 MHz at -25, 50 and 125 C.
+The project's own rows (signoff/sactick.toml, not locked), same run:
 
-The first whole run (one point: three trim runs and the final run, about 16 us simulated in the
-final run) took 1753 s on one core of this 8-core machine with eight such runs at once; the
-deck holds 127 MOS devices in the analog top, 5 rppd, 2 cap_cmim and six kit buffers (24 MOS),
-plus the logic in d_cosim. That is about 29 core-minutes a point against the architecture's 10
-(design review R8: open). The whole CI run took 3196 s (53 min) on this 8-core machine; on a 2-core machine the ten whole points alone would need about 150 minutes, over CI's 120 (open, R8).
+| row | limit | figure | kind |
+|---|---|---|---|
+| rail_window, rail_window_mc: mean rail over the count window against the settled calibration-mode rail | ≤ 0.25 mV | 0.0005 (ss_cold) .. 0.0021 mV (ff_cold) over the five corners; 0.0003 .. 0.0011 mV over the three samples; 0.0001, 0.0005 mV at tt 85 and 0 C | extracted |
+| rail_first_edge, rail_first_edge_mc: rail at the first output edge against the settled run-mode rail | ≤ 0.25 mV | 0.0009 (ss_cold) .. 0.0058 mV (ff_hot); 0.0001 .. 0.0060 mV over the samples; 0.0021, 0.0019 mV at 85 and 0 C | extracted |
+| hrro_one_edge, rro_one_edge, cro_one_edge: edges in flight, each ring started from its enable on the real bias and regulator (ldo_loop) | 1 | 1 in every ring at all five corners | extracted |
+
+The drawn blocks alone (signoff/core.toml, kind analog; tt, ss_cold, ff_cold, ff_hot), same run:
+DRC 0 errors and LVS match in all four cells; every row met:
+
+| row | limit | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| hrro_band: HRRO alone on the corner's rail | 200..450 MHz | 316.1 | 326.1 | 349.1 | 331.5 |
+| rro_band | 85.7..192.9 MHz | 139.3 | 144.4 | 153.8 | 145.1 |
+| cro_band | 5.36..12.06 MHz | 8.04 | 8.34 | 9.52 | 8.23 |
+| hrro_mode, rro_mode, cro_mode: edges in flight | 1 | 1 | 1 | 1 | 1 |
+| lvlshift_pw: shortest output pulse at the kit flip-flop's clock pin minus its Liberty minimum, input at 1.5 x fHRRO | ≥ 0 ps | 608 | 433 | 548 | 591 |
+| lvlshift_pw_mc: the same over three fixed-seed samples | ≥ 0 ps | | 377, 520, 545 | | |
+
+Also printed by that run: the VDDA current at ff_hot is 34.3 uA once calibrated (idd_analog
+is held at tt only, by the specification); the output's duty is 50.0 % at every corner.
+
+Schematic against extracted, tt (the drawn blocks' own decks: `signoff sim signoff/core.toml
+core_* --corner tt`, with and without `--schematic`; the step-1 schematic carried estimated wire
+loads, which the drawn cells' schematics have now given up for extraction):
+
+| block | step-1 schematic, estimated wire loads | schematic, no wire loads | extracted |
+|---|---|---|---|
+| HRRO, on a 0.70 V rail | 296.3 MHz | 341.5 MHz | 316.1 MHz |
+| RRO | 129.8 MHz | 150.8 MHz | 139.3 MHz |
+| CRO | 8.64 MHz | 9.66 MHz | 8.04 MHz |
+| level shifter, VDDA current at 1.5 x fHRRO (480 MHz) | not run | 9.46 uA | 12.0 uA |
+
+HRRO/RRO is 2.269 extracted against 2.265 on the schematic, so the two rings track as the trim
+assumes. In the whole circuit (CI run) the HRRO runs at 321.4 MHz at tt 27 C in run mode (step 1,
+schematic with estimated loads: 299.2 MHz) and R = fRRO/fCRO is about 17.5 (step 1: 15.2).
+
+## Recorded runs (make targets, not in CI)
+
+- `make converge` (V3), tt 27 C, whole.py outside signoff with the kit's tt models (its tt
+  point gives the same figures as signoff's): at the shared 200 ps cap err_pct 0.455 %, code 320, trim fHRRO at 50 C
+  317.53 MHz, final run's fHRRO 321.42 MHz; at 50 ps err_pct 0.238 %, code 323, 320.05 and
+  323.75 MHz. The cap reads the HRRO 0.79 % (trim) and 0.72 % (final run) low, almost the same in
+  both, so the error moves by only -0.22 points (err_pct at 50 ps minus at the cap); N moves by
+  +104 counts at 50 C. Extracted core, 2026-12-24 (build/converge.log; 649 s and 1274 s wall with
+  three trim runs at once).
+- `make supply-order` (R11, P3), ss_cold and ff_cold at -25 C, 10 us ramps, VDDA 5 us after VDD,
+  rst_n released before VDDA is up (extracted core, 2026-12-24): ss_cold err_pct 0.200 %, works 1,
+  code 334, rail_win_mv 0.0009; ff_cold err_pct 0.121 %, works 1, code 352, rail_win_mv 0.277
+  (the count window opens while VDDA still rises; the datasheet's rule holds rst_n low until both
+  supplies are in range). Both meet err_pct ≤ 2.0 %.
+- `make trim-check`, tt 27 C: the trim from the operating point (the CI's) against a trim after a 0.6 us power-up
+  with the product's waits (W_UP, the enable, W_ON, the window, the stop, W_OFF): N differs by +1,
+  +4, -1 counts and fHRRO by +0.001, +0.004, -0.062 % at -25, 50, 125 C; the final run gives the
+  same code (320) and err_pct (0.455 %) with either. Extracted core, 2026-12-24
+  (build/trim_check.log).
+
+## CI time
+
+The unit is one **step-1 point**: the whole bench at tt 27 C as step 1 built it (commit 7242866),
+567.7 s wall on this 8-core machine (`signoff sim signoff/sactick.toml whole --corner tt`, three
+such runs at once, whole.py's sim_s). Side by side, started together on one machine under one
+load: the step-1 deck 640.3 s, this step's (extracted core, W_UP 768, W_ON = W_OFF 224, trim from
+the operating point) 552.0 s, **0.86 step-1 points** (target 0.9).
+
+Cost table of the CI run above (scripts/ci_table.py on its build/signoff folders; one run a core
+on 8 cores; a run's time is its folder's span or whole's sim_s):
+
+@@CITABLE@@
 
 ## Commands
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Python 3 with
-numpy, scipy and pytest, and `signoff`, the project's sign-off command. `signoff run` ends with
-one verdict line; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that
-failed is on the pending list).
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, KLayout,
+Magic and Netgen, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off
+command, which the project needs and does not contain. `signoff run` ends with one verdict line;
+only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that failed is on the
+pending list).
 
-Run the main job, the whole circuit at the typical corner (production trim emulated at -25, 50
-and 125 C, then the calibrated circuit at 27 C with k = 6; it prints the trimmed coefficients,
-the code, the output frequency and its error):
+Run the main job, the whole circuit at the typical corner (the drawn core drawn and extracted,
+production trim emulated at -25, 50 and 125 C, then the calibrated circuit at 27 C with k = 6; it
+prints the trimmed coefficients, the code, the output frequency and its error):
 
     make run
 
@@ -97,31 +172,41 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
     make test
 
 `.ci/run` does the same on a fresh machine: it installs numpy, scipy and pytest into a venv of its
-own, builds the co-simulation library from rtl/, runs `make test`, prints signoff/pending and its
-own wall time. While designing, `make sim BENCH=ldo_loop CORNER=tt` runs one bench at one corner.
+own, builds the co-simulation library from rtl/, the drawn core's GDS and its extracted netlists,
+runs `make test`, prints signoff/pending and its own wall time. While designing,
+`make sim BENCH=ldo_loop CORNER=tt` runs one bench at one corner. Recorded runs, not in CI:
+`make converge`, `make supply-order`, `make trim-check` (below).
 
 ## How the whole-circuit bench works
 
-`benches/whole.py` writes one deck text for four ngspice runs: the analog top as transistors
-with its leaf cells, the kit's standard cells at the analog-digital boundary (a kit buffer on VDD
-for each enable, a kit buffer as the root of each clock tree, a kit buffer on clk_out), and the
-logic in d_cosim through Verilator (build/cosim/sactick_cosim.so, built by scripts/build_cosim.sh
-from rtl/). The supplies ramp from zero through 10 Ω; rst_n is low through the ramp, then goes
-high, low, high.
+`benches/whole.py` writes two kinds of deck that hold the same kit devices in the same order (the
+analog top, a kit buffer on VDD for each enable, a kit buffer at the root of each clock tree, a
+kit buffer on clk_out), so that one seed draws the same mismatch in all four runs of a point
+(tests/test_same_draw.py checks the drawn threshold of ring and buffer devices):
 
-- Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V, c2 = c1 = 0, c0 = 256) emulate the
-  production trim: N = round(1024·fRRO/fCRO) from the ring frequencies measured in calibration
-  mode after W_ON (what a k = 10 count gives within one count), and fHRRO measured in run mode:
-  after the ratio window the run pulls rst_n low (a reset in mid-calibration stops the RRO and
-  CRO, as the sequencer does), waits W_OFF HRRO cycles and measures the HRRO. The exact quadratic
-  through (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats (model/sactick_model.py).
-- The final run at the row's corner and temperature, k = 6, with those coefficients, runs
-  calibration and three output periods.
+- Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V) emulate the production trim on the
+  analog top alone, its enables driven by the kit buffers from sources: no logic, no reset
+  sequence, no power-up. Each starts from the operating point with the supplies up; the HRRO
+  starts at once (run mode) and fHRRO is measured over 0.3 us after W_ON HRRO edges; then RRO and
+  CRO are enabled and, W_ON HRRO edges later, R = fRRO/fCRO over five CRO periods gives
+  N = round(1024 R) (what a k = 10 count gives within one count). The rail's drift over each
+  window is printed (at most 0.011 mV in this step's runs). The exact quadratic through
+  (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats (model/sactick_model.py).
+- The final run at the row's corner and temperature: the whole circuit with the logic in d_cosim
+  through Verilator (build/cosim/sactick_cosim.so, built by scripts/build_cosim.sh from rtl/),
+  supplies from zero through 10 Ω in 0.6 us, rst_n low through the ramp, then high, low, high;
+  k = 6, the trimmed coefficients; calibration and three output periods. It prints err_pct (the
+  worst of the three periods) and each period's signed error, works, idd_ua, n_count, code,
+  rail_win_mv (the mean rail over the count window against the settled calibration-mode rail)
+  and rail_err_mv (the rail at the first output edge against the settled run-mode rail).
 
-The runs differ only in temperature, supply and pin values, so a mismatch sample draws the same
-devices in all four (tests/test_same_draw.py). ngspice's time step is capped at 200 ps
-(trapezoidal, reltol 1e-3, xtrtol 7): a 3-stage ring then reads about 0.5 % low against a 10 ps
-step, the same in trim and final run (doc/failures.md).
+The product's waits, in HRRO cycles (rtl/sactick_pkg.sv), come from ldo_loop's count of HRRO
+edges within each step of the rail's settling to 0.25 mV at the five corners: start-up 130..513,
+rings on 83..131, rings off 84..129; W_UP = 768, W_ON = W_OFF = 224.
+
+Every deck whose ring frequency enters a figure takes its maximum time step from
+benches/timestep.inc (200 ps, trapezoidal, reltol 1e-3, xtrtol 7 for d_cosim): the 3-stage HRRO
+then reads about 0.6 % low against 50 ps, the same in trim and final run (`make converge`).
 
 Production trim (for the datasheet): at -25, 50 and 125 C, VDDA = VDD = 1.2 V, set c2 = c1 = 0,
 c0 = 256 (raw 256·2^8), release rst_n with cal_k10 = 1; read N from n_count and
@@ -131,7 +216,7 @@ rst_n low until both supplies are within 1.14..1.26 V.
 
 ## Documents
 
-- [doc/design_review.rst](doc/design_review.rst): each fault found in the plan, its fix and the
-  run that answers it.
+- [doc/design_review.rst](doc/design_review.rst): each fault found in the plan and in the
+  reviews, its fix and the run that answers it.
 - [doc/failures.md](doc/failures.md): each design failure met, with its cause and fix.
 - [signoff/pending](signoff/pending): every row not met and every part not built yet.
