@@ -10,26 +10,24 @@ for every device (design review R7; tests/test_same_draw.py shows it for ring an
 devices, and a second seed as the live check).
 
 Trim runs (design review V1, V2; architecture, Numbers): the analog top alone, no logic, no
-d_cosim, no bridges, no reset sequence. The supplies ramp from zero through 10 ohm; the enables
-come from PWL sources through 1 kohm into the same kit buffers the logic drives. The run
-measures what production reads, each on a rail that has had the product's wait since the step
-before it, the waits counted in the HRRO clock (the logic's ck_hrro) as the sequencer counts them
-(W_UP from the ramp's end, plus the reset synchroniser's two edges):
-  - calibration mode: the enables rise on the (W_UP + 2)-th HRRO edge after the ramp; W_ON HRRO
-    edges after the enable the window opens, and R = fRRO / fCRO is measured over N_CRO_PERIODS
-    CRO periods from the first CRO edge in it (what a k = 10 count gives within one count:
-    N = round(1024 R));
-  - run mode (HRRO alone; RRO and CRO stopped): the enables fall right after that window; W_OFF
-    HRRO edges later, fHRRO over T_RUNMODE (production counts clk_out over many output periods).
-This order (SACTICK_TRIM_ORDER=cal_first, the default) measures each quantity exactly where the
-product's waits put the chip's own count window and first output period, so each is settled
-whenever the product's waits are. The other order (run_first: fHRRO right after W_UP, then the
-enable, W_ON and R) saves W_OFF of simulated time, but its fHRRO is settled only if W_UP alone
-covers the rail's start-up, which the product does not need (W_UP + W_ON does). Measured
-(schematic, `signoff sim signoff/sactick.toml whole --corner tt --at temp=27 --samples 0`, the
-waits 256/384/384): run_first read fHRRO 335.12, 303.94, 293.47 MHz at -25, 50, 125 C with the
-rail drifting -16.5, -4.9, -1.1 mV over the run-mode window, and the final run's error was
-3.53 %; cal_first read 313.12, 296.12, 292.34 MHz with -0.34, -0.28, -0.28 mV, and 0.137 %.
+d_cosim, no bridges, no reset sequence; the enables come from PWL sources through 1 kohm into the
+same kit buffers the logic drives. Three orders (SACTICK_TRIM_ORDER):
+  - op_start (the default, the one CI runs): no power-up. The run starts from the operating
+    point with the supplies up, where the HRRO (its enable tied to the rail) sits still; it starts
+    at once, a run-mode load step like the product's others. fHRRO is measured over T_RUNMODE
+    from the W_ON-th HRRO edge (production counts clk_out over many output periods); then RRO and
+    CRO are enabled, and from the W_ON-th HRRO edge after the enable R = fRRO / fCRO is measured
+    over N_CRO_PERIODS CRO periods (what a k = 10 count gives within one count:
+    N = round(1024 R)). Each measurement follows its own load step by the product's W_ON, which
+    covers the most that any step of the rail takes to settle to 0.25 mV (rtl/sactick_pkg.sv).
+  - cal_first: a 0.6 us supply ramp from zero; the enables rise on the (W_UP + 2)-th HRRO edge
+    after it (the reset synchroniser's two edges), R from the W_ON-th edge after the enable, the
+    rings stop right after that window, fHRRO over T_RUNMODE from the W_OFF-th edge after the
+    stop: the chip's own order and waits after a power-up. `make trim-check` compares it with
+    op_start at tt (extracted core, 2026-12-24: N within 4 counts, fHRRO within 0.062 %, the same
+    code and err_pct).
+  - run_first: the ramp, fHRRO from the (W_UP + 2)-th edge, then the enable, W_ON and R; kept for
+    comparison (with step 1's W_UP = 256 its fHRRO was 7 % high: doc/failures.md F9).
 The .control part runs the transient in short legs and counts the HRRO edges that have passed to
 place the enable (and to stop), and the Python analysis counts them again on the raw file and
 checks that the enable came where it should. Each trim run prints the rail's drift over each
@@ -41,7 +39,9 @@ periods. SACTICK_SUPPLY_ORDER=1 changes only its supply and reset lines: the spe
 10 us ramp from zero, VDDA rising 5 us after VDD, rst_n released (its high-low-high sequence
 ending) before VDDA is up (design review R11, P3; `make supply-order`).
 
-Figures (name = number), all from the schematic (no layout is drawn yet):
+Figures (name = number), from whatever netlist the run simulates (in signoff the drawn cells'
+extracted netlists with the bias and regulator as schematics; outside it the same, through
+build/extracted from `make extract`):
   works, err_pct (worst |error| of the three output periods, %), err1_pct..err3_pct (signed),
   idd_ua (VDDA over the three output periods), n_count, code, code_check, cal_fault,
   rail_win_mv (|mean rail over the count window - settled calibration-mode rail|),
