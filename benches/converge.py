@@ -6,7 +6,8 @@ Runs benches/whole.py outside signoff (its own tt header, 27 C, as `make run`) t
 of benches/timestep.inc and with SACTICK_TSTEP=50p, each in its own folder under
 build/converge/. The trim runs of a point run SACTICK_TRIM_JOBS at once (3 by default here;
 never in CI). Prints both points' figures and the differences in err_pct and in fHRRO (the trim's
-fHRRO at 50 C and the final run's f_hrro_mhz), all from the schematic.
+fHRRO at 50 C and the final run's f_hrro_mhz), on the extracted core (build/extracted from
+`make extract`) with the bias and regulator as schematics.
 """
 from __future__ import annotations
 

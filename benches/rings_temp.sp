@@ -2,7 +2,7 @@
 * A characterisation deck (not a sign-off bench). The corner's .lib lines, .param vdd/dvdd and
 * the cells come first, as signoff writes them (signoff sim ... --corner X writes such a header;
 * a plain run prepends the same lines). The deck then steps -25, 50 and 125 C itself.
-* Prints, from the schematic, for each temperature tag (tm25, t50, t125):
+* Prints, from the netlists the run gives it (signoff sim: the drawn rings extracted), for each tag (tm25, t50, t125):
 *   hrro_f_mhz_T rro_f_mhz_T cro_f_mhz_T   settled frequencies of the rings' taps
 *   ratio_r_T                            fRRO/fCRO
 *   i_hrro_run_ua_T i_hrro_stop_na_T ... each ring's current from its own 0.70 V rail source,

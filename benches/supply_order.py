@@ -7,7 +7,8 @@ At ss_cold and ff_cold, through `signoff sim signoff/sactick.toml whole --corner
 with the specification's 10 us ramp from zero, VDDA rising 5 us after VDD, and rst_n released
 (its high-low-high sequence ending) while VDDA is still rising. Judged by err_pct <= 2.0 %
 (acc_corners' limit), printed with works. The two corners run one after the other unless
-SUPPLY_ORDER_JOBS=2. All figures from the schematic.
+SUPPLY_ORDER_JOBS=2. Figures from the extracted core through
+signoff (bias and regulator as schematics).
 """
 from __future__ import annotations
 
