@@ -8,7 +8,8 @@
 * hold it off (design review R4). The LDO's sense input is tied to the rail here, at the
 * rings' supply point; ldo_loop breaks the loop between the two.
 * The leaf blocks (bias ldo rro hrro cro lvlshift) are the cells of signoff/sactick.toml; a
-* deck that runs outside signoff includes spice/sactick_leaves.sp first.
+* deck that runs outside signoff includes them first: bias and ldo from spice/, the drawn rro,
+* hrro, cro and lvlshift from build/extracted/ (`make extract`; benches/whole.py own_netlist).
 .subckt sactick_analog VDDA VSS en_rro en_cro clk_rro clk_cro clk_hrro
 Xbias VDDA VSS pbias pcas bias
 Xldo VDDA VSS pbias pcas vrail vrail ldo
