@@ -299,3 +299,10 @@ words ".control part" in a comment of the trim deck. Fix: the pattern is anchore
 converge` and `make supply-order` started together after an RTL change; both ran
 scripts/build_cosim.sh into the same folder (Verilator's g++ stopped). Fix, as a way of working:
 `make cosim` first, then the recorded targets.
+
+**F12 (open, recorded). hrro_supply stays above its line of the cost table.** The bench took
+371 s in the CI run of 2026-12-24 (0.65 step-1 points against the architecture's 0.4). Two cuts
+were tried at tt and dropped: reltol 1e-3 (144 s) read a clk_hrro peak of 1.37 V on a 1.26 V
+supply and failed its own settling check (573 ppm, build/x/hs4); kit buffers in place of the three
+flip-flops as clock loads (225 s) failed it too (899 ppm on the 1.26 V plateau, build/x/hs5). The
+bench keeps reltol 1e-4 and the flip-flops; its figure, 0.214 %, is unchanged.
