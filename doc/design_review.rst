@@ -142,8 +142,11 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - Unit: one step-1 point = 567.7 s wall (commit 7242866, whole at tt 27 C, signoff sim, this
        8-core machine with three such runs at once). Side by side, started together on one
        machine: the step-1 deck 640.3 s, this step's deck (extracted core, W_UP 768, W_ON and
-       W_OFF 224) 552.0 s: 0.86 step-1 points (target 0.9). The CI table in the README gives
-       every bench's runs and core-minutes from the CI run.
+       W_OFF 224) 552.0 s: 0.86 step-1 points (target 0.9); with eight runs at once, 0.89 (tt)
+       and 0.86 (ff_hot). CI run of 2026-12-24 (commit b1e9060, 8 cores): 1253 s wall, 116.6
+       core-minutes in all, at least 58 minutes on 2 cores; 12.33 step-1 points against the
+       lightly loaded unit (over the 11.5 asked), 9.2 against the unit measured with eight runs
+       at once (759.8 s). The README's CI table gives every bench's runs and core-minutes.
    * - V2
      - The trim emulation measured fHRRO on a rail still settling, cancelling the rail error
        that a chip shows in its first output periods; W_ON and W_OFF short of the settling.

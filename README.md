@@ -58,7 +58,8 @@ The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 
 ## Results
 
 All figures below come from one run unless the row says otherwise: **CI run of 2026-12-24**
-(`.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME; `signoff run
+(`.ci/run` on a clean clone of commit b1e9060 (the figures do not depend on the commits after it, which change
+text, comments and recorded-run scripts) with an empty HOME; `signoff run
 signoff/sactick.toml` and `signoff run signoff/core.toml`, build/signoff/*/spec/values.csv).
 "Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted
 netlist (Magic, capacitance only, through signoff) with the bias and the regulator as schematics
@@ -151,7 +152,36 @@ the operating point) 552.0 s, **0.86 step-1 points** (target 0.9).
 Cost table of the CI run above (scripts/ci_table.py on its build/signoff folders; one run a core
 on 8 cores; a run's time is its folder's span or whole's sim_s):
 
-@@CITABLE@@
+| bench or check | runs | simulated per run | core-minutes | step-1 points (unit 567.7 s) | architecture's line (end of step 3) |
+|---|---|---|---|---|---|
+| sactick: whole (three trim runs of 2.2..2.6 us, final run of 15.9..19.9 us) | 10 | about 25 us | 99.2 | 10.48 | 9.0 |
+| sactick: ldo_loop | 5 | 5.2 us | 7.5 | 0.80 | 0.75 |
+| sactick: hrro_supply | 1 | 4.9 us | 6.2 | 0.65 | 0.4 (doc/failures.md F12) |
+| sactick: bias_startup | 10 | 10 us ramp, short | 0.4 | 0.05 | 0.05 |
+| sactick: faults (bias start-up fault, bias_startup at five corners) | | | 0.1 | 0.01 | |
+| core: core_rro, core_hrro, core_cro, core_lvlshift | 19 | 17 ring or shifter periods | 3.0 | 0.32 | 0.7 (with DRC, LVS, extraction) |
+| core: DRC, LVS, extraction, the layout fault (wall, report.json) | | | 0.3 | 0.03 | |
+| sum | | | 116.6 | 12.33 | 13.7 with step 3's model, logic and flow |
+
+Wall time of that CI run: 1253 s (21 min) on this machine's 8 cores; the sum over 2 cores is at
+least 58 minutes (116.6 core-minutes, perfect packing), the longest single run 10.8 minutes.
+
+The unit depends on the load it is measured under: signoff starts one run a core, and with eight
+runs at once each runs slower. Measured on this machine (whole.py's sim_s, tt 27 C):
+
+| load | step-1 deck (commit 7242866) | this step's deck | ratio |
+|---|---|---|---|
+| three step-1 runs at once, helpers starting (the unit above) | 567.7 s | | |
+| one step-1 and one new point started together (about six runs at once) | 640.3 s | 552.0 s | 0.86 |
+| four step-1 and four new points started together (eight runs at once, 2026-12-24) | 759.8 s (tt), 752.8 s (ff_hot 125 C) | 679.6 s (tt), 646.5 s (ff_hot 125 C) | 0.89, 0.86 |
+
+Against the unit measured lightly loaded (567.7 s) the CI run's sum is 12.33 step-1 points, over
+the 11.5 that the issue sets; against the unit measured under CI's own load of eight runs at once
+(759.8 s) it is 9.2, and against a unit scaled from the CI run's own whole points by the
+side-by-side ratio (their mean, 595 s, over 0.87: 684 s) it is 10.2. The whole point itself is
+0.86..0.89 of a step-1 point under every load measured (target 0.9). Where a 2-core machine of
+the slower kind runs CI, no plan with these rows lands in 120 minutes (architecture, CI time).
+
 
 ## Commands
 
