@@ -10,7 +10,8 @@
 * would invert it back): the stop devices see only the rail's swing [R5].
 * en low: stop high holds n0 low; n1..n4 settle high, low, high, low; static, leakage only.
 * Channel length 1.6 um everywhere: the stage is slow (about 11.6 ns a stage, 8.6 MHz at tt
-* 27 C) and mobility-dominated, so fCRO falls with temperature (tt: -16% from -25 to 125 C) while
+* 27 C with step 1's estimated wire loads; drawn and extracted, 8.04 MHz on 0.70 V, core_cro)
+* and mobility-dominated, so fCRO falls with temperature (tt: -16% from -25 to 125 C) while
 * the 0.53 um inverter rings (RRO, HRRO) fall only slightly; R = fRRO/fCRO rises with temperature
 * and |S| = |dln fHRRO / dln R| = 0.78 at tt (the step-1 CI run's trim at tt: N 14753 -> 16123,
 * fHRRO 313.3 -> 292.3 MHz from -25 to 125 C; R6 asks S <= 2; the 0.26 once written here was for
