@@ -58,8 +58,9 @@ The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 
 ## Results
 
 All figures below come from one run unless the row says otherwise: **CI run of 2026-12-24**
-(`.ci/run` on a clean clone of commit b1e9060 (the figures do not depend on the commits after it, which change
-text, comments and recorded-run scripts) with an empty HOME; `signoff run
+(`.ci/run` on a clean clone of commit b1e9060 with an empty HOME; a second CI run, on a clean
+clone of commit b9c4a64, whose later commits change text, comments and recorded-run scripts,
+printed the same values.csv of both configurations; `signoff run
 signoff/sactick.toml` and `signoff run signoff/core.toml`, build/signoff/*/spec/values.csv).
 "Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted
 netlist (Magic, capacitance only, through signoff) with the bias and the regulator as schematics
@@ -164,7 +165,9 @@ on 8 cores; a run's time is its folder's span or whole's sim_s):
 | sum | | | 116.6 | 12.33 | 13.7 with step 3's model, logic and flow |
 
 Wall time of that CI run: 1253 s (21 min) on this machine's 8 cores; the sum over 2 cores is at
-least 58 minutes (116.6 core-minutes, perfect packing), the longest single run 10.8 minutes.
+least 58 minutes (116.6 core-minutes, perfect packing), the longest single run 10.8 minutes. The
+second CI run (commit b9c4a64) took 1358 s and 124.8 core-minutes (13.19 points against the
+lightly loaded unit): the same runs, the machine's load differing by 7 %.
 
 The unit depends on the load it is measured under: signoff starts one run a core, and with eight
 runs at once each runs slower. Measured on this machine (whole.py's sim_s, tt 27 C):
