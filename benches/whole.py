@@ -311,6 +311,16 @@ while found eq 0
 end"""
 
 
+DEFAULT_TRIM_ORDER = "op_start"   # what CI runs; SACTICK_TRIM_ORDER chooses another
+
+
+def first_wait(order: str, w_up: int, w_on: int) -> tuple[float, int]:
+    """Where a trim run's first wait starts and how many HRRO edges it counts: from t = 0, W_ON
+    edges for op_start (the HRRO's own start is a load step like the product's others); from
+    the ramp's end, W_UP + 2 edges (the reset synchroniser's two) after a power-up."""
+    return (0.0, w_on) if order == "op_start" else (TRAMP, w_up + 2)
+
+
 def trim_supplies(order: str) -> str:
     """The trim deck's supplies: from zero through 10 ohm, or (op_start) at their value from the
     operating point on, through the same 10 ohm."""
@@ -329,7 +339,7 @@ Rvdd vdd_s vdd 10"""
 
 def trim_deck(header: str, netlist: str, temp: float, vdd: float, raw: str,
               w_up: int, w_on: int, tstep: float, w_off: int | None = None,
-              order: str = "cal_first") -> str:
+              order: str = DEFAULT_TRIM_ORDER) -> str:
     """A trim run's deck: the analog top alone, the enables from sources (see the module text).
     order 'cal_first': enable on the (W_UP + 2)-th HRRO edge after the ramp, R from the W_ON-th
     edge after the enable, stop the rings, fHRRO from the W_OFF-th edge after the stop.
@@ -337,18 +347,19 @@ def trim_deck(header: str, netlist: str, temp: float, vdd: float, raw: str,
     later, R from the W_ON-th edge after the enable."""
     hdr = set_conditions(header, temp, vdd, vdd)
     vth = 0.5 * vdd
+    t_first, n_first = first_wait(order, w_up, w_on)
     saves = ["v(ck_hrro)", "v(ck_rro)", "v(ck_cro)", "v(en_cro_b)", "v(en_rro_b)", "v(xa.vrail)",
              "i(vvdda)"]
     head = f"""
 set filetype=binary
 let vth = {vth}
-let after = {0.0 if order == "op_start" else TRAMP}
+let after = {t_first}
 let tper = 3n
 let tev = 0
 let legs = 0
 stop when time > 1p
 run
-{control_place_edge(w_on if order == "op_start" else w_up + 2, 'tev')}"""
+{control_place_edge(n_first, 'tev')}"""
     # enable RRO and CRO at ten (after the run-mode window, or on the W_UP edge), then run
     # through the W_ON wait and the ratio window
     enable = f"""let ten2 = ten + {T_EDGE}
@@ -538,7 +549,7 @@ def nth_edge_after(edges: np.ndarray, t0: float, n: int) -> float | None:
 
 
 def analyse_trim(raw: str, vdd: float, w_up: int, w_on: int, w_off: int,
-                 order: str = "cal_first") -> dict:
+                 order: str = DEFAULT_TRIM_ORDER) -> dict:
     """A trim run's measures from its raw file, the HRRO edges counted again here; raises
     ValueError when a window or edge is missing or an enable came elsewhere than the waits put
     it."""
@@ -547,18 +558,15 @@ def analyse_trim(raw: str, vdd: float, w_up: int, w_on: int, w_off: int,
     vth = 0.5 * vdd
     rail = d["v(xa.vrail)"]
     eh = ngraw.rising_edges(t, d["v(ck_hrro)"], vth)
-    if order == "op_start":
-        t_up = nth_edge_after(eh, 0.0, w_on)
-    else:
-        t_up = nth_edge_after(eh, TRAMP, w_up + 2)
+    t_up = nth_edge_after(eh, *first_wait(order, w_up, w_on))
     en = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)
     if t_up is None or len(en) == 0:
-        raise ValueError("no W_UP edge or no enable in the trim run")
+        raise ValueError("no edge ending the first wait, or no enable, in the trim run")
     t_en = float(en[0])
     near = eh[(eh > t_up - 20e-9) & (eh < t_up + 20e-9)]
     th = float(np.median(np.diff(near))) if len(near) > 2 else float("nan")
-    # the enable: on the W_UP edge (cal_first) or T_RUNMODE after it (run_first), plus the
-    # source's edge and the buffer's delay
+    # the enable: on the first wait's last edge (cal_first) or T_RUNMODE after it (op_start,
+    # run_first), plus the source's edge and the buffer's delay
     late = t_en - (t_up + (0.0 if order == "cal_first" else T_RUNMODE))
     if not -0.5 * th < late < 0.5 * th + 200e-12:
         raise ValueError(f"the enable came {late*1e9:.3f} ns off its place")
@@ -717,7 +725,7 @@ def main() -> int:
     tstep = tstep_max()
     supply_order = os.environ.get("SACTICK_SUPPLY_ORDER", "") not in ("", "0")
     jobs = max(1, int(os.environ.get("SACTICK_TRIM_JOBS", "1")))
-    order = os.environ.get("SACTICK_TRIM_ORDER", "op_start")
+    order = os.environ.get("SACTICK_TRIM_ORDER", DEFAULT_TRIM_ORDER)
     if order not in ("op_start", "cal_first", "run_first"):
         raise SystemExit(f"whole: SACTICK_TRIM_ORDER must be op_start, cal_first or run_first, "
                          f"not {order}")
