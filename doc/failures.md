@@ -306,3 +306,10 @@ were tried at tt and dropped: reltol 1e-3 (144 s) read a clk_hrro peak of 1.37 V
 supply and failed its own settling check (573 ppm, build/x/hs4); kit buffers in place of the three
 flip-flops as clock loads (225 s) failed it too (899 ppm on the 1.26 V plateau, build/x/hs5). The
 bench keeps reltol 1e-4 and the flip-flops; its figure, 0.214 %, is unchanged.
+
+**F13. The first CI run of step 2 failed the project's rail rows.** signoff read rail_win_mv =
+0.0021 and rail_err_mv = 0.0058 against at most 0.25 mV as figures that "seem not to be printed in
+mV" and failed rail_window, rail_first_edge and their _mc rows (CI run on a clean clone of
+commit 9d08c66). Cause: once the rail has settled the figures are micro-volts small, which
+signoff's unit check takes for a missing prefix. Fix: the whole bench lists them in as_printed
+(signoff/sactick.toml); the limits are unchanged. The next CI run met all four rows.
