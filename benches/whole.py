@@ -694,6 +694,78 @@ def analyse_final(raw: str, vdd: float, w_on: int) -> dict:
     return fig
 
 
+def model_point_run(header: str, netlist: str, temp: float, vdda: float, folder: str,
+                    w_up: int, w_on: int, w_off: int, tstep: float, order: str,
+                    keep: bool) -> dict | None:
+    """The model's block run at the final run's conditions: a trim run's deck (the analog top
+    alone, the same device lines, so the same mismatch draw) at the final temperature and supply:
+    R in calibration mode and fHRRO in run mode, each on a settled rail. None if it fails."""
+    path = os.path.join(folder, "model_point.sp")
+    raw = os.path.join(folder, "model_point.raw")
+    open(path, "w").write(trim_deck(header, netlist, temp, vdda, raw, w_up, w_on, tstep, w_off,
+                                    order))
+    log(f"model point run at {temp:g} C, {vdda} V ...")
+    t0 = time.time()
+    check_ngspice(start_ngspice(path, folder), path)
+    print(f"model_point_s = {time.time() - t0:.1f}")
+    try:
+        m = analyse_trim(raw, vdda, w_up, w_on, w_off, order)
+    except ValueError as exc:
+        log(f"  the model point run failed its measure: {exc}")
+        return None
+    finally:
+        if not keep and os.path.exists(raw):
+            os.remove(raw)
+    log(f"  fHRRO {m['f_h']/1e6:.3f} MHz (run mode), R {m['r']:.5f} (calibration mode)")
+    return m
+
+
+def model_agreement(point: dict | None, fig: dict, ns: list, fs: list,
+                    coef: sm.Coefficients) -> dict:
+    """The model's output frequency for this run against the transistors' (design review R10, S2).
+    The model predicts N = 1024 R from its own block run; it takes the run's n_count only where
+    the two differ by at most one raw count (16 at k = 6), else its own N (the nearest count a
+    k = 6 window gives). Code by the logic's arithmetic, f = fHRRO / code. The shares of the
+    error's terms at this point (count, residue, divider step, coefficient rounding, and the
+    rail: the final run's fHRRO against the block run's) go to the log and the figures."""
+    out = {"agree_pct": BAD, "n_diff": BAD}
+    if point is None or fig.get("f_out_khz", BAD) == BAD:
+        log("agree_pct not measured: the model point run or the final run failed")
+        return out
+    n_exact = 1024.0 * point["r"]
+    diff = fig["n_count"] - n_exact
+    raw_count = 2 ** (10 - K_FINAL)
+    n_used = fig["n_count"] if abs(diff) <= raw_count else raw_count * int(round(n_exact / raw_count))
+    code, _ = sm.poly_eval(coef, n_used)
+    f_model = point["f_h"] / code
+    f_tr = fig["f_out_khz"] * 1e3
+    a = sm.fit_quadratic([float(n) for n in ns], [f / sm.F_TARGET_HZ for f in fs])
+    m_ideal = point["f_h"] / sm.F_TARGET_HZ
+    m_exact = sm.poly_real(a, n_exact)
+    m_count = sm.poly_real(a, n_used)
+    m_q = sm.poly_real(coef.real(), n_used)
+    # shares in the output frequency's sense (a code too high makes the output low)
+    share = {"residue": -(m_exact / m_ideal - 1.0) * 100.0,
+             "count": -(m_count / m_exact - 1.0) * 100.0,
+             "coef": -(m_q / m_count - 1.0) * 100.0,
+             "divider": -(code / m_q - 1.0) * 100.0,
+             "rail": (fig["f_hrro_mhz"] * 1e6 / point["f_h"] - 1.0) * 100.0}
+    out.update({"agree_pct": abs(f_model / f_tr - 1.0) * 100.0, "n_diff": float(diff),
+                "model_n": int(n_used), "model_n_own": int(n_used != fig["n_count"]),
+                "model_code": int(code), "model_f_khz": f_model / 1e3,
+                "model_fhrro_mhz": point["f_h"] / 1e6, "model_r": point["r"]})
+    for k, v in share.items():
+        out[f"share_{k}_pct"] = v
+    log(f"  model: N {n_exact:.1f} from its block run, n_count {fig['n_count']} (difference "
+        f"{diff:+.1f}; {'own N' if out['model_n_own'] else 'the run n_count'} used), code {code}, "
+        f"f {f_model/1e3:.3f} kHz against the transistors' {f_tr/1e3:.3f} kHz: agree_pct "
+        f"{out['agree_pct']:.3f}; shares of the output error (%): "
+        + ", ".join(f"{k} {v:+.3f}" for k, v in share.items())
+        + f"; sum {sum(share.values()):+.3f} against the run's mean "
+        f"{(f_tr / sm.F_TARGET_HZ - 1.0) * 100.0:+.3f}")
+    return out
+
+
 def print_figures(fig: dict) -> None:
     for k, v in fig.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
@@ -785,11 +857,17 @@ def main() -> int:
         log(f"trim fit failed: {exc}")
         coef = None
     if coef is None:
-        print_figures({"works": 0, "err_pct": BAD, "rail_win_mv": BAD, "rail_err_mv": BAD})
+        print_figures({"works": 0, "err_pct": BAD, "rail_win_mv": BAD, "rail_err_mv": BAD,
+                       "agree_pct": BAD})
         print(f"sim_s = {time.time() - t_start:.1f}")
         return 0
     log(f"coefficients c2 = {coef.c2}, c1 = {coef.c1}, c0 = {coef.c0} (raw pin values)")
     print(f"c2 = {coef.c2}\nc1 = {coef.c1}\nc0 = {coef.c0}")
+
+    # ---- the model's ring table at the final run's point (design review R10, S2): one more block
+    # run, a trim run's deck at the final run's temperature and supply (same devices, same draw)
+    point = model_point_run(header, netlist, temp, vdda, folder, w_up, w_on, w_off, tstep, order,
+                            keep)
 
     # ---- final run at the row's conditions, k = 6
     path = os.path.join(folder, "final.sp")
@@ -806,6 +884,7 @@ def main() -> int:
     code_model, _ = sm.poly_eval(coef, fig["n_count"])
     fig["code_check"] = int(code_model == fig["code"])
     fig["final_s"] = round(dt, 1)
+    fig.update(model_agreement(point, fig, ns, fs, coef))
     log(f"  {dt:.0f} s wall, {fig['final_sim_us']:.3f} us simulated: n_count {fig['n_count']}, "
         f"code {fig['code']} (the model's arithmetic on that count: {code_model}), works "
         f"{fig['works']}, error {fig['err_pct']:.3f} %, rail_win_mv {fig['rail_win_mv']:.3f}, "

@@ -313,3 +313,20 @@ mV" and failed rail_window, rail_first_edge and their _mc rows (CI run on a clea
 commit 9d08c66). Cause: once the rail has settled the figures are micro-volts small, which
 signoff's unit check takes for a missing prefix. Fix: the whole bench lists them in as_printed
 (signoff/sactick.toml); the limits are unchanged. The next CI run met all four rows.
+
+## step 3: the model, the logic's bench and flow
+
+**F14 (open, recorded). At the 200 ps cap the HRRO's period can lock to a whole number of time
+steps.** The whole bench's trim runs at -25 C read fHRRO = 333.335 MHz at tt and at ss (the same
+six digits), and the ss_cold final run read 333.325 MHz: a period of 3.000 ns, fifteen steps of
+200 ps (CI run of commit 767601f). The model bench's block runs of the same extracted HRRO at tt
+read 335.63 MHz at -25 C on the run-mode rail (no lock; `python3 benches/model.py`, 2026-12-24),
+and agree with the whole bench within 0.06 % at 0, 50 and 85 C (final runs at 0 and 85 C: 328.02
+and 314.21 MHz, model 328.22 and 314.21). Cause: with every step at the cap the transient is a
+fixed-step map, and an oscillator simulated so can lock its period to a rational number of steps
+(a discretisation artefact, not the circuit). The -25 C trim point read 0.7 % low is most of the
+0.63 % error of the tt 0 C row and of the quadratic's "residue" of about 0.7 % at 0 C that step 2
+recorded; the model's own residue at tt is 0.45 % at worst. Not fixed: a smaller cap costs CI
+time that the budget does not have (design review V3: 50 ps reads err_pct 0.238 % against 0.455 %
+at tt). Recorded so that every whole figure at -25 C is read with it; the model bench's figures
+are free of it only where its own decks do not lock (their periods are printed in model_table.csv).
