@@ -440,15 +440,22 @@ def estimate(header: str, netlist: str, folder: str, m: float | None = None,
     output period (default: round(f_hrro / f_out) from the ring's transient). beta_h: dln f / dln V
     of the HRRO (default: measured from transients at the rail +- 2 %).
 
-    Returns figures in the units their names carry, all from that one run:
-      jitter_ns, jitter_stage_ns, jitter_rail_ns (the estimate and its two parts, rms period),
-      sigma_v_stage_mv (integrated stage output noise at the trip point), sigma_v_ktc_mv and
-      jitter_stage_ktc_ns (the kT/C check), c_n1_ff, r_n1_kohm, c_wire_n1_ff, slope_v_per_ns
-      (mean of rise and fall), slope_rise_v_per_ns, slope_fall_v_per_ns, dt_transition_ps,
-      sigma_t_hrro_ps, vtrip_v, v_rail_v, i_ring_ua, f_hrro_mhz, m, t_out_ns, beta_h,
-      s_vrail_nv_rthz_at_1khz / _at_1mhz, sigma_vrail_mv (1 kHz..10 GHz, unweighted),
-      rppd_noise (1 when the rppd resistors contribute to the rail noise), rppd_share_pct (their
-      part of the rail's weighted variance), top_rail_1..3 (largest contributors), sim_s.
+    Returns a dict, every figure from that one run, in the units its name carries:
+      jitter_ns, jitter_stage_ns, jitter_rail_ns: the estimate (rms period jitter of clk_out) and
+        its two parts; sigma_v_stage_mv (integrated stage output noise at the trip point),
+        sigma_v_ktc_mv and jitter_stage_ktc_ns (the kT/C check), c_n1_ff, r_n1_kohm (the node from
+        the AC probe), c_wire_n1_ff (extracted), s_n1_nv_rthz_at_1mhz;
+      slope_v_per_ns (mean of slope_rise_v_per_ns and slope_fall_v_per_ns), dt_transition_ps,
+        sigma_t_hrro_ps, vtrip_v, v_rail_v (part A's .op), v_ring_v, i_ring_ua, f_hrro_mhz, m,
+        t_out_ns, beta_h, beta_h_measured (1 measured, 0 given);
+      sigma_vrail_mv (1 kHz..10 GHz, unweighted), sigma_vrail_weighted_mv (through |H|^2),
+        rail_below_10khz_pct, s_vrail_nv_rthz_at_1khz, s_vrail_nv_rthz_at_1mhz;
+      rppd_noise (1 when every rppd resistor contributes to the rail noise), rppd_count,
+        rppd_share_pct (their part of the rail's weighted variance), sum_check_pct (the devices'
+        contributions against the total, %), sim_s;
+      and two that are not numbers: top_rail, a list of the three largest contributors
+        (device, % of the weighted variance), and rppd_parts, {device: %}. print_figures()
+        prints them all, numbers as `name = number`, the rest as comments.
     """
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
