@@ -59,6 +59,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import numpy as np  # noqa: E402
 
+import jitter  # noqa: E402
 import sactick_model as sm  # noqa: E402
 import whole  # noqa: E402  (header, netlist, time-step cap: one place for each)
 
@@ -354,6 +355,18 @@ def main() -> int:
           f"{max(p.f_cro for p in pts.values()) / 1e6:.5g}")
     print(f"i_run_ua = {loads[(25.0, 1.2, 'run')] * 1e6:.4g}\n"
           f"i_cal_ua = {loads[(25.0, 1.2, 'cal')] * 1e6:.4g}")
+    # 5. the period-jitter estimate at the corner's own temperature and supply (model/jitter.py)
+    t0 = time.time()
+    jit = jitter.estimate(header, netlist, os.path.join(folder, "jitter"), base=folder)
+    log("period jitter of clk_out: an ESTIMATE from .noise of one HRRO stage and of the rail "
+        "(ngspice has no periodic noise analysis; its devices are silent in transient)")
+    for k, v in jit.items():
+        if isinstance(v, (int, float)):
+            print(f"{k if k.startswith('jitter') else 'jit_' + k} = {v:.6g}")
+    for i, (n, p) in enumerate(jit["top_rail"], 1):
+        log(f"rail noise contributor {i}: {n} {p:.1f} % of the weighted variance")
+    log(f"jitter estimate {jit['jitter_ns']:.3f} ns rms (stage {jit['jitter_stage_ns']:.3f}, "
+        f"rail {jit['jitter_rail_ns']:.3f}), {time.time() - t0:.1f} s")
     print(f"sim_s = {time.time() - t_start:.1f}")
     return 0
 
