@@ -60,3 +60,8 @@ trim-check: cosim extract
 
 clean:
 	rm -rf build
+
+# the logic's own bench: Verilator on the model's vectors, then the Icarus reset test (build/logic/)
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py

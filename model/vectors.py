@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+"""vectors: the logic bench's cases and their expected results, from the model, with fixed seeds.
+
+    python3 model/vectors.py OUT.txt [--seed S]
+
+Each case is one chip at one temperature: three ring periods (HRRO always running, RRO and CRO
+running while their enables are high, each started a random delay after its enable), a random
+HRRO phase, the reset sequence (rst_n high, low, then high; some cases assert it again in
+mid-calibration or in run mode and calibrate again, with other pins), the pins, and what the
+logic must report. The expected results are the model's (sactick_model.poly_eval and
+n_from_count, bit for bit): for every raw count c within one count of the ideal 2^k * fRRO / fCRO
+(the count of a window of 2^k CRO periods holds floor or ceil of it), the line lists
+N = c * 2^(10-k), the code and cal_fault that the logic must give for that N. The bench checks
+that the reported n_count is one of them and that code and cal_fault match its entry. A watchdog
+case expects n_count 0, cal_fault 1 and the code from c0 alone (poly_eval with c2 = c1 = 0, N = 0,
+which is the clamped round(c0 / 256)).
+
+Two copies of the logic in one Verilator build serve the cases (tb/tb_logic.sv):
+  p  the product's waits (rtl/sactick_pkg.sv: W_UP 768, W_ON 224, W_OFF 224, WDOG_LOG2 18)
+  s  short waits to keep simulated time low: W_UP 40, W_ON 20, W_OFF 70, WDOG_LOG2 13 (its
+     watchdog, 8192 HRRO cycles, ends a k = 10 window: cases at k = 10 run on p, except the one
+     that shows the watchdog ending a CRO that is too slow)
+Both sets are written in the file's header lines, which the bench checks against its build.
+
+Line format (key=value tokens; times and periods in fs):
+  wait  inst=p w_up=.. w_on=.. w_off=.. wdog_log2=..
+  case  id kind inst xinit seed th tr tc ph dr dc cro cro_stop rro periods tlimit
+  att   t_lo t_hi k10 c2 c1 c0 wd ideal cand=N:code:fault,...
+  end
+A case holds one or more att lines; rst_n falls at t_lo (the pins change while it is low) and
+rises at t_hi. The last attempt must run to `periods` output periods before tlimit.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import random
+import sys
+from fractions import Fraction
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sactick_model as sm  # noqa: E402
+
+FS = 10**15                 # times are integers in femtoseconds
+H_STAGES = 3                # HRRO h = 3, RRO 2h + 1 = 7 stages (spice/hrro.sp, spice/rro.sp)
+
+WAITS = {
+    "p": dict(w_up=768, w_on=224, w_off=224, wdog_log2=18),   # rtl/sactick_pkg.sv
+    "s": dict(w_up=40, w_on=20, w_off=70, wdog_log2=13),
+}
+
+
+def u32(v: int) -> int:
+    return v & 0xFFFFFFFF
+
+
+def s32(v: int) -> int:
+    v &= 0xFFFFFFFF
+    return v - (1 << 32) if v & 0x80000000 else v
+
+
+# ---------------------------------------------------------------- expected results (the model)
+
+def expected_for_count(coef: sm.Coefficients, count: int, k: int) -> tuple[int, int, int]:
+    """(N, code, cal_fault) for a raw RRO count over 2^k CRO cycles."""
+    n, n_fault = sm.n_from_count(count, k)
+    code, clamped = sm.poly_eval(coef, n)
+    return n, code, int(n_fault or clamped)
+
+
+def candidates(coef: sm.Coefficients, tc: int, tr: int, k: int) -> tuple[Fraction, list]:
+    """Every raw count within one count of 2^k * fRRO / fCRO, with its expected results."""
+    x = Fraction(tc * (1 << k), tr)
+    lo = -((-(x - 1)) // 1)          # ceil(x - 1)
+    hi = (x + 1) // 1                # floor(x + 1)
+    return x, [expected_for_count(coef, c, k) for c in range(max(lo, 0), hi + 1)]
+
+
+def watchdog_expected(c0: int) -> tuple[int, int, int]:
+    code, _ = sm.poly_eval(sm.Coefficients(0, 0, c0), 0)
+    return 0, code, 1
+
+
+# ---------------------------------------------------------------- the timeline (for choosing times)
+
+class Timeline:
+    """Edge times of one attempt, as the logic's documented cycle counts place them."""
+
+    def __init__(self, case: dict, t_hi: int, k: int):
+        w = WAITS[case["inst"]]
+        th, ph, tc = case["th"], case["ph"], case["tc"]
+        self.th = th
+
+        def hrro_edge(after: int, n: int) -> int:      # n-th HRRO rising edge after time `after`
+            i = (after - ph) // th + 1 if after >= ph else 0
+            return ph + (i + n - 1) * th
+
+        self.t_en = hrro_edge(t_hi, 2 + w["w_up"])
+        self.t_req = hrro_edge(t_hi, 2 + w["w_up"] + w["w_on"])
+        self.t_wd = hrro_edge(t_hi, 2 + w["w_up"] + w["w_on"] + (1 << w["wdog_log2"]) + 1)
+        c1 = self.t_en + case["dc"]                     # first CRO edge
+        j = max(3, (self.t_req - c1) // tc + 2 if self.t_req >= c1 else 1)
+        self.t_open = c1 + (j + 1) * tc
+        self.t_close = self.t_open + (1 << k) * tc
+        self.t_done = c1 + (j - 1 + (1 << k) + 16) * tc
+        self.t_stop_done = hrro_edge(self.t_done, 3)
+        self.cro_ok = case["cro"] == "run"
+        self.t_stop = self.t_stop_done if self.cro_ok and self.t_stop_done < self.t_wd else self.t_wd
+        self.watchdog = self.t_stop == self.t_wd
+        self.t_start = hrro_edge(self.t_stop, w["w_off"] + 1) - th   # the edge before clk_out rises
+        self.t_first = self.t_start + th
+
+
+# ---------------------------------------------------------------- random chips and trims
+
+def trim_coefficients(rng: random.Random) -> tuple[sm.Coefficients, list, list]:
+    """A realistic production trim: three (N, fHRRO) points at -25, 50, 125 C."""
+    while True:
+        n_cold = rng.uniform(15000, 17000)
+        n_hot = n_cold * (1 + rng.uniform(0.06, 0.14))
+        n_mid = n_cold + (n_hot - n_cold) * rng.uniform(0.42, 0.58)
+        f_cold = rng.uniform(230e6, 420e6)
+        f_hot = f_cold * (1 - rng.uniform(-0.01, 0.13))
+        f_mid = (f_cold + f_hot) / 2 * (1 + rng.uniform(-0.01, 0.01))
+        n = [round(n_cold), round(n_mid), round(n_hot)]
+        try:
+            coef = sm.trim(n, [f_cold, f_mid, f_hot])
+        except sm.TrimRangeError:
+            continue
+        return coef, n, [f_cold, f_mid, f_hot]
+
+
+def real_m(coef: sm.Coefficients, n: float) -> float:
+    a2, a1, a0 = coef.real()
+    return a2 * n * n + a1 * n + a0
+
+
+def chip(rng: random.Random, n_target: float, f_hrro: float, exact_k: int | None = None) -> dict:
+    """Ring periods for a ratio N = 1024 fRRO / fCRO and an HRRO frequency (even periods in fs:
+    each clock toggles every half period). With exact_k, 2^k fRRO / fCRO is an integer, so every
+    window of 2^k CRO periods holds exactly that many RRO edges."""
+    th = 2 * round(FS / f_hrro / 2)
+    tr = 2 * round(th * (2 * H_STAGES + 1) / H_STAGES * (1 + rng.uniform(-0.02, 0.02)) / 2)
+    if exact_k is None:
+        tc = 2 * round(tr * n_target / 1024.0 / 2)
+    else:
+        q = 1 << (exact_k + 1)
+        tr = q * round(tr / q)
+        count = round(n_target / (1 << (10 - exact_k)))
+        tc = tr * count >> exact_k
+    return dict(th=th, tr=tr, tc=tc,
+                ph=rng.randrange(1, th),                       # HRRO phase
+                dr=rng.randrange(th // 4, 3 * th),             # ring start after en: RRO
+                dc=rng.randrange(th // 4, 3 * th))             # and CRO
+
+
+class Writer:
+    def __init__(self, seed: int):
+        self.rng = random.Random(seed)
+        self.cases: list[str] = []
+        self.count = 0
+
+    def add(self, kind: str, inst: str, clocks: dict, attempts: list[dict], *, cro="run",
+            cro_stop=0, rro="run", periods=3, xinit=None) -> None:
+        rng = self.rng
+        case = dict(clocks, inst=inst, cro=cro)
+        # first reset: 20..200 ns after three CRO periods (tb_logic.cpp clocks each ring three
+        # times before it, from a random start)
+        t_lo = 3 * clocks["tc"] + rng.randrange(20, 200) * 1000 * 1000
+        lines = []
+        t = t_lo
+        final = None
+        for i, a in enumerate(attempts):
+            k = 10 if a["k10"] else 6
+            width = a.get("width", rng.randrange(5, 300) * 1000 * 1000)   # rst_n low 5..300 ns
+            t_hi = t + width
+            tl = Timeline(case, t_hi, k)
+            coef = sm.Coefficients(a["c2"], a["c1"], a["c0"])
+            if cro == "run" and rro == "run":
+                x, cand = candidates(coef, clocks["tc"], clocks["tr"], k)
+            elif rro != "run" and cro == "run":
+                x, cand = Fraction(0), [expected_for_count(coef, 0, k)]
+            else:
+                x, cand = Fraction(0), []
+            wd = tl.watchdog or cro != "run"
+            if cro == "run" and not tl.watchdog:
+                # no race between the watchdog and done: keep 100 HRRO cycles apart
+                assert tl.t_wd - tl.t_stop_done > 100 * clocks["th"], (kind, "watchdog race")
+            if wd:
+                cand = [watchdog_expected(a["c0"])]
+            lines.append("att t_lo=%d t_hi=%d k10=%d c2=%d c1=%d c0=%d wd=%d ideal=%.4f cand=%s"
+                         % (t, t_hi, a["k10"], a["c2"], a["c1"], a["c0"], int(wd),
+                            float(x * (1 << (10 - k))),
+                            ",".join("%d:%d:%d" % c for c in cand)))
+            final = tl
+            if i + 1 < len(attempts):
+                nxt = attempts[i + 1]
+                t = self.mid_time(tl, t_hi, nxt["phase"])
+        m = max(int(c.split(":")[1]) for c in lines[-1].split("cand=")[1].split(","))
+        tlimit = final.t_first + (periods + 1) * m * clocks["th"] + 2000 * clocks["th"]
+        xi = xinit if xinit is not None else rng.randrange(2)
+        self.cases.append(
+            "case id=%d kind=%s inst=%s xinit=%d seed=%d th=%d tr=%d tc=%d ph=%d dr=%d dc=%d "
+            "cro=%s cro_stop=%d rro=%s periods=%d tlimit=%d\n%s\nend"
+            % (self.count, kind, inst, xi, rng.randrange(1, 1 << 30), clocks["th"], clocks["tr"],
+               clocks["tc"], clocks["ph"], clocks["dr"], clocks["dc"], cro, cro_stop, rro, periods,
+               tlimit, "\n".join(lines)))
+        self.count += 1
+
+    def mid_time(self, tl: Timeline, t_hi: int, phase: str) -> int:
+        """A time inside one phase of an attempt, away from its ends."""
+        spans = {
+            "up": (t_hi, tl.t_en), "on": (tl.t_en, tl.t_req), "win": (tl.t_open, tl.t_close),
+            "arith": (tl.t_close, tl.t_done), "off": (tl.t_stop, tl.t_first),
+            "run": (tl.t_first, tl.t_first + 600 * tl.th),
+        }
+        a, b = spans[phase]
+        return a + int((b - a) * self.rng.uniform(0.2, 0.8))
+
+    # ---- case generators
+
+    def trim_case(self, inst: str, k10: int, kind="trim", **kw) -> None:
+        coef, n, _ = trim_coefficients(self.rng)
+        n_case = self.rng.uniform(n[0] - 300, n[2] + 300)
+        f = real_m(coef, n_case) * 1e6 * (1 + self.rng.uniform(-0.003, 0.003))
+        self.add(kind, inst, chip(self.rng, n_case, f),
+                 [dict(k10=k10, c2=coef.c2, c1=coef.c1, c0=coef.c0)], **kw)
+
+    def plain_chip(self, n_case: float | None = None) -> dict:
+        n_case = n_case if n_case is not None else self.rng.uniform(15000, 19500)
+        return chip(self.rng, n_case, self.rng.uniform(220e6, 420e6))
+
+    def raw_case(self, inst: str, k10: int, c2: int, c1: int, c0: int, kind="raw",
+                 n_case: float | None = None, **kw) -> None:
+        self.add(kind, inst, self.plain_chip(n_case),
+                 [dict(k10=k10, c2=s32(c2), c1=s32(c1), c0=s32(c0))], **kw)
+
+    def boundary_case(self, inst: str, k10: int, target_x256: int, kind: str) -> None:
+        """A trimmed chip whose M' at its count is moved to target_x256 / 256 through c0; the ring
+        ratio is exact, so the count is that one (its neighbours are still accepted)."""
+        coef, n, _ = trim_coefficients(self.rng)
+        n_case = self.rng.uniform(n[0], n[2])
+        k = 10 if k10 else 6
+        clocks = chip(self.rng, n_case, real_m(coef, n_case) * 1e6, exact_k=k)
+        c_raw = clocks["tc"] * (1 << k) // clocks["tr"]
+        n_raw, _ = sm.n_from_count(c_raw, k)
+        acc2 = (coef.c2 * n_raw + (coef.c1 << 16)) * n_raw + (coef.c0 << 32)
+        mq = acc2 >> 32
+        c0 = coef.c0 + (target_x256 - mq)                  # M' = target at this count (c0 LSB 2^-8)
+        self.add(kind, inst, clocks, [dict(k10=k10, c2=coef.c2, c1=coef.c1, c0=c0)])
+
+
+def build(seed: int) -> str:
+    w = Writer(seed)
+    rng = w.rng
+
+    # Trimmed chips at the product's waits: k = 10 (the production trim's k) and k = 6.
+    w.add("product_k10_zero_state", "p", w.plain_chip(16900),
+          [dict(k10=1, c2=0, c1=0, c0=300 << 8)], xinit=0)          # the first case: all-zero start
+    for _ in range(20):
+        w.trim_case("p", 1, kind="trim_k10")
+    for _ in range(3):
+        w.trim_case("p", 0, kind="trim_k6_product")
+    # The product's watchdog: a CRO that never runs.
+    coef, _, _ = trim_coefficients(rng)
+    w.add("watchdog_product_cro_never", "p", w.plain_chip(),
+          [dict(k10=1, c2=coef.c2, c1=coef.c1, c0=coef.c0)], cro="never", periods=2)
+    # rst_n again in mid-calibration and in run mode, product waits: a full calibration follows,
+    # with other pins.
+    for phase in ("up", "on", "win", "arith", "off", "run"):
+        c_a, _, _ = trim_coefficients(rng)
+        c_b, _, _ = trim_coefficients(rng)
+        w.add("reset_in_" + phase, "p", w.plain_chip(),
+              [dict(k10=0, c2=c_a.c2, c1=c_a.c1, c0=c_a.c0),
+               dict(k10=rng.randrange(2) if phase != "win" else 1, c2=c_b.c2, c1=c_b.c1,
+                    c0=c_b.c0, phase=phase)])
+
+    # Short waits: trimmed chips at k = 6.
+    for _ in range(80):
+        w.trim_case("s", 0, kind="trim_k6")
+    # Random raw coefficients: uniform 32-bit words, and words of realistic size with random signs.
+    for _ in range(30):
+        w.raw_case("s", 0, rng.getrandbits(32), rng.getrandbits(32), rng.getrandbits(32))
+    for _ in range(30):
+        c2 = rng.randrange(-(1 << 24), 1 << 24)
+        c1 = rng.randrange(-(1 << 26), 1 << 26)
+        c0 = rng.randrange(-(1 << 18), 1 << 18)
+        w.raw_case("s", 0, c2, c1, c0, kind="raw_small")
+    # Random N over the counter's range (k = 6 on the product waits, whose watchdog allows slow
+    # CROs), raw coefficients that keep M' near the code range.
+    for _ in range(6):
+        n_case = rng.uniform(2200, 60000)
+        c0 = rng.randrange(100 << 8, 1100 << 8)
+        c1 = rng.randrange(-(1 << 12), 1 << 12)
+        w.raw_case("p", 0, 0, c1, c0, kind="raw_wide_n", n_case=n_case)
+    # Extreme words.
+    for c2, c1, c0 in ((0x7FFFFFFF, 0x7FFFFFFF, 0x7FFFFFFF), (0x80000000, 0x80000000, 0x80000000),
+                       (0x80000000, 0x7FFFFFFF, 0), (0x7FFFFFFF, 0x80000000, 0xFFFFFFFF),
+                       (0, 0, 0), (0xFFFFFFFF, 0xFFFFFFFF, 0xFFFFFFFF)):
+        w.raw_case("s", 0, c2, c1, c0, kind="raw_extreme")
+    # Codes at the clamps and at the rounding: M' at 127.5 - 1 LSB (clamped to 128, cal_fault),
+    # 127.5 (rounds to 128, no fault), 1023.5 - 1 LSB (1023), 1023.5 (clamped, fault), and
+    # x.5 - 1 LSB, x.5 inside the range.
+    for target, kind in ((127 * 256 + 127, "clamp_low_edge"), (127 * 256 + 128, "round_to_128"),
+                         (1023 * 256 + 127, "round_to_1023"), (1023 * 256 + 128, "clamp_high_edge"),
+                         (60 * 256, "clamp_low"), (3000 * 256, "clamp_high"),
+                         (-5 * 256, "clamp_negative")):
+        w.boundary_case("s", 0, target, kind)
+        w.boundary_case("p", 1, target, kind + "_k10")
+    for _ in range(4):
+        m = rng.randrange(200, 900)
+        w.boundary_case("s", 0, m * 256 + 128, "round_half_up")
+        w.boundary_case("s", 0, m * 256 + 127, "round_below_half")
+    # N at N_MIN and one below: exact ring ratios, raw counts 2047 and 2048 at k = 10 (product
+    # waits), 127 and 128 at k = 6.
+    for k10, count in ((1, 2047), (1, 2048), (0, 127), (0, 128)):
+        c, _, _ = trim_coefficients(rng)
+        k = 10 if k10 else 6
+        clocks = chip(rng, count << (10 - k), rng.uniform(230e6, 420e6), exact_k=k)
+        w.add("n_min_edge_count%d_k%d" % (count, k), "p" if k10 else "s", clocks,
+              [dict(k10=k10, c2=c.c2, c1=c.c1, c0=c.c0)])
+    # N below N_MIN: a CRO faster than twice the RRO (raw count < 128 at k = 6), and an RRO that
+    # never runs (N = 0).
+    for n_case in (1500, 2000):
+        c, _, _ = trim_coefficients(rng)
+        w.raw_case("s", 0, c.c2, c.c1, c.c0, kind="n_below_min", n_case=n_case)
+    c, _, _ = trim_coefficients(rng)
+    w.raw_case("s", 0, c.c2, c.c1, c.c0, kind="rro_never", rro="never")
+    # Count overflow: a CRO more than 64 times slower than the RRO (k = 6, product waits).
+    w.raw_case("p", 0, 0, 0, 500 << 8, kind="count_overflow", n_case=70000)
+    # Watchdog on the short waits: a CRO that never runs, that stops in the window, that stops in
+    # the arithmetic, and one too slow for the watchdog (k = 10 on 8192 HRRO cycles).
+    for c0 in (300 << 8, 90 << 8, 2000 << 8, -(7 << 8), (511 << 8) + 127, (511 << 8) + 128,
+               (127 << 8) + 127, (127 << 8) + 128, (1023 << 8) + 127, (1023 << 8) + 128,
+               (1 << 31) - 1, -(1 << 31), 1 << 18, (1 << 18) - 1):
+        w.raw_case("s", 0, rng.getrandbits(32), rng.getrandbits(32), c0, kind="watchdog_cro_never",
+                   cro="never", periods=2)
+    for stop, kind in ((30, "watchdog_cro_stops_in_window"), (64 + 8, "watchdog_cro_stops_in_arith")):
+        c, _, _ = trim_coefficients(rng)
+        w.raw_case("s", 0, c.c2, c.c1, c.c0, kind=kind, cro="stop", cro_stop=stop, periods=2)
+    c, _, _ = trim_coefficients(rng)
+    w.raw_case("s", 1, c.c2, c.c1, c.c0, kind="watchdog_cro_too_slow", periods=2)
+    # Reset again on the short waits, in every phase, with random pins on the second attempt.
+    for phase in ("up", "on", "win", "arith", "off", "run"):
+        c_a, _, _ = trim_coefficients(rng)
+        c_b, _, _ = trim_coefficients(rng)
+        w.add("reset_short_in_" + phase, "s", w.plain_chip(),
+              [dict(k10=0, c2=c_a.c2, c1=c_a.c1, c0=c_a.c0),
+               dict(k10=0, c2=c_b.c2, c1=c_b.c1, c0=c_b.c0, phase=phase)])
+
+    head = ["# Sactick logic bench vectors: model/vectors.py, seed %d, %d cases" % (seed, w.count)]
+    head += ["wait inst=%s w_up=%d w_on=%d w_off=%d wdog_log2=%d"
+             % (i, v["w_up"], v["w_on"], v["w_off"], v["wdog_log2"]) for i, v in WAITS.items()]
+    return "\n".join(head + w.cases) + "\n"
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("out")
+    ap.add_argument("--seed", type=int, default=20261224)
+    args = ap.parse_args()
+    text = build(args.seed)
+    with open(args.out, "w") as f:
+        f.write(text)
+    print("vectors: %s, %d cases" % (args.out, text.count("\nend")))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

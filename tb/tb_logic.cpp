@@ -1,0 +1,519 @@
+// tb_logic: the calibration logic's self-checking bench (Verilator), on the vectors that
+// model/vectors.py writes.
+//
+//   tb_logic VECTORS
+//
+// For each case it builds a fresh model (all-zero or seeded random initial state), drives the
+// three clocks on a femtosecond time line (the HRRO always running from its own phase; the RRO
+// and the CRO each started a case-given delay after its enable rises and stopped after it falls,
+// as the rings are; a CRO that never runs or stops after some edges where the case says so),
+// rst_n high, low, then high (and low and high again where the case asserts it again), and
+// checks every output against the logic's documented behaviour (rtl/sactick_logic.sv,
+// rtl/sequencer.sv, rtl/period_divider.sv) and the model's expected results:
+//   - during reset: en_rro, en_cro, clk_out, cal_done, cal_fault low, from the eval in which
+//     rst_n falls (asynchronous assertion);
+//   - en_rro and en_cro rise together on the (2 + W_UP)-th HRRO edge after the release, and on
+//     no other eval;
+//   - they fall together (the rings stop after the arithmetic) on the third HRRO edge after the
+//     CRO edge on which poly_eval's done rises (CRO edge j0 + 2^k + 16 of the attempt, where j0
+//     is the first CRO edge, third or later, after the window request), or, if that has not come,
+//     on the watchdog's edge, 2 + W_UP + W_ON + 2^WDOG_LOG2 + 1 HRRO edges after the release;
+//     which of the two the case expects is in the vector and is checked too;
+//   - code, n_count and cal_fault change on that edge only: n_count is one of the counts within
+//     one raw count of 2^k fRRO / fCRO (scaled to k = 10) and code and cal_fault are the model's
+//     for it; on the watchdog n_count is 0, cal_fault 1 and code the model's code from c0;
+//     cal_fault is low before it;
+//   - clk_out and cal_done rise together W_OFF + 1 HRRO edges after the rings stop (the start
+//     pulse, then the divider); clk_out is low until then; each output period is code HRRO edges,
+//     high for floor(code/2), low for ceil(code/2); clk_out changes on HRRO edges only;
+//   - after the results, code, n_count, cal_fault and cal_done hold until reset; en stays low.
+// Each failed check prints one line; the last line is `failures = N`. Exit status 0 once every
+// case ran (whatever failed), non-zero only when the bench could not run (no vectors, a bad
+// line, waits that differ from the build).
+#include "Vtb_logic.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cinttypes>
+#include <cstdarg>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+typedef uint64_t fs_t;
+static const fs_t NEVER = ~(fs_t)0;
+
+// ---------------------------------------------------------------- one copy of the logic's ports
+struct Dut {
+    CData *clk_hrro, *clk_rro, *clk_cro, *rst_n, *cal_k10;
+    IData *c2, *c1, *c0;
+    CData *en_rro, *en_cro, *clk_out, *cal_done, *cal_fault;
+    SData *n_count, *code;
+    IData *w_up, *w_on, *w_off, *wdog_log2;
+};
+
+#define DUT_OF(top, P)                                                                      \
+    Dut{&top->P##clk_hrro, &top->P##clk_rro, &top->P##clk_cro, &top->P##rst_n,              \
+        &top->P##cal_k10,  &top->P##c2,      &top->P##c1,      &top->P##c0,                 \
+        &top->P##en_rro,   &top->P##en_cro,  &top->P##clk_out, &top->P##cal_done,           \
+        &top->P##cal_fault, &top->P##n_count, &top->P##code,   &top->P##w_up,               \
+        &top->P##w_on,     &top->P##w_off,   &top->P##wdog_log2}
+
+// ---------------------------------------------------------------- vectors
+typedef std::map<std::string, std::string> Kv;
+
+static Kv parse_kv(const std::string& line, std::string& head) {
+    Kv kv;
+    std::istringstream is(line);
+    is >> head;
+    std::string tok;
+    while (is >> tok) {
+        size_t eq = tok.find('=');
+        if (eq == std::string::npos) throw std::runtime_error("token without '=': " + tok);
+        kv[tok.substr(0, eq)] = tok.substr(eq + 1);
+    }
+    return kv;
+}
+
+static const std::string& need(const Kv& kv, const char* key) {
+    auto it = kv.find(key);
+    if (it == kv.end()) throw std::runtime_error(std::string("missing key ") + key);
+    return it->second;
+}
+static int64_t num(const Kv& kv, const char* key) { return std::stoll(need(kv, key)); }
+
+struct Cand { int n, code, fault; };
+
+struct Attempt {
+    fs_t t_lo, t_hi;
+    int k10;
+    int32_t c2, c1, c0;
+    int wd;
+    std::string ideal;
+    std::vector<Cand> cand;
+};
+
+struct Case {
+    int id;
+    std::string kind, inst, cro, rro;
+    int xinit, cro_stop, periods;
+    uint32_t seed;
+    fs_t th, tr, tc, ph, dr, dc, tlimit;
+    std::vector<Attempt> att;
+};
+
+struct Waits { int w_up, w_on, w_off, wdog_log2; };
+
+// ---------------------------------------------------------------- failures
+static long g_fail = 0, g_checks = 0;
+static const long PRINT_MAX = 400;
+
+static const Case* g_case = nullptr;
+static void fail(int att, fs_t t, const char* fmt, ...) __attribute__((format(printf, 3, 4)));
+static void fail(int att, fs_t t, const char* fmt, ...) {
+    ++g_fail;
+    if (g_fail > PRINT_MAX) return;
+    char buf[512];
+    va_list ap;
+    va_start(ap, fmt);
+    vsnprintf(buf, sizeof buf, fmt, ap);
+    va_end(ap);
+    printf("FAIL case %d %s attempt %d t=%.3f ns: %s\n", g_case->id, g_case->kind.c_str(), att,
+           t * 1e-6, buf);
+}
+static bool check(bool ok, int att, fs_t t, const char* what) {
+    ++g_checks;
+    if (!ok) fail(att, t, "%s", what);
+    return ok;
+}
+
+// ---------------------------------------------------------------- a clock
+struct Clock {
+    fs_t half = 0, next = NEVER;
+    int level = 0;
+    bool running = false, stopping = false;
+    long rises = 0;        // rising edges since the last start
+    long stop_after = -1;  // rises after which the ring stops by itself (-1: never)
+    long stop_cfg = -1;    // the case's own stop (restored at each start by an enable)
+    void start(fs_t t, long limit = -2) {
+        running = true; stopping = false; rises = 0; next = t;
+        stop_after = (limit == -2) ? stop_cfg : limit;
+    }
+    void stop() {          // finish a high phase, then hold low
+        if (!running) return;
+        if (level) stopping = true;
+        else { running = false; next = NEVER; }
+    }
+    // Toggle at time next; returns 1 on a rising edge.
+    int toggle() {
+        level ^= 1;
+        if (level) ++rises;
+        if (!level && stopping) { running = false; stopping = false; next = NEVER; return 0; }
+        if (level && stop_after >= 0 && rises >= stop_after) stopping = true;
+        next += half;
+        return level;
+    }
+};
+
+// ---------------------------------------------------------------- one attempt's expectations
+struct Run {
+    // progress since the release of rst_n
+    bool released = false;
+    long he = 0;               // HRRO rising edges after the release
+    fs_t t_req = NEVER;        // time of HRRO edge 2 + W_UP + W_ON (the window request)
+    long cidx = 0;             // CRO rising edges of this attempt
+    long j0 = -1, done_edge = -1;
+    long after_done = -1;      // HRRO edges after done rose
+    long e_en = 0, e_wd = 0;   // expected edges: en rises, watchdog acts
+    long e_fall = -1;          // the edge where en fell (results taken)
+    bool fell_by_wd = false;
+    long e_first = -1;         // the edge where clk_out first rose
+    long next_toggle = -1;     // the edge of clk_out's next change
+    int m = 0;
+    long rises_out = 0;        // clk_out rises since the first
+    bool complete = false;
+};
+
+static int run_case(const Case& c, const Waits& w, double& sim_us) {
+    g_case = &c;
+    auto ctx = std::make_unique<VerilatedContext>();
+    ctx->randReset(c.xinit ? 2 : 0);
+    ctx->randSeed((int)c.seed);
+    auto top = std::make_unique<Vtb_logic>(ctx.get(), "tb");
+    Dut d = (c.inst == "p") ? DUT_OF(top, p_) : DUT_OF(top, s_);
+    Dut other = (c.inst == "p") ? DUT_OF(top, s_) : DUT_OF(top, p_);
+    *other.clk_hrro = *other.clk_rro = *other.clk_cro = 0;
+    *other.rst_n = 0; *other.cal_k10 = 0; *other.c2 = *other.c1 = *other.c0 = 0;
+
+    Clock hrro, rro, cro;
+    hrro.half = c.th / 2; rro.half = c.tr / 2; cro.half = c.tc / 2;
+    hrro.start(c.ph);
+    if (c.cro == "stop") cro.stop_cfg = c.cro_stop;
+    // A random start: Verilator's asynchronous reset acts on an edge, silicon's on a level. A
+    // random state whose CRO- or RRO-domain reset (the sync2 output) is already low would keep
+    // that domain's random flops through rst_n's fall in Verilator, which silicon never does, as
+    // its flops are held while the reset is low. So each ring makes three edges with rst_n high
+    // before the first reset, whatever the random enables say, which takes those synchronised
+    // resets high (a state that silicon could start from too); rst_n's fall is then an event in
+    // every domain.
+    if (c.xinit) {
+        rro.start(c.tr / 3, 3);
+        cro.start(c.tc / 5, 3);
+    }
+
+    // pins and rst_n: high from t = 0, then each attempt's low and high
+    *d.clk_hrro = *d.clk_rro = *d.clk_cro = 0;
+    *d.rst_n = 1;
+    size_t ai = 0;                              // the attempt whose pins are applied
+    auto apply_pins = [&](const Attempt& a) {
+        *d.cal_k10 = a.k10; *d.c2 = (uint32_t)a.c2; *d.c1 = (uint32_t)a.c1; *d.c0 = (uint32_t)a.c0;
+    };
+    apply_pins(c.att[0]);
+    top->eval();
+
+    int cur = -1;                                // the attempt in progress (-1: before the first reset)
+    Run r;
+    bool in_reset = false;
+    int prev_en_r = *d.en_rro, prev_en_c = *d.en_cro, prev_out = *d.clk_out;
+    int prev_done = *d.cal_done, prev_fault = *d.cal_fault;
+    int prev_code = *d.code, prev_n = *d.n_count;
+    const long K_WD = 1L << w.wdog_log2;
+
+    fs_t t = 0;
+    bool finished = false;
+    while (!finished) {
+        // next event
+        fs_t tn = std::min(hrro.next, std::min(rro.next, cro.next));
+        fs_t t_rst = NEVER;
+        int rst_to = -1;
+        if (ai < c.att.size()) {
+            const Attempt& a = c.att[ai];
+            if (*d.rst_n) { t_rst = a.t_lo; rst_to = 0; } else { t_rst = a.t_hi; rst_to = 1; }
+        }
+        tn = std::min(tn, t_rst);
+        if (tn == NEVER || tn > c.tlimit) break;
+        t = tn;
+
+        int h_rise = 0, c_rise = 0;
+        if (hrro.next == t) { h_rise = hrro.toggle(); *d.clk_hrro = hrro.level; }
+        if (rro.next == t)  { rro.toggle(); *d.clk_rro = rro.level; }
+        if (cro.next == t)  { c_rise = cro.toggle(); *d.clk_cro = cro.level; }
+        bool rst_fell = false, rst_rose = false;
+        if (t_rst == t) {
+            if (rst_to == 0) {
+                *d.rst_n = 0; rst_fell = true;
+                apply_pins(c.att[ai]);
+            } else {
+                *d.rst_n = 1; rst_rose = true;
+                ++ai;
+            }
+        }
+        top->eval();
+
+        int en_r = *d.en_rro, en_c = *d.en_cro, out = *d.clk_out;
+        int done = *d.cal_done, fault = *d.cal_fault, code = *d.code, n = *d.n_count;
+
+        // ---- the rings follow their enables (after the eval: an enable seen now starts later),
+        // from the first reset on (before it, a random start's rings make only their three edges)
+        if (cur >= 0 || rst_fell) {
+            if (en_r && !prev_en_r && c.rro != "never") rro.start(t + c.dr);
+            if (!en_r && prev_en_r) rro.stop();
+            if (en_c && !prev_en_c && c.cro != "never") cro.start(t + c.dc);
+            if (!en_c && prev_en_c) cro.stop();
+        }
+
+        // ---- reset
+        if (rst_fell) {
+            if (cur >= 0 && cur + 1 == (int)c.att.size()) fail(cur, t, "bench: reset after the last attempt");
+            ++cur;
+            in_reset = true;
+            r = Run();
+        }
+        if (rst_rose) { in_reset = false; r.released = true; }
+        const Attempt* A = (cur >= 0) ? &c.att[cur] : nullptr;
+
+        if (cur >= 0 && in_reset) {
+            // asynchronous assertion: low from this very eval, and held low
+            check(!en_r && !en_c, cur, t, "en_rro/en_cro high during reset");
+            check(!out, cur, t, "clk_out high during reset");
+            check(!done, cur, t, "cal_done high during reset");
+            check(!fault, cur, t, "cal_fault high during reset");
+        } else if (cur >= 0 && r.released) {
+            const int k = A->k10 ? 10 : 6;
+            // HRRO edge count and the request time
+            if (h_rise) {
+                ++r.he;
+                if (r.he == 2 + w.w_up + w.w_on) r.t_req = t;
+                if (r.after_done >= 0) ++r.after_done;
+            }
+            if (c_rise) {
+                ++r.cidx;
+                if (r.j0 < 0 && r.t_req != NEVER && r.cidx >= 3 && t > r.t_req) {
+                    r.j0 = r.cidx;
+                    r.done_edge = r.j0 + (1L << k) + 16;
+                }
+                if (r.cidx == r.done_edge) r.after_done = 0;
+            }
+            if (r.e_en == 0) { r.e_en = 2 + w.w_up; r.e_wd = 2 + w.w_up + w.w_on + K_WD + 1; }
+
+            // ---- enables
+            bool en_changed = (en_r != prev_en_r) || (en_c != prev_en_c);
+            if (en_changed) {
+                ++g_checks;
+                if (en_r != en_c) fail(cur, t, "en_rro=%d en_cro=%d differ", en_r, en_c);
+                if (en_r && !prev_en_r) {
+                    if (!h_rise || r.he != r.e_en)
+                        fail(cur, t, "enables rose at HRRO edge %ld%s, expected edge %ld (2 + W_UP)",
+                             r.he, h_rise ? "" : " (off an edge)", r.e_en);
+                } else if (!en_r && prev_en_r) {
+                    // expected: 3rd HRRO edge after done, or the watchdog's edge, whichever first
+                    bool by_done = (r.after_done == 3);
+                    bool by_wd = (r.he == r.e_wd) && !by_done;
+                    if (!h_rise || (!by_done && !by_wd)) {
+                        fail(cur, t, "enables fell at HRRO edge %ld%s: not the third edge after done "
+                                     "(done at CRO edge %ld, %ld HRRO edges ago) nor the watchdog's edge %ld",
+                             r.he, h_rise ? "" : " (off an edge)", r.done_edge, r.after_done, r.e_wd);
+                    }
+                    r.e_fall = r.he;
+                    r.fell_by_wd = by_wd;
+                    ++g_checks;
+                    if (by_wd != (A->wd != 0))
+                        fail(cur, t, "the calibration ended by %s, the vector expects %s",
+                             by_wd ? "the watchdog" : "done", A->wd ? "the watchdog" : "done");
+                    // results, taken on this edge
+                    ++g_checks;
+                    const Cand* hit = nullptr;
+                    for (const Cand& cd : A->cand) if (cd.n == n) hit = &cd;
+                    if (!hit) {
+                        std::string list;
+                        for (const Cand& cd : A->cand) list += " " + std::to_string(cd.n);
+                        fail(cur, t, "n_count = %d, not within one raw count of %s (allowed:%s)", n,
+                             A->ideal.c_str(), list.c_str());
+                    } else {
+                        ++g_checks;
+                        if (code != hit->code || fault != hit->fault)
+                            fail(cur, t, "n_count = %d: code = %d cal_fault = %d, model %d %d", n,
+                                 code, fault, hit->code, hit->fault);
+                    }
+                    r.m = code;
+                } else {
+                    fail(cur, t, "enables changed again (en_rro %d -> %d)", prev_en_r, en_r);
+                }
+            } else if (h_rise) {
+                ++g_checks;
+                if (en_r && r.he != r.e_en && r.e_fall < 0) {
+                    if (r.after_done == 3 || r.he == r.e_wd)
+                        fail(cur, t, "enables still high at HRRO edge %ld (%s)", r.he,
+                             r.after_done == 3 ? "third edge after done" : "watchdog edge");
+                }
+                if (!en_r && r.he == r.e_en) fail(cur, t, "enables not high at edge %ld (2 + W_UP)", r.he);
+            }
+            // ---- results move only on the edge that takes them
+            if (r.e_fall != r.he || !(en_changed && !en_r)) {
+                ++g_checks;
+                if (code != prev_code || n != prev_n || fault != prev_fault)
+                    fail(cur, t, "results changed off the result edge: code %d->%d n_count %d->%d "
+                                 "cal_fault %d->%d", prev_code, code, prev_n, n, prev_fault, fault);
+            }
+            // ---- clk_out and cal_done
+            bool out_changed = out != prev_out;
+            if (r.e_first < 0) {
+                long e_expect = (r.e_fall >= 0) ? r.e_fall + w.w_off + 1 : -1;
+                if (out_changed || done != prev_done) {
+                    ++g_checks;
+                    if (!(out && done && !prev_out && !prev_done && h_rise && r.he == e_expect))
+                        fail(cur, t, "clk_out %d->%d cal_done %d->%d at HRRO edge %ld%s; expected both "
+                                     "to rise at edge %ld (W_OFF + 1 after the rings stopped)",
+                             prev_out, out, prev_done, done, r.he, h_rise ? "" : " (off an edge)", e_expect);
+                    if (out && done) {
+                        r.e_first = r.he;
+                        r.next_toggle = r.he + r.m / 2;
+                    }
+                } else if (h_rise && r.he == e_expect) {
+                    ++g_checks;
+                    fail(cur, t, "clk_out and cal_done did not rise at edge %ld (W_OFF + 1 after the "
+                                 "rings stopped)", e_expect);
+                    r.e_first = r.he;          // go on from here, to check the periods
+                    r.next_toggle = -1;
+                }
+            } else {
+                ++g_checks;
+                if (!done) fail(cur, t, "cal_done fell");
+                if (en_r || en_c) fail(cur, t, "enables high in run mode");
+                if (out_changed) {
+                    ++g_checks;
+                    if (!h_rise || r.he != r.next_toggle)
+                        fail(cur, t, "clk_out %d->%d at HRRO edge %ld%s, expected edge %ld (code %d: "
+                                     "high %d, low %d)", prev_out, out, r.he, h_rise ? "" : " (off an edge)",
+                             r.next_toggle, r.m, r.m / 2, (r.m + 1) / 2);
+                    r.next_toggle = r.he + (out ? r.m / 2 : (r.m + 1) / 2);
+                    if (out && ++r.rises_out >= c.periods) r.complete = true;
+                } else if (h_rise && r.he == r.next_toggle) {
+                    fail(cur, t, "clk_out did not change at HRRO edge %ld (code %d)", r.he, r.m);
+                    r.next_toggle = r.he + (out ? r.m / 2 : (r.m + 1) / 2);
+                }
+            }
+        }
+        prev_en_r = en_r; prev_en_c = en_c; prev_out = out; prev_done = done; prev_fault = fault;
+        prev_code = code; prev_n = n;
+        if (cur + 1 == (int)c.att.size() && r.complete) finished = true;
+    }
+    sim_us += t * 1e-9;
+    if (!finished) {
+        ++g_checks;
+        fail(cur, t, "time limit %.3f us reached: %s", c.tlimit * 1e-9,
+             cur + 1 < (int)c.att.size() ? "not every attempt started"
+             : r.e_fall < 0 ? "the calibration never ended"
+             : r.e_first < 0 ? "clk_out never started" : "fewer output periods than asked");
+    }
+    top->final();
+    return 0;
+}
+
+int main(int argc, char** argv) {
+    if (argc < 2) { fprintf(stderr, "usage: tb_logic VECTORS\n"); return 2; }
+    std::ifstream f(argv[1]);
+    if (!f) { fprintf(stderr, "tb_logic: cannot read %s\n", argv[1]); return 2; }
+
+    std::map<std::string, Waits> waits;
+    std::vector<Case> cases;
+    std::string line;
+    long lineno = 0;
+    try {
+        Case* cc = nullptr;
+        while (std::getline(f, line)) {
+            ++lineno;
+            if (line.empty() || line[0] == '#') continue;
+            std::string head;
+            Kv kv = parse_kv(line, head);
+            if (head == "wait") {
+                waits[need(kv, "inst")] = Waits{(int)num(kv, "w_up"), (int)num(kv, "w_on"),
+                                                (int)num(kv, "w_off"), (int)num(kv, "wdog_log2")};
+            } else if (head == "case") {
+                cases.emplace_back();
+                cc = &cases.back();
+                cc->id = (int)num(kv, "id"); cc->kind = need(kv, "kind"); cc->inst = need(kv, "inst");
+                cc->xinit = (int)num(kv, "xinit"); cc->seed = (uint32_t)num(kv, "seed");
+                cc->th = num(kv, "th"); cc->tr = num(kv, "tr"); cc->tc = num(kv, "tc");
+                cc->ph = num(kv, "ph"); cc->dr = num(kv, "dr"); cc->dc = num(kv, "dc");
+                cc->cro = need(kv, "cro"); cc->cro_stop = (int)num(kv, "cro_stop");
+                cc->rro = need(kv, "rro"); cc->periods = (int)num(kv, "periods");
+                cc->tlimit = num(kv, "tlimit");
+                if (cc->inst != "p" && cc->inst != "s") throw std::runtime_error("inst must be p or s");
+                if ((cc->th | cc->tr | cc->tc) & 1) throw std::runtime_error("odd period");
+            } else if (head == "att") {
+                if (!cc) throw std::runtime_error("att before case");
+                Attempt a;
+                a.t_lo = num(kv, "t_lo"); a.t_hi = num(kv, "t_hi"); a.k10 = (int)num(kv, "k10");
+                a.c2 = (int32_t)num(kv, "c2"); a.c1 = (int32_t)num(kv, "c1"); a.c0 = (int32_t)num(kv, "c0");
+                a.wd = (int)num(kv, "wd"); a.ideal = need(kv, "ideal");
+                std::istringstream cs(need(kv, "cand"));
+                std::string tok;
+                while (std::getline(cs, tok, ',')) {
+                    Cand cd;
+                    if (sscanf(tok.c_str(), "%d:%d:%d", &cd.n, &cd.code, &cd.fault) != 3)
+                        throw std::runtime_error("bad candidate " + tok);
+                    a.cand.push_back(cd);
+                }
+                if (a.cand.empty()) throw std::runtime_error("attempt without expected results");
+                if (!cc->att.empty() && a.t_lo <= cc->att.back().t_hi) throw std::runtime_error("attempts overlap");
+                cc->att.push_back(a);
+            } else if (head == "end") {
+                if (!cc || cc->att.empty()) throw std::runtime_error("case without attempts");
+                cc = nullptr;
+            } else {
+                throw std::runtime_error("unknown line " + head);
+            }
+        }
+        if (cc) throw std::runtime_error("last case has no end line");
+    } catch (const std::exception& e) {
+        fprintf(stderr, "tb_logic: %s line %ld: %s\n", argv[1], lineno, e.what());
+        return 2;
+    }
+    if (cases.empty()) { fprintf(stderr, "tb_logic: no cases in %s\n", argv[1]); return 2; }
+
+    // The build's waits must be the vectors' (the product's from sactick_pkg for p).
+    {
+        VerilatedContext ctx;
+        Vtb_logic top(&ctx, "tb");
+        top.eval();
+        const Waits built_p{(int)top.p_w_up, (int)top.p_w_on, (int)top.p_w_off, (int)top.p_wdog_log2};
+        const Waits built_s{(int)top.s_w_up, (int)top.s_w_on, (int)top.s_w_off, (int)top.s_wdog_log2};
+        for (auto& [inst, b] : std::map<std::string, Waits>{{"p", built_p}, {"s", built_s}}) {
+            auto it = waits.find(inst);
+            if (it == waits.end() || it->second.w_up != b.w_up || it->second.w_on != b.w_on ||
+                it->second.w_off != b.w_off || it->second.wdog_log2 != b.wdog_log2) {
+                fprintf(stderr, "tb_logic: the vectors' waits for %s differ from the build's "
+                                "(W_UP %d W_ON %d W_OFF %d WDOG_LOG2 %d)\n",
+                        inst.c_str(), b.w_up, b.w_on, b.w_off, b.wdog_log2);
+                return 2;
+            }
+            printf("waits %s: W_UP %d W_ON %d W_OFF %d WDOG_LOG2 %d\n", inst.c_str(), b.w_up, b.w_on,
+                   b.w_off, b.wdog_log2);
+        }
+        top.final();
+    }
+
+    double sim_us = 0;
+    std::map<std::string, std::pair<int, int>> by_kind;   // cases, cases with a failure
+    for (const Case& c : cases) {
+        long before = g_fail;
+        run_case(c, waits[c.inst], sim_us);
+        auto& k = by_kind[c.kind];
+        ++k.first;
+        if (g_fail != before) ++k.second;
+    }
+    if (g_fail > PRINT_MAX) printf("(%ld more failed checks not printed)\n", g_fail - PRINT_MAX);
+    for (auto& [kind, k] : by_kind) printf("kind %-32s cases %3d failed %3d\n", kind.c_str(), k.first, k.second);
+    printf("cases = %zu\n", cases.size());
+    printf("checks = %ld\n", g_checks);
+    printf("sim_us = %.1f\n", sim_us);
+    printf("failures = %ld\n", g_fail);
+    return 0;
+}
