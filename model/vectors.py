@@ -312,13 +312,15 @@ def build(seed: int) -> str:
         w.boundary_case("s", 0, m * 256 + 128, "round_half_up")
         w.boundary_case("s", 0, m * 256 + 127, "round_below_half")
     # N at N_MIN and one below: exact ring ratios, raw counts 2047 and 2048 at k = 10 (product
-    # waits), 127 and 128 at k = 6.
+    # waits), 127 and 128 at k = 6; coefficients that keep the code inside 128..1023 there, so
+    # cal_fault comes from N alone.
     for k10, count in ((1, 2047), (1, 2048), (0, 127), (0, 128)):
-        c, _, _ = trim_coefficients(rng)
         k = 10 if k10 else 6
         clocks = chip(rng, count << (10 - k), rng.uniform(230e6, 420e6), exact_k=k)
+        c1 = rng.randrange(-(1 << 21), 1 << 21)                 # |a1| < 0.125: |a1 N| < 256
+        c0 = rng.randrange(450 << 8, 700 << 8)
         w.add("n_min_edge_count%d_k%d" % (count, k), "p" if k10 else "s", clocks,
-              [dict(k10=k10, c2=c.c2, c1=c.c1, c0=c.c0)])
+              [dict(k10=k10, c2=0, c1=c1, c0=c0)])
     # N below N_MIN: a CRO faster than twice the RRO (raw count < 128 at k = 6), and an RRO that
     # never runs (N = 0).
     for n_case in (1500, 2000):
