@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check clean
+.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check model temp-skew plots clean
 
 all: cosim
 
@@ -57,6 +57,20 @@ supply-order: cosim gds
 # the trim from the operating point against the trim after a power-up, at tt
 trim-check: cosim extract
 	$(PYTHON) benches/trim_check.py | tee build/trim_check.log
+
+# the model bench at the typical corner outside signoff (build/run/model/)
+model: extract
+	$(PYTHON) benches/model.py
+
+# Recorded, not in CI: whole at ss and ff at 0 and 85 C beside the model (design review V5)
+temp-skew: cosim gds
+	$(PYTHON) benches/temp_skew.py | tee build/temp_skew.log
+
+# the datasheet's plots (doc/accuracy.png, doc/whole_run.png) from the runs above, `make signoff`
+# and `SACTICK_KEEP_RAW=1 make run`; matplotlib is installed into build/venv for it (not in CI)
+plots:
+	python3 -m venv build/venv && build/venv/bin/pip install -q numpy matplotlib
+	build/venv/bin/python doc/plots.py
 
 clean:
 	rm -rf build

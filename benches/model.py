@@ -195,8 +195,11 @@ def run_deck(text: str, folder: str, name: str) -> str:
     out = proc.stdout + proc.stderr
     open(path + ".log", "w").write(out)
     log(f"{name}: {time.time() - t0:.1f} s")
-    if proc.returncode != 0 or re.search(r"(?i)\berror\b|timestep too small|singular", out):
-        bad = [ln for ln in out.splitlines() if re.search(r"(?i)error|too small|singular", ln)]
+    # a failed operating point or transient (a warning that gmin stepping then cured is not one:
+    # every operating point's rail is checked in parse_rails)
+    fail = r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted|no convergence"
+    if proc.returncode != 0 or re.search(fail, out):
+        bad = [ln for ln in out.splitlines() if re.search(fail, ln)]
         raise SystemExit(f"model: ngspice failed on {name} ({proc.returncode}): {bad[:5]}")
     return out
 
