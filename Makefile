@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check model temp-skew plots clean
+.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check model temp-skew plots clk-out clean
 
 all: cosim
 
@@ -65,6 +65,11 @@ model: extract
 # Recorded, not in CI: whole at ss and ff at 0 and 85 C beside the model (design review V5)
 temp-skew: cosim gds
 	$(PYTHON) benches/temp_skew.py | tee build/temp_skew.log
+
+# clk_out's rise and fall into 10 and 50 fF at three corners (datasheet; not in CI)
+clk-out:
+	@for c in tt ss_cold ff_hot; do signoff sim signoff/sactick.toml clk_out_edge --corner $$c \
+	  --samples 0 --out build/clk_out/$$c | grep '^clk_out_edge'; done
 
 # the datasheet's plots (doc/accuracy.png, doc/whole_run.png) from the runs above, `make signoff`
 # and `SACTICK_KEEP_RAW=1 make run`; matplotlib is installed into build/venv for it (not in CI)

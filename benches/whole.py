@@ -43,14 +43,21 @@ Figures (name = number), from whatever netlist the run simulates (in signoff the
 extracted netlists with the bias and regulator as schematics; outside it the same, through
 build/extracted from `make extract`):
   works, err_pct (worst |error| of the three output periods, %), err1_pct..err3_pct (signed),
-  idd_ua (VDDA over the three output periods), n_count, code, code_check, cal_fault,
+  idd_ua (VDDA over the three output periods), idd_cal_ua (VDDA over the count window),
+  t_first_out_us (from the start of the supply ramp to the first clk_out edge), n_count, code, code_check, cal_fault,
   rail_win_mv (|mean rail over the count window - settled calibration-mode rail|),
   rail_err_mv (|rail at the first output edge - settled run-mode rail|),
   rail_cal_drift_mv and rail_run_drift_mv (how settled those two references are: the change
   between the last two windows that make them), hrro_mode_pct, f_hrro_mhz, f_out_khz,
   duty_min_pct, duty_max_pct, c2, c1, c0, trim_n_i, trim_r_i, trim_fhrro_mhz_i,
   trim_run_drift_mv_i, trim_cal_drift_mv_i, trim_s_i, trim_sim_us_i, final_s, final_sim_us,
-  sim_s. A measure that fails prints 999 (and works = 0), never a passing figure.
+  sim_s; and the model's agreement (design review R10, S2): agree_pct (the model's output
+  frequency for this run against the transistors' mean over the three periods), n_diff (the run's
+  n_count less the model's 1024 R), model_n, model_n_own (1 where the model used its own N),
+  model_code, model_f_khz, model_fhrro_mhz, model_r, share_*_pct (the error's terms at this
+  point: residue, count, coefficient rounding, divider step, rail), model_point_s. The model's
+  ring table at this point is one more block run (model_point.sp): a trim run's deck at the
+  final run's temperature and supply. A measure that fails prints 999 (and works = 0), never a passing figure.
 
 The time-step cap comes from benches/timestep.inc (design review V3), the one place for every
 deck; SACTICK_TSTEP overrides it for `make converge` only. SACTICK_TRIM_JOBS=3 runs the three
@@ -641,6 +648,8 @@ def analyse_final(raw: str, vdd: float, w_on: int) -> dict:
                 v_cal = ngraw.mean_over(t, rail, ea[-1 - h], ea[-1])
                 fig["rail_win_mv"] = float(abs(ngraw.mean_over(t, rail, t_open, t_close) - v_cal)
                                            * 1e3)
+                # VDDA current while calibrating: the mean over the count window
+                fig["idd_cal_ua"] = float(-ngraw.mean_over(t, d["i(vvdda)"], t_open, t_close) * 1e6)
                 fig["rail_cal_drift_mv"] = float(abs(ngraw.mean_over(t, rail, ea[-1 - q], ea[-1])
                                                      - ngraw.mean_over(t, rail, ea[-1 - 2 * q],
                                                                        ea[-1 - q])) * 1e3)
@@ -668,6 +677,8 @@ def analyse_final(raw: str, vdd: float, w_on: int) -> dict:
         f = dn[(dn > a) & (dn < b)]
         duties.append((f[0] - a) / (b - a) * 100.0 if len(f) else 0.0)
     fig["f_out_khz"] = float(3.0 / (e[-1] - e[0]) / 1e3)
+    # start-up: from the start of the supply ramp (t = 0) to the first clk_out rising edge
+    fig["t_first_out_us"] = float(e[0] * 1e6)
     fig["duty_min_pct"] = float(min(duties))
     fig["duty_max_pct"] = float(max(duties))
     fig["idd_ua"] = float(-ngraw.mean_over(t, d["i(vvdda)"], e[0], e[-1]) * 1e6)

@@ -1,0 +1,273 @@
+# Sactick datasheet
+
+Self-calibrating 1 MHz clock reference for IHP SG13G2, for low-power wireless sensor-node chips.
+No crystal: after each power-up the clock measures its own temperature as the frequency ratio of
+two ring oscillators and sets the divider of a third ring from a quadratic trimmed in production.
+±1.5 % from -25 to 125 C after calibration on 1.14 to 1.26 V (the specification; see "Every row of
+the specification" for what was shown and how).
+
+**Where the figures come from.** Each figure names its run, and says whether it comes from the
+model (model/, the model bench), the schematic or the extracted layout. "Extracted" means the
+drawn core (RRO, HRRO, CRO and the level shifter) simulated from its extracted netlist (Magic,
+capacitance only) with the bias and the regulator as schematics with estimated wire loads; every
+transistor-level row of the specification runs so. The runs:
+
+- **[CI]**: `.ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME, 2026-12-24 (8 cores):
+  `signoff run signoff/sactick.toml` and `signoff run signoff/core.toml`; figures from their
+  values.csv and run logs (build/signoff/*/spec/).
+- **[temp-skew]**: `make temp-skew`, 2026-12-24: the whole bench at ss and ff at 0 and 85 C, and
+  the model bench at ss_cold and ff_cold, through `signoff sim` (build/temp_skew/summary.txt).
+- **[clk-out]**: `make clk-out`, 2026-12-24: benches/clk_out_edge.sp at tt, ss_cold and ff_hot
+  through `signoff sim` (kit cells, schematic).
+- **[converge]**, **[supply-order]**, **[trim-check]**: the recorded runs of step 2 (README).
+
+Every transistor figure is simulated at a maximum time step of 200 ps (benches/timestep.inc). At
+that step the HRRO reads about 0.8 % low against 50 ps ([converge]), and in some decks its period
+locks to fifteen steps (doc/failures.md F14); the model bench uses the same step, so its table and
+the transistors' figures share the first effect.
+
+## Contents
+
+1. What it is, and its pins
+2. How it runs (power-up, calibration, run mode)
+3. Production trim, step by step
+4. Calibration time at k = 6 and k = 10, and what k buys
+5. Every row of the specification
+6. Characterisation: currents, duty, start-up, clk_out edges, accuracy against temperature,
+   uncompensated drift, jitter, area
+7. Plots
+
+## 1. What it is, and its pins
+
+```
+ VDDA ─ bias (beta multiplier, rppd) ─ ldo (rail 0.70 V) ─┬ RRO  (7 inverter stages) ─┐
+                                                           ├ CRO  (5 NOR4 stages)      ├ 3 level shifters (VDDA) ─┐
+                                                           └ HRRO (3 stages, ~320 MHz) ┘                          │
+ VDD ─ sactick_logic: ratio counter, shift-and-add quadratic, period divider, sequencer ◄──────────────────────────┘
+```
+
+| pin | direction | supply | description |
+|---|---|---|---|
+| VDDA | supply | | analog supply, 1.14..1.26 V: bias, regulator (the rings' 0.70 V rail), level shifters |
+| VDD | supply | | logic supply, 1.14..1.26 V (sg13g2_stdcell); characterised with VDD = VDDA |
+| VSS | ground | | |
+| rst_n | in | VDD | asynchronous reset, active low; released through a two-flop synchroniser on the HRRO clock. Hold it low until VDDA and VDD are both within 1.14..1.26 V. A low pulse at any time stops the rings and starts a new calibration. |
+| cal_k10 | in | VDD | 1: the count window is 2^10 CRO periods; 0: 2^6. Sampled when the window opens. |
+| c2[31:0] | in | VDD | quadratic coefficient, two's complement, LSB 2^-40. Sampled when the window opens. |
+| c1[31:0] | in | VDD | linear coefficient, two's complement, LSB 2^-24 |
+| c0[31:0] | in | VDD | constant, two's complement, LSB 2^-8 |
+| clk_out | out | VDD | the 1 MHz clock: fHRRO / code, high floor(code/2) HRRO periods, low ceil(code/2); low until cal_done; starts with a full period. Leaves through a kit buffer (sg13g2_buf_1). |
+| cal_done | out | VDD | rises with the first full output period |
+| cal_fault | out | VDD | sticky until reset: the code had to be clamped to 128..1023, N < 2048 (a count that makes no sense), or the watchdog ended a calibration whose CRO never finished (2^18 HRRO periods after the window opened; clk_out then runs on c0 alone, rounded and clamped) |
+| n_count[15:0] | out | VDD | N: the RRO count of the last calibration on the k = 10 scale (k = 6 counts times 16); 0 after a watchdog event. Valid when cal_done is high. |
+| code[9:0] | out | VDD | the divider code M, 128..1023. Valid when cal_done is high. |
+
+Bad input: a code outside 128..1023 is clamped and flagged; N below 2048 is flagged; a ring that
+never starts (the CRO) ends in the watchdog with cal_fault high and clk_out still running on c0;
+clk_out never runs faster than fHRRO/128. The logic's own bench runs each of these cases (logic
+bench, [CI]: 236 cases, 0 failures).
+
+## 2. How it runs
+
+1. Power-up: the bias starts, the regulator brings the ring rail to about 0.70 V (0.64 V ff_cold
+   .. 0.78 V ss_cold: the rail tracks process, ldo_loop [CI]), and the HRRO runs whenever the
+   rail is up (its enable is tied on inside the analog top).
+2. rst_n released: W_UP = 768 HRRO periods for the bias and rail, then RRO and CRO are enabled;
+   W_ON = 224 periods for the rail to recover; then the window: the CRO counts 2^k periods while
+   the RRO's edges are counted through a synchronised gate. N = 1024 fRRO/fCRO on the k = 10 scale.
+3. On the CRO clock the logic evaluates M' = (c2 N + c1) N + c0 by shift and add, rounds it
+   (half up) to the code M and clamps it to 128..1023 (cal_fault where it had to).
+4. RRO and CRO stop; W_OFF = 224 HRRO periods for the rail; then clk_out = fHRRO / M, and cal_done
+   rises with the first full period. In run mode only the HRRO, its level shifter, the bias and
+   the regulator draw from VDDA.
+
+The waits are counted in HRRO periods (rtl/sactick_pkg.sv); each is 1.5 to 1.7 times the most
+that its step of the rail took to settle to 0.25 mV (0.1 % of fHRRO) at the five corners
+(ldo_loop, extracted rings, step 2).
+
+## 3. Production trim, step by step
+
+The coefficients are a per-part (per-corner) fit through three temperatures; the reference
+paper's compensation mapper does the same with its own polynomial (section III-C).
+
+1. At -25 C, with VDDA = VDD = 1.2 V: set c2 = 0, c1 = 0, c0 = 256·2^8 (code 256), cal_k10 = 1.
+2. Hold rst_n low until both supplies are up, then release it. Wait for cal_done.
+3. Read N-25 from n_count. Measure f(clk_out) over many periods (at least 1 ms): fHRRO = 256·f(clk_out).
+4. Repeat at 50 C and at 125 C: (N50, fHRRO,50), (N125, fHRRO,125).
+5. Fit the exact quadratic m(N) = a2 N² + a1 N + a0 through the three points (N_i, fHRRO,i / 1 MHz)
+   (model/sactick_model.py, fit_quadratic, centred on the middle count).
+6. Quantise: c2 = round(a2·2^40), c1 = round(a1·2^24), c0 = round(a0·2^8), each a 32-bit two's
+   complement value; a coefficient that does not fit is a failed trim, not a wrap
+   (sactick_model.quantise raises TrimRangeError).
+7. Store c2, c1, c0 in the part's non-volatile memory and drive the pins from it.
+
+The benches emulate this trim on the same netlist and mismatch sample: N from the RRO and CRO
+frequencies on a settled rail in calibration mode (N = round(1024 R), what a k = 10 count gives
+within one count), fHRRO in run mode on a settled rail (benches/whole.py, trim runs; the model
+bench on its ring table).
+
+## 4. Calibration time, and what k buys
+
+From rst_n's release: W_UP + W_ON (992 HRRO periods, 3.1 us at 320 MHz), the window (2^k CRO
+periods), the arithmetic (11 CRO periods), W_OFF (224 HRRO periods, 0.7 us), then the first
+output period (1 us). The CRO runs at 7.0..9.6 MHz over process and temperature (model bench,
+[CI]: 8.19 MHz at tt 25 C):
+
+| | k = 6 | k = 10 |
+|---|---|---|
+| window, tt 25 C | 64 / 8.19 MHz = 7.8 us | 1024 / 8.19 MHz = 125 us |
+| from the supply ramp's start to the first clk_out edge, tt 27 C | TFIRST us (whole, [CI], t_first_out_us; a 0.6 us ramp and the rst_n sequence included) | about TFIRST10 us (the k = 6 figure plus 960 CRO periods) |
+| longest (CRO at 6.99 MHz, ss, 125 C) | 9.2 us window | 146 us window |
+| the count's error term, worst over -25..125 C and 1.14..1.26 V (model bench, [CI]) | 0.163 % tt, 0.181 % ss, 0.076 % ff | 0.010 % tt, 0.011 % ss, 0.007 % ff |
+
+k = 6 counts 64 CRO periods, so N moves in steps of 16 on the k = 10 scale, one step being
+about 0.09 % of N; through the quadratic's slope that is up to 0.18 % of the output (the count
+term). k = 10 cuts it sixteen-fold for a window sixteen times longer (about 0.12 ms more at
+start-up). The integer divider's step (up to 0.16 %) and the quadratic's residue (up to 0.49 %)
+are the same for both, so in this design the worst error over the range is set by them, not by
+k: the model bench gives the same worst figure for both k at every process (0.51 % tt, 0.53 % ss,
+0.35 % ff), while at a given point k = 6 may land on the next code (model_curves.csv).
+
+## 5. Every row of the specification
+
+Limits are those of the specification (lock/signoff/sactick.limits.toml, committed as
+signoff/sactick.limits.toml); figures from [CI] unless the row says otherwise.
+
+| row | limit | figure | kind |
+|---|---|---|---|
+| Model, k = 10, -25..125 C, 1.14..1.26 V, every process corner (acc_model_k10) | ±1.5 % | 0.514 % tt, 0.532 % ss, 0.345 % ff (worst over 7 temperatures and 3 supplies) | model |
+| Transistors, tt, 1.2 V, k = 6, 0 and 85 C (acc_tt_0_85) | ±1.0 % | 0.628 % at 0 C, 0.270 % at 85 C | extracted |
+| Transistors, every corner, k = 6 (acc_corners) | ±2.0 % | 0.455 % tt, 0.200 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | extracted |
+| Transistors, tt, 27 C: HRRO change over 1.14..1.26 V (hrro_supply) | ±0.75 % | 0.214 % | extracted |
+| Regulator phase margin, every corner, with its decoupling and ring load (ldo_pm) | ≥ 45° | 72.9° tt, 83.5° ss_cold, 68.9° ss_hot, 73.0° ff_cold, 61.2° ff_hot (worst of four loads) | extracted rings |
+| Bias current to 95 % after a 10 us ramp from zero, every corner (bias_startup) and over 5 mismatch samples (bias_startup_mc) | ≤ 5 us | 0 .. 0.975 us (ss_cold); 0 us in every sample | schematic |
+| VDDA current once calibrated, tt (idd_analog) | ≤ 32 uA | 26.1 uA | extracted |
+| The whole circuit calibrates and gives three periods near 1 MHz (works_tt, works_corners) | 1 | 1 at tt and at the five corners | extracted |
+| Mismatch, k = 6, own trim each (acc_mc) | ±2.0 % | 0.334 %, 0.252 %, 0.327 % (three fixed-seed samples at tt) | extracted |
+| Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.006 .. 0.059 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
+| Logic: self-checking bench (logic_bench) | 0 failures | 0 of 1.08·10^7 checks over 236 cases | RTL |
+| Logic: unknown outputs after reset in Icarus (logic_reset) | 0 | 0 (12250 samples) | RTL |
+| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | FLOWSETUP | routed |
+| the same, hold slack (flow_hold) | ≥ 0 ns | FLOWHOLD | routed |
+| routing and DRC violations (flow_routed) | 0 | FLOWVIOL | routed |
+| Stretch: model, k = 10, 1.2 V (acc_model_1v2) | ±0.5 % | 0.374 % tt, 0.354 % ss, 0.248 % ff | model |
+| Stretch: rms period jitter, an estimate from .noise (jitter) | ≤ 5 ns | 1.32 ns tt, 1.30 ss_cold, 1.28 ss_hot, 1.24 ff_cold, 1.05 ff_hot (estimate) | model |
+| Stretch: uncompensated drift, -25..125 C, code held at its 50 C value, peak to peak (drift_uncompensated) | reported | 6.95 % tt, 12.48 % ss, 3.21 % ff | model |
+
+The project's own rows (signoff/sactick.toml and signoff/core.toml), [CI]: the rail within
+0.25 mV of its settled value when the window opens and at the first output edge (at most
+0.0021 mV and 0.0060 mV); one edge in flight in each ring started from its enable on the real
+rail, five corners; the rail's move from VDDA 1.20 V to either end at most 0.7 mV (0.596 mV
+tt, model bench); S = |Δln fHRRO| / |Δln R| over -25..125 C at most 2 (1.10 tt, 1.99 ss,
+0.19 ff); and each drawn block's frequency band, mode and the level shifter's pulse widths (DRC
+0, LVS match).
+
+## 6. Characterisation
+
+### Supply currents
+
+| | tt 27 C | ss_cold | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| VDDA, running (three output periods) | 26.1 uA | 24.2 | 26.2 | 29.2 | 34.3 | whole, [CI], extracted |
+| VDDA, calibrating (over the count window) | IDDCAL | | | | | whole, [CI], extracted |
+| ring rail load, run / calibration mode (HRRO; all three rings, with their level shifters' rail side) | 7.05 / 13.5 uA | 7.78 / 14.8 | 7.14 / 13.5 | 7.14 / 13.8 | 8.15 / 15.4 | ldo_loop, [CI], extracted |
+| VDD, the logic | LOGICI | | | | | flow's power report, [CI] |
+
+The specification holds the VDDA current at tt only (idd_analog, 32 uA); at ff_hot it is 34.3 uA.
+
+### Output
+
+| | figure | source |
+|---|---|---|
+| duty cycle | 49.84 .. 50.01 % over the seven whole points (50.00 % at tt 27 C) | whole, [CI], extracted |
+| start-up, supply ramp start to the first clk_out edge, k = 6 | TFIRST us at tt 27 C (TFIRSTRANGE over the corners) | whole, [CI], extracted |
+| clk_out rise / fall (10..90 %) into 10 fF, kit buffer sg13g2_buf_1 on VDD | 73 / 57 ps tt; 101 / 80 ps ss_cold; 54 / 48 ps ff_hot | [clk-out], schematic |
+| the same into 50 fF | 307 / 224 ps tt; 432 / 322 ps ss_cold; 216 / 186 ps ff_hot | [clk-out], schematic |
+| divider step (one code) | 0.30 % at code 330 .. 0.35 % at code 290 | design |
+
+### Accuracy against temperature
+
+The model bench (model/, benches/model.py) makes its own ring table at each process corner:
+the bias and regulator's rail at DC at each mode's load (7 temperatures from -25 to 125 C, VDDA =
+VDD at 1.14, 1.20 and 1.26 V), the rings on that rail in block runs at the same 200 ps step, then
+the production trim at -25, 50 and 125 C on the table, the count's quantisation at k = 10 and 6,
+the quadratic's residue, the coefficients' rounding and the integer divider. Worst |error| over
+the table, [CI]:
+
+| process | k = 10, all supplies | k = 10, 1.2 V | k = 6, all supplies | residue | count k = 6 / k = 10 | divider | rail line (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.514 % | 0.374 % | 0.514 % | 0.448 % | 0.163 / 0.010 % | 0.157 % | 0.596 |
+| ss | 0.532 % | 0.354 % | 0.532 % | 0.492 % | 0.181 / 0.011 % | 0.160 % | 0.742 |
+| ff | 0.345 % | 0.248 % | 0.345 % | 0.312 % | 0.076 / 0.007 % | 0.141 % | 0.503 |
+
+Transistor points beside the model at the same temperature and supply (k = 6; the model gives the
+two codes that the two possible counts can give; signed error of the mean of three periods):
+
+| point | transistors (whole) | model, k = 6 | run |
+|---|---|---|---|
+| tt, 0 C, 1.2 V | +0.623 % (err_pct 0.628) | +0.068 / +0.374 % | [CI] |
+| tt, 27 C, 1.2 V | +0.441 % | not on the model's grid (25 C: +0.253 %) | [CI] |
+| tt, 85 C, 1.2 V | -0.253 % | -0.250 % | [CI] |
+| ss, -25 C, 1.14 V | -0.200 % | -0.197 % | [CI] |
+| ss, 125 C, 1.14 V | -0.268 % | -0.271 % | [CI] |
+| ff, -25 C, 1.26 V | +0.116 % | +0.147 % | [CI] |
+| ff, 125 C, 1.26 V | +0.254 % | +0.260 / -0.029 % | [CI] |
+SKEWROWS
+
+Where the model's grid holds the whole bench's point, the transistors land within 0.05 % of one of
+the model's two codes, except at tt 0 C, where the whole bench's
+-25 C trim point reads the HRRO 0.7 % low (its period locked to fifteen time steps, F14) and
+bends the fitted quadratic; the model's table does not lock there. Each whole point's own model
+prediction (from a block run at that point, model_agrees) agrees within 0.06 %.
+
+### Uncompensated drift
+
+With the code held at its 50 C value (1.2 V), the output moves over -25..125 C by 6.95 % peak to
+peak at tt, 12.48 % at ss and 3.21 % at ff (model bench, [CI]): the HRRO falls 6.6 % from -25 to
+125 C at tt. The calibration takes this out to the figures above.
+
+### Period jitter (an estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is
+an **estimate** from .noise (model/jitter.py, in the model bench): each of the HRRO's six
+transitions a period moves by the stage's integrated output noise at its trip point over its
+slope (after McNeill, "Jitter in ring oscillators", IEEE JSSC 1997, and Hajimiri, Limotyrakis and
+Lee, IEEE JSSC 1999), accumulated as the square root of the M HRRO periods of one output period;
+and the rail's noise (bias and regulator, .noise of the rail, rppd resistors included: they make
+19.6 % of it at tt), which moves fHRRO by beta_H = dln f/dln V and is correlated over the M
+periods, taken through the period's sinc window.
+
+| corner | jitter (estimate) | stage part | rail part | largest rail contributors |
+|---|---|---|---|---|
+| tt 27 C | 1.32 ns rms | 0.16 ns | 1.31 ns | bias mirror PMOS 44 %, regulator reference PMOS 16 %, bias rppd 16 % |
+| ss_cold | 1.30 ns | 0.12 ns | 1.29 ns | |
+| ss_hot | 1.28 ns | 0.18 ns | 1.26 ns | |
+| ff_cold | 1.24 ns | 0.15 ns | 1.23 ns | |
+| ff_hot | 1.05 ns | 0.19 ns | 1.03 ns | |
+
+The reference paper measured 3.66 ns rms for its 200 kHz output (section IV). What the estimate
+leaves out: the level shifter, buffers and divider; the rings' own current pulses on the rail;
+VDDA's noise; cyclostationary weighting beyond the slope at the trip point (model/jitter.py).
+
+### Area
+
+| | area | source |
+|---|---|---|
+| RRO | 104.1 um² | LVS, [CI] (signoff/core.toml) |
+| HRRO | 71.2 um² | |
+| CRO | 230.2 um² | |
+| level shifter (three in the analog top) | 48.2 um² each | |
+| drawn core, in all | 550 um² | |
+| bias and regulator (not drawn; the regulator's two cap_cmim alone are 40 x 40 and 27 x 27 um) | about 2300 um² of capacitor | schematic |
+| logic (standard cells) | LOGICAREA | the stock OpenROAD flow, [CI] |
+
+## 7. Plots
+
+Made by doc/plots.py (`make plots`) from the runs named on each:
+
+- [accuracy.png](accuracy.png): the output error against temperature at each process, the
+  model's curves at 1.14, 1.20 and 1.26 V for k = 10 and 6, and the whole bench's points.
+- [whole_run.png](whole_run.png): one whole run at tt, 27 C: the ring rail, en_cro, cal_done and
+  clk_out (`SACTICK_KEEP_RAW=1 make run`).
+- The drawn core: [rro](layout_rro.png), [hrro](layout_hrro.png), [cro](layout_cro.png),
+  [lvlshift](layout_lvlshift.png) (layout/png.py).
