@@ -3,7 +3,7 @@ Sactick design review table
 
 Each fault found in the plan (R1..R11, from the plan's review), each case of the second
 review (S1, S2), each finding of the review of step 1 (V1..V6) and of the plan for steps 2 and 3
-(P1..P4; P5 belongs to step 3), with its severity, the fix or the reason for none, and the test or run that
+(P1..P5), with its severity, the fix or the reason for none, and the test or run that
 answers it. A result names the run that made it and whether it came from the schematic, the
 model or an extracted layout. "Step 2" is this build's corners, waits, CI time and drawn core;
 "step 3" is the model, the logic's bench and flow, and the datasheet.
@@ -61,7 +61,14 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - HRRO enable tied to the rail in spice/sactick_analog.sp; reset synchroniser in the HRRO
        domain; benches drive rst_n low from t = 0, then high, low, high after the supplies.
      - whole starts with rst_n low and makes the high-low-high sequence after the ramp.
-       CI run of 2026-12-23 (schematic): the whole bench starts every point with rst_n low and makes the high-low-high sequence; works = 1 at tt, 0 C, 85 C and all five corners. The reset test in Icarus from all-zero and random states is step 2.
+       CI run of 2026-12-23 (schematic): the whole bench starts every point with rst_n low and makes the high-low-high sequence; works = 1 at tt, 0 C, 85 C and all five corners. Step 3, the logic bench (benches/logic.py): the Verilator bench starts each case from an
+       all-zero or a seeded random state with rst_n high, low, then high (from a random state each
+       ring first makes three edges with rst_n high, so that the asynchronous reset is an event in
+       every domain: doc/failures.md L1), and asserts rst_n again in W_UP, W_ON, the window, the
+       arithmetic, W_OFF and run mode; the Icarus test starts with every register unknown (no
+       initial values), one copy with rst_n high then low then high, one with rst_n unknown for
+       5 ns then low then high. CI run: 0 failures over 236 cases, 0 unknown output bits in
+       12250 samples.
    * - R5
      - VDD reached the HRRO through the enable buffer (about +-0.24 % of fHRRO), and the supply
        bench could not see it.
@@ -73,8 +80,12 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - high
      - The CRO is sized for dln R >= 0.5 dln fHRRO over -25..125 C; rail within +-15 mV over
        temperature.
-     - The rings' characterisation prints S at tt (Scratch runs of the h = 3 rings on an ideal 0.70 V rail (/tmp, not committed): S = 0.70 at tt, about 0.04 at ss, 1.43 at ff over -25..125 C (limit 2).); the model bench's s_ratio at
-       each process corner is step 2.
+     - The model bench prints s_ratio (|delta ln fHRRO| / |delta ln R| from -25 to 125 C at
+       1.2 V) at each process corner, held to 2 by the project's row s_ratio, and s_ratio_local
+       (the largest between neighbouring temperatures). Step 3 CI run (extracted rings, model
+       bench): s_ratio 1.10 tt, 1.99 ss, 0.19 ff (met, ss at the edge); s_ratio_local 1.47,
+       2.31, 0.91; the count's term at k = 6 is at most 0.163 % tt, 0.181 % ss, 0.076 % ff
+       (budget 0.2 %).
    * - R7
      - Trim and final run could see different mismatch draws.
      - high
@@ -98,13 +109,23 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
        moves R.
      - high
      - Cascoded mirrors and reference source.
-     - hrro_supply's dev_pct (See R5.); the model's dlnr_dv is step 2.
+     - hrro_supply's dev_pct (See R5.). The model bench prints dlnr_dv (the largest
+       |d ln R / d VDDA| over -25..125 C) and rail_line_mv (the rail's largest move from 1.20 V
+       to either end, both modes), the latter held to the architecture's 0.7 mV at tt by the
+       project's row rail_line. Step 3 CI run: dlnr_dv 0.0051 /V tt, 0.0061 ss, 0.0041 ff (R
+       moves 0.03 % over the supply range); rail_line_mv 0.596 tt (met), 0.742 ss, 0.503 ff (the
+       budget is typical; ss is 6 % over it). The model-moving fault
+       tests/faults/bias_mirror_uncascoded.patch (this finding's failing case: the bias's PMOS
+       mirrors uncascoded) raises rail_line_mv to 1.41 mV and is caught by rail_line.
    * - R10
      - Model agreement a coin flip at slow corners (the model's N against the run's count).
      - medium
      - The model takes the run's own n_count, and its own N is checked against it within one
        raw count.
-     - Not built yet (the model is step 2); model_agrees stands in signoff/pending.
+     - whole prints agree_pct and n_diff (the run's n_count less the model's 1024 R). Step 3 CI
+       run: agree_pct 0.006..0.059 % at the ten points (limit 0.5 %); n_diff -10.1..+12.6
+       counts, within one raw count (16) everywhere, so the run's n_count was used at every
+       point.
    * - R11
      - The power-up wait shorter than the bias may take; reset released unsynchronised.
      - medium
@@ -129,7 +150,12 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - high
      - The model (step 2) predicts N from its own ring table, and uses the run's n_count only
        where the two differ by at most one raw count (16 at k = 6); otherwise its own N.
-     - Not built yet: the rule stands in the model's entry of signoff/pending.
+     - benches/whole.py (model_point_run, model_agreement): the model's ring table at the run's
+       point is one more block run (a trim run's deck at the final run's temperature and
+       supply, the same devices and draw); the model predicts N = 1024 R from it and prints
+       model_n_own = 1 where it had to use its own N. The shares of the error's terms at that
+       point (residue, count, coefficient rounding, divider step, rail) are printed; at tt
+       27 C they sum to +0.440 % against the run's +0.441 %.
    * - V1
      - CI cannot land on a 2-core machine: a whole point took 14.7 to 29 core-minutes and ten of
        them ran before the drawn core, the model and the flow arrive.
@@ -170,6 +196,11 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - `make converge` (recorded, not in CI), tt 27 C, extracted core (2026-12-24): the 200 ps
        cap reads fHRRO 0.79 % low in the trim (50 C) and 0.72 % low in the final run against
        50 ps; err_pct 0.455 % at the cap, 0.238 % at 50 ps (-0.22 points).
+       Step 3: the model bench's block runs take the same cap from benches/timestep.inc and
+       whole's trim options; at tt its HRRO agrees with the whole bench's final runs within
+       0.06 % at 0 and 85 C. Found on the way (doc/failures.md F14): at -25 C the whole bench's
+       HRRO period locks to fifteen 200 ps steps (333.33 MHz at tt and ss), a discretisation
+       artefact of 0.7 % at that point that the model's decks do not show.
    * - V4
      - ldo_loop loaded the rail with a DC current sink in .ac: the rings' conductance (several
        times I/V) was left out.
@@ -185,7 +216,10 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - medium
      - The model sweeps temperature at each process corner; `make temp-skew` runs whole at ss and
        ff at 0 and 85 C.
-     - Step 3 (the model and `make temp-skew`); acc_model_k10 stands in signoff/pending.
+     - The model bench sweeps -25, 0, 25, 50, 85, 100, 125 C and 1.14, 1.20, 1.26 V at each
+       process (acc_model_k10: 0.514 % tt, 0.532 % ss, 0.345 % ff at k = 10; residue at most
+       0.448, 0.492, 0.312 %). `make temp-skew` (recorded): see the datasheet, "Accuracy against
+       temperature".
    * - V6
      - R1 was unshown at the fast corner on the real rail: ring_start fed the rings from a source.
      - medium
@@ -204,8 +238,21 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - The CI budget left items out and was counted on the faster machine.
      - high
      - A cost table per bench from the CI run's own folders (scripts/ci_table.py), every bench,
-       configuration and fault included.
+       configuration and fault included; the model-moving fault aims at the model bench at tt
+       (one run of about 2 minutes) rather than hrro_supply (6 minutes).
      - README, "CI time".
+   * - P5
+     - The model-moving fault was to be planted in a block that step 2 draws, where a patch
+       only breaks LVS.
+     - medium
+     - The fault patches the bias, which is not drawn: its PMOS mirrors left uncascoded (R9's
+       failing case). The regulator's reference source left uncascoded was tried first and
+       moved rail_line_mv only from 0.598 to 0.697 mV at tt (the bias's cascodes hold the
+       reference current; scratch run of the model bench), under the row's 0.7 mV: not a
+       fault that the design would show, so the bias's mirrors were taken instead.
+     - [[fault]] bias_mirror_uncascoded in signoff/sactick.toml, fails spec:rail_line; the
+       model bench on the patched copy: rail_line_mv 1.41 mV, dlnfh_dv 0.087 /V (clean: 0.596 mV,
+       0.025 /V), err_k10_pct 0.77 % (clean 0.51 %). Caught in the step 3 CI run (faults 3 of 3).
    * - P3
      - The count window opened on a rail that no figure measured; W_UP covered 0.6..13.2 % of
        HRRO error; the supply-order run was to be judged by works.
@@ -226,14 +273,15 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
        548 ff_cold, 591 ff_hot; 377, 520, 545 ps over the samples at ss_cold; duty at most
        64.6 %. The output stage did not need to change.
 
-Also noted in step 2, not ranked and open: on the extracted core the quadratic's residue between
-trim points is larger than the 0.35 % that the architecture's error budget gives it. At tt (CI run
-of 2026-12-24) the trimmed quadratic at the final runs' own counts predicts fHRRO/1 MHz 0.7 % low
-at 0 C (325.6 against 328.0 MHz at N 17456), 0.35 % low at 27 C and 0.3 % high at 85 C: fHRRO
-falls 5.1 % from -25 to 50 C but 1.3 % from 50 to 125 C while N rises 718 and 371 counts. The
-rows hold (0.628 % at 0 C against 1.0 %); the model (step 3) will give the residue over the whole
-range at each process corner, and the rail's and the rings' temperature shapes are where to look
-first.
+Also noted in step 2, not ranked: on the extracted core the quadratic's residue between trim
+points looked larger than the 0.35 % that the architecture's error budget gives it (0.7 % at 0 C,
+tt, from the whole bench's own counts). Step 3 answer: most of it is the whole bench's -25 C trim
+point, whose HRRO period locks to fifteen 200 ps steps and reads 0.7 % low (doc/failures.md F14).
+On the model bench's table, which does not lock there, the residue is at most 0.448 % at tt,
+0.492 % at ss and 0.312 % at ff over -25..125 C and the three supplies (largest near 0 C at
+1.26 V and near 100 C at 1.14 V): still over the 0.35 % budget, and the accuracy rows hold
+(acc_model_k10 at most 0.532 % against 1.5 %). The shapes behind it: fHRRO falls 5.1 % from -25
+to 50 C but 1.3 % from 50 to 125 C at tt while R rises almost evenly.
 
 Departures from the architecture
 --------------------------------

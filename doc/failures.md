@@ -330,3 +330,16 @@ recorded; the model's own residue at tt is 0.45 % at worst. Not fixed: a smaller
 time that the budget does not have (design review V3: 50 ps reads err_pct 0.238 % against 0.455 %
 at tt). Recorded so that every whole figure at -25 C is read with it; the model bench's figures
 are free of it only where its own decks do not lock (their periods are printed in model_table.csv).
+
+**L1. The logic bench's random start hid a reset in Verilator.** The case watchdog_cro_never
+failed: the enables fell at HRRO edge 63 and n_count read 21586. Cause: Verilator applies an
+asynchronous reset only on an edge of rst_n, where silicon acts on its level; from a random start
+the CRO domain's synchronised reset began low, so rst_n falling was no event there, and poly_eval
+kept a random done = 1 because the CRO never ran. Fix (the bench, not the RTL): from a random
+start each ring makes three edges with rst_n high before the first reset, and the rings follow
+their enables only from the first reset on (tb/tb_logic.cpp).
+
+**L2. The logic bench missed an N_MIN compare off by one.** A scratch mutant with the compare off
+by one passed: the N_MIN boundary cases used trimmed coefficients, which clamp near N = 2048, so
+cal_fault rose from the clamp anyway. Fix: those cases use coefficients that keep the code within
+128..1023 (model/vectors.py); the mutant then gave 1 and 2 failures.
