@@ -6,16 +6,15 @@ estimates its own temperature from the frequency ratio of two ring oscillators o
 cells, an inverter ring (RRO) and a four-input NOR ring (CRO), counts RRO edges while the CRO
 counts to 2^k (k = 6 or 10 by the cal_k10 pin), maps the count N through a quadratic whose three
 coefficients are pins (c2·N² + c1·N + c0, trimmed in production at -25, 50 and 125 C), and divides
-a third, half-length ring (HRRO, about 300 MHz) by the result. The technique is that of the
+a third, half-length ring (HRRO, about 320 MHz) by the result. The technique is that of the
 reference paper on a dual-ring silicon oscillator ("A 0.6 V, 200 kHz silicon oscillator with
 ring-oscillator temperature compensation in 90 nm CMOS", sections II and III-A to III-C).
 
-This is step 2 of the build: the whole circuit calibrates and clocks at every corner and over
-mismatch with the three rings and their level shifter drawn (one KLayout script) and simulated
-from their extracted netlists, the product's waits taken from the rail's measured settling, and
-CI costed to fit two cores. The model, the logic's own bench and flow, and the datasheet are
-step 3; what is not met or not built yet is listed in [signoff/pending](signoff/pending).
-
+The specification is built whole (step 3 of 3): the circuit on transistors with its core drawn
+and extracted, the Python model on ring tables that its own bench makes, the calibration logic
+with its own bench, reset test and the kit's stock OpenROAD flow, four planted faults, and the
+[datasheet](doc/datasheet.md). What is not met stands in [signoff/pending](signoff/pending):
+PENDINGSUMMARY
 
 ## Block diagram
 
@@ -45,7 +44,11 @@ step 3; what is not met or not built yet is listed in [signoff/pending](signoff/
 | spice/sactick_analog.sp | the analog top |
 | rtl/*.sv | calibration logic (sequencer, counters, shift-and-add evaluation, divider); the waits in rtl/sactick_pkg.sv |
 | layout/core.py | the drawn core: rro, hrro, cro, lvlshift from the kit's PCells and plain rectangles (`make gds`); layout/png.py draws doc/layout_*.png |
-| benches/ | whole.py (the whole circuit), ldo_loop, hrro_supply, bias_startup, core_* (each drawn block alone), converge.py, supply_order.py, trim_check.py (recorded runs) |
+| model/ | sactick_model.py (number formats, production trim, the logic's arithmetic bit for bit, the model of the calibrated output on a ring table), jitter.py (the period-jitter estimate from .noise), vectors.py (the logic bench's cases) |
+| benches/ | whole.py (the whole circuit, with the model's agreement), model.py (the model bench), logic.py (the logic's bench), ldo_loop, hrro_supply, bias_startup, core_* (each drawn block alone), clk_out_edge.sp, and the recorded runs converge.py, supply_order.py, trim_check.py, temp_skew.py |
+| tb/ | tb_logic.sv and tb_logic.cpp (Verilator, self-checking), tb_reset.sv (Icarus reset test) |
+| flow/ | config.mk, constraint.sdc and flow.py: the calibration logic through the kit's stock OpenROAD flow |
+| doc/ | datasheet.md, design_review.rst, failures.md, plots.py and its PNG plots, the layout pictures |
 | signoff/ | sactick.toml (kind models: every locked row, on the extracted core), core.toml (kind analog: DRC, LVS and each drawn block's own rows), the copied limits, pending |
 
 The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 um², CRO
@@ -57,40 +60,52 @@ The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 
 
 ## Results
 
-All figures below come from one run unless the row says otherwise: **CI run of 2026-12-24**
-(`.ci/run` on a clean clone of commit b1e9060 with an empty HOME; a second CI run, on a clean
-clone of commit b9c4a64, whose later commits change text, comments and recorded-run scripts,
-printed the same values.csv of both configurations; `signoff run
+All figures below come from one run unless the row says otherwise: **the CI run of step 3**
+(`.ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME, 2026-12-24; `signoff run
 signoff/sactick.toml` and `signoff run signoff/core.toml`, build/signoff/*/spec/values.csv).
-"Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted
-netlist (Magic, capacitance only, through signoff) with the bias and the regulator as schematics
-with their estimated wire loads, as every locked row now runs; "schematic" means no drawn block
-takes part. The model, the logic's own bench and flow are step 3 (signoff/pending).
+"Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted netlist
+(Magic, capacitance only, through signoff) with the bias and the regulator as schematics with
+their estimated wire loads, as every transistor row runs; "model" means the model bench
+(benches/model.py) on the ring table that it makes from block runs of those same netlists.
 
 | row | limit | figure | where | kind |
 |---|---|---|---|---|
-| acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | not built (step 3) | | model |
+| acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | 0.514 % tt, 0.532 % ss, 0.345 % ff | tt, ss_cold, ff_hot (each sweeps 7 temperatures and 3 supplies) | model |
 | acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.628 % (0 C), 0.270 % (85 C) | tt | extracted |
 | acc_corners: output error, k = 6 | ±2.0 % | 0.455 % tt, 0.200 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | five corners | extracted |
 | hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.214 % (fHRRO 322.9 MHz at 1.2 V) | tt, 27 C | extracted |
-| ldo_pm: regulator phase margin, worst of four loads | ≥ 45° | 72.9° tt, 83.5° ss_cold, 68.9° ss_hot, 73.0° ff_cold, 61.2° ff_hot (the bleeder-only load is the worst at each) | five corners | extracted |
+| ldo_pm: regulator phase margin, worst of four loads | ≥ 45° | 72.9° tt, 83.5° ss_cold, 68.9° ss_hot, 73.0° ff_cold, 61.2° ff_hot | five corners | extracted |
 | bias_startup: to 95 % after a 10 us ramp | ≤ 5 us | 0 us (tt, ss_hot, ff_cold, ff_hot), 0.975 us (ss_cold) | five corners | schematic |
 | bias_startup_mc | ≤ 5 us | 0 us in every sample | tt, 5 samples | schematic |
-| idd_analog: VDDA current once calibrated | ≤ 32 uA | 26.1 uA (step 1: 21.1; the faster regulator takes 3.4 uA more) | tt | extracted |
+| idd_analog: VDDA current once calibrated | ≤ 32 uA | 26.1 uA | tt | extracted |
 | works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1004.4 kHz, duty 50.0 %, code 320, n_count 17712) | tt | extracted |
 | works_corners | 1 | 1 at all five corners | five corners | extracted |
 | acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.334 %, 0.252 %, 0.327 % | tt, 3 samples | extracted |
-| model_agrees: model against transistors | ±0.5 % | not built (step 3) | | model |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not built (step 3) | | logic |
-| stretch: acc_model_1v2 (±0.5 %), jitter (≤ 5 ns), drift_uncompensated | | not built (step 3) | | model |
+| model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.028 % tt; 0.006..0.059 % over the ten points; the run's n_count within one raw count of the model's N at every point (n_diff -10.1..+12.6) | ten whole points | model against extracted |
+| logic_bench: self-checking Verilator bench on the model's vectors | 0 failures | 0 (236 cases, 1.08·10^7 checks) | RTL | logic |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 (12250 samples) | RTL | logic |
+| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | FLOWSLACK | the stock OpenROAD flow | routed logic |
+| flow_routed: routing and DRC violations | 0 | FLOWVIOL | | routed logic |
+| stretch: acc_model_1v2, model k = 10 at 1.2 V | ±0.5 % | 0.374 % tt, 0.354 % ss, 0.248 % ff | | model |
+| stretch: jitter, rms period jitter of clk_out (an estimate from .noise) | ≤ 5 ns | 1.32 ns tt; 1.05..1.32 ns over the five corners | five corners | model (estimate) |
+| stretch: drift_uncompensated, code held at its 50 C value | reported | 6.95 % tt, 12.48 % ss, 3.21 % ff peak to peak | | model |
 
 The project's own rows (signoff/sactick.toml, not locked), same run:
 
 | row | limit | figure | kind |
 |---|---|---|---|
-| rail_window, rail_window_mc: mean rail over the count window against the settled calibration-mode rail | ≤ 0.25 mV | 0.0005 (ss_cold) .. 0.0021 mV (ff_cold) over the five corners; 0.0003 .. 0.0011 mV over the three samples; 0.0001, 0.0005 mV at tt 85 and 0 C | extracted |
-| rail_first_edge, rail_first_edge_mc: rail at the first output edge against the settled run-mode rail | ≤ 0.25 mV | 0.0009 (ss_cold) .. 0.0058 mV (ff_hot); 0.0001 .. 0.0060 mV over the samples; 0.0021, 0.0019 mV at 85 and 0 C | extracted |
+| rail_window, rail_window_mc: mean rail over the count window against the settled calibration-mode rail | ≤ 0.25 mV | at most 0.0021 mV over the five corners, the two tt temperatures and the three samples | extracted |
+| rail_first_edge, rail_first_edge_mc: rail at the first output edge against the settled run-mode rail | ≤ 0.25 mV | at most 0.0060 mV | extracted |
 | hrro_one_edge, rro_one_edge, cro_one_edge: edges in flight, each ring started from its enable on the real bias and regulator (ldo_loop) | 1 | 1 in every ring at all five corners | extracted |
+| rail_line: the rail's largest move from VDDA 1.20 V to 1.14 or 1.26 V, -25..125 C, both modes (design review R9) | ≤ 0.7 mV | 0.596 mV | model bench, tt |
+| s_ratio: \|Δln fHRRO\| / \|Δln R\| from -25 to 125 C (design review R6) | ≤ 2 | 1.10 tt, 1.99 ss, 0.19 ff | model bench |
+
+Planted faults, each a patch to a copy whose first lines say it is a deliberate test bug, all
+caught in the same run (signoff's faults check, 3 of 3 in sactick.toml, 1 of 1 in core.toml):
+the bias start-up's turn-off device on the wrong node (bias_startup: t95_us = 999); the bias's
+PMOS mirrors left uncascoded, the model-moving fault (the model bench's rail_line_mv 1.41 mV
+against 0.7); the rounding dropped in the logic's evaluation (the logic bench: 72 failures); a
+NAND stage's PMOS drawn at another length than its siblings' (LVS).
 
 The drawn blocks alone (signoff/core.toml, kind analog; tt, ss_cold, ff_cold, ff_hot), same run:
 DRC 0 errors and LVS match in all four cells; every row met:
@@ -104,23 +119,107 @@ DRC 0 errors and LVS match in all four cells; every row met:
 | lvlshift_pw: shortest output pulse at the kit flip-flop's clock pin minus its Liberty minimum, input at 1.5 x fHRRO | ≥ 0 ps | 608 | 433 | 548 | 591 |
 | lvlshift_pw_mc: the same over three fixed-seed samples | ≥ 0 ps | | 377, 520, 545 | | |
 
-Also printed by that run: the VDDA current at ff_hot is 34.3 uA once calibrated (idd_analog
-is held at tt only, by the specification); the output's duty is 50.0 % at every corner.
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the characterisation: currents
+calibrating and running, the logic's VDD current and area, start-up time, clk_out's edges, the
+accuracy against temperature at each process with the transistor points on the model's curves
+([doc/accuracy.png](doc/accuracy.png)), the uncompensated drift and the jitter estimate.
 
-Schematic against extracted, tt (the drawn blocks' own decks: `signoff sim signoff/core.toml
-core_* --corner tt`, with and without `--schematic`; the step-1 schematic carried estimated wire
-loads, which the drawn cells' schematics have now given up for extraction):
+## Commands
 
-| block | step-1 schematic, estimated wire loads | schematic, no wire loads | extracted |
-|---|---|---|---|
-| HRRO, on a 0.70 V rail | 296.3 MHz | 341.5 MHz | 316.1 MHz |
-| RRO | 129.8 MHz | 150.8 MHz | 139.3 MHz |
-| CRO | 8.64 MHz | 9.66 MHz | 8.04 MHz |
-| level shifter, VDDA current at 1.5 x fHRRO (480 MHz) | not run | 9.46 uA | 12.0 uA |
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus
+Verilog, KLayout, Magic, Netgen, OpenROAD with its flow in `$FLOW_HOME`, Python 3 with numpy,
+scipy and pytest, and `signoff`, the project's sign-off command, which the project needs and does
+not contain. `signoff run` ends with one verdict line; only **SIGNOFF PASS** is signed off
+(SIGNOFF OPEN means that everything that failed is on the pending list).
 
-HRRO/RRO is 2.269 extracted against 2.265 on the schematic, so the two rings track as the trim
-assumes. In the whole circuit (CI run) the HRRO runs at 321.4 MHz at tt 27 C in run mode (step 1,
-schematic with estimated loads: 299.2 MHz) and R = fRRO/fCRO is about 17.5 (step 1: 15.2).
+Run the main job, the whole circuit at the typical corner (the core drawn and extracted,
+production trim emulated at -25, 50 and 125 C, the model's block run at 27 C, then the calibrated
+circuit at 27 C with k = 6; it prints the trimmed coefficients, the code, the output frequency,
+its error and the model's agreement):
+
+    make run
+
+Run the tests (pytest, then `signoff run` on each configuration in signoff/):
+
+    make test
+
+`.ci/run` does the same on a fresh machine: it installs numpy, scipy and pytest into a venv of its
+own, builds the co-simulation library from rtl/, the drawn core's GDS and its extracted netlists,
+runs `make test`, prints signoff/pending and its own wall time. While designing,
+`make sim BENCH=ldo_loop CORNER=tt` runs one bench at one corner; `make model`, `make logic` and
+`make flow` run those benches outside signoff. Recorded runs, not in CI: `make converge`,
+`make supply-order`, `make trim-check`, `make temp-skew`, `make clk-out`, and `make plots`, which
+installs matplotlib into build/venv and redraws the datasheet's plots (below).
+
+## How the whole-circuit bench works
+
+`benches/whole.py` writes two kinds of deck that hold the same kit devices in the same order (the
+analog top, a kit buffer on VDD for each enable, a kit buffer at the root of each clock tree, a
+kit buffer on clk_out), so that one seed draws the same mismatch in all four runs of a point
+(tests/test_same_draw.py checks the drawn threshold of ring and buffer devices):
+
+- Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V) emulate the production trim on the
+  analog top alone, its enables driven by the kit buffers from sources: no logic, no reset
+  sequence, no power-up. Each starts from the operating point with the supplies up; the HRRO
+  starts at once (run mode) and fHRRO is measured over 0.3 us after W_ON HRRO edges; then RRO and
+  CRO are enabled and, W_ON HRRO edges later, R = fRRO/fCRO over five CRO periods gives
+  N = round(1024 R) (what a k = 10 count gives within one count). The rail's drift over each
+  window is printed (at most 0.011 mV in this step's runs). The exact quadratic through
+  (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats (model/sactick_model.py).
+- The model's block run (design review R10, S2): a fourth deck of the trim's kind at the final
+  run's temperature and supply gives the model's R and fHRRO at that point; the model predicts
+  N = 1024 R and takes the final run's n_count only where the two differ by at most one raw count
+  (16 at k = 6), computes the code with the logic's arithmetic and fHRRO / code, and prints
+  agree_pct against the transistors' mean output frequency, n_diff and the shares of the error's
+  terms (residue, count, coefficient rounding, divider step, rail).
+- The final run at the row's corner and temperature: the whole circuit with the logic in d_cosim
+  through Verilator (build/cosim/sactick_cosim.so, built by scripts/build_cosim.sh from rtl/),
+  supplies from zero through 10 Ω in 0.6 us, rst_n low through the ramp, then high, low, high;
+  k = 6, the trimmed coefficients; calibration and three output periods. It prints err_pct (the
+  worst of the three periods) and each period's signed error, works, idd_ua, n_count, code,
+  rail_win_mv (the mean rail over the count window against the settled calibration-mode rail)
+  and rail_err_mv (the rail at the first output edge against the settled run-mode rail).
+
+The product's waits, in HRRO cycles (rtl/sactick_pkg.sv), come from ldo_loop's count of HRRO
+edges within each step of the rail's settling to 0.25 mV at the five corners: start-up 130..513,
+rings on 83..131, rings off 84..129; W_UP = 768, W_ON = W_OFF = 224.
+
+Every deck whose ring frequency enters a figure takes its maximum time step from
+benches/timestep.inc (200 ps, trapezoidal, reltol 1e-3, xtrtol 7 for d_cosim): the 3-stage HRRO
+then reads about 0.8 % low against 50 ps, the same in trim and final run (`make converge`); at
+-25 C its period can lock to fifteen steps (doc/failures.md F14).
+
+Production trim (for the datasheet): at -25, 50 and 125 C, VDDA = VDD = 1.2 V, set c2 = c1 = 0,
+c0 = 256 (raw 256·2^8), release rst_n with cal_k10 = 1; read N from n_count and
+fHRRO = 256·f(clk_out); fit the exact quadratic through (N_i, fHRRO_i / 1 MHz); quantise to the
+pin formats (c2 LSB 2^-40, c1 LSB 2^-24, c0 LSB 2^-8, two's complement, 32 bits each). Hold
+rst_n low until both supplies are within 1.14..1.26 V.
+
+## The model bench
+
+`benches/model.py` (bench `model`, run at every corner that its rows name: five, through the
+jitter row) makes its own ring table from block runs of the cells that signoff hands it, at the
+same 200 ps cap and trim options as whole:
+
+1. the bias and regulator at DC (operating points) at 7 temperatures (-25, 0, 25, 50, 85, 100,
+   125 C) and VDDA = VDD = 1.14, 1.20, 1.26 V, the ring load of each mode as a sink (the stopped
+   RRO and CRO leak through an ammeter): the rail of each mode;
+2. each ring with its level shifter, clock-root kit buffer and wire load on a rail source through
+   50 Ω into the regulator's own 2.4 pF cap_cmim, at each temperature and two rail values that
+   bracket step 1's rails (HRRO and RRO in one deck, the CRO in another): frequencies, currents;
+3. step 1 again with the measured currents as each mode's load;
+4. then model/sactick_model.py (accuracy): R = fRRO/fCRO at the calibration-mode rail, fHRRO at the
+   run-mode rail, ln f linear in the rail; the production trim at -25, 50, 125 C at 1.2 V; at every
+   temperature and supply the two counts a k = 10 or k = 6 window can give, the code by the
+   logic's arithmetic, and the error's terms;
+5. the period-jitter estimate from .noise (model/jitter.py), at the corner's own temperature and
+   supply.
+
+It prints err_k10_pct, err_k10_1v2_pct, err_k6_pct, drift_pct, s_ratio, dlnr_dv, rail_line_mv,
+jitter_ns (an estimate) and the terms, and writes model_table.csv and model_curves.csv. About
+85..125 s a run. At tt its HRRO agrees with the whole bench's final runs within 0.06 % at 0 and
+85 C; at -25 C the whole bench's HRRO locks to fifteen time steps and the model's does not
+(doc/failures.md F14).
 
 ## Recorded runs (make targets, not in CI)
 
@@ -141,114 +240,22 @@ schematic with estimated loads: 299.2 MHz) and R = fRRO/fCRO is about 17.5 (step
   +4, -1 counts and fHRRO by +0.001, +0.004, -0.062 % at -25, 50, 125 C; the final run gives the
   same code (320) and err_pct (0.455 %) with either. Extracted core, 2026-12-24
   (build/trim_check.log).
+- `make temp-skew` (V5): whole at ss (1.14 V) and ff (1.26 V) at 0 and 85 C beside the model;
+  results in the datasheet ("Accuracy against temperature"). TEMPSKEW
+- `make clk-out`: clk_out's rise and fall through the kit buffer into 10 and 50 fF at tt,
+  ss_cold and ff_hot (datasheet, "Output").
+- `make plots` (doc/plots.py, which says that it made them): doc/accuracy.png from a
+  `make signoff` or CI folder and build/temp_skew, doc/whole_run.png from
+  `SACTICK_KEEP_RAW=1 make run`.
 
 ## CI time
 
-The unit is one **step-1 point**: the whole bench at tt 27 C as step 1 built it (commit 7242866),
-567.7 s wall on this 8-core machine (`signoff sim signoff/sactick.toml whole --corner tt`, three
-such runs at once, whole.py's sim_s). Side by side, started together on one machine under one
-load: the step-1 deck 640.3 s, this step's (extracted core, W_UP 768, W_ON = W_OFF 224, trim from
-the operating point) 552.0 s, **0.86 step-1 points** (target 0.9).
-
-Cost table of the CI run above (scripts/ci_table.py on its build/signoff folders; one run a core
-on 8 cores; a run's time is its folder's span or whole's sim_s):
-
-| bench or check | runs | simulated per run | core-minutes | step-1 points (unit 567.7 s) | architecture's line (end of step 3) |
-|---|---|---|---|---|---|
-| sactick: whole (three trim runs of 2.2..2.6 us, final run of 15.9..19.9 us) | 10 | about 25 us | 99.2 | 10.48 | 9.0 |
-| sactick: ldo_loop | 5 | 5.2 us | 7.5 | 0.80 | 0.75 |
-| sactick: hrro_supply | 1 | 4.9 us | 6.2 | 0.65 | 0.4 (doc/failures.md F12) |
-| sactick: bias_startup | 10 | 10 us ramp, short | 0.4 | 0.05 | 0.05 |
-| sactick: faults (bias start-up fault, bias_startup at five corners) | | | 0.1 | 0.01 | |
-| core: core_rro, core_hrro, core_cro, core_lvlshift | 19 | 17 ring or shifter periods | 3.0 | 0.32 | 0.7 (with DRC, LVS, extraction) |
-| core: DRC, LVS, extraction, the layout fault (wall, report.json) | | | 0.3 | 0.03 | |
-| sum | | | 116.6 | 12.33 | 13.7 with step 3's model, logic and flow |
-
-Wall time of that CI run: 1253 s (21 min) on this machine's 8 cores; the sum over 2 cores is at
-least 58 minutes (116.6 core-minutes, perfect packing), the longest single run 10.8 minutes. The
-second CI run (commit b9c4a64) took 1358 s and 124.8 core-minutes (13.19 points against the
-lightly loaded unit): the same runs, the machine's load differing by 7 %.
-
-The unit depends on the load it is measured under: signoff starts one run a core, and with eight
-runs at once each runs slower. Measured on this machine (whole.py's sim_s, tt 27 C):
-
-| load | step-1 deck (commit 7242866) | this step's deck | ratio |
-|---|---|---|---|
-| three step-1 runs at once, helpers starting (the unit above) | 567.7 s | | |
-| one step-1 and one new point started together (about six runs at once) | 640.3 s | 552.0 s | 0.86 |
-| four step-1 and four new points started together (eight runs at once, 2026-12-24) | 759.8 s (tt), 752.8 s (ff_hot 125 C) | 679.6 s (tt), 646.5 s (ff_hot 125 C) | 0.89, 0.86 |
-
-Against the unit measured lightly loaded (567.7 s) the CI run's sum is 12.33 step-1 points, over
-the 11.5 that the issue sets; against the unit measured under CI's own load of eight runs at once
-(759.8 s) it is 9.2, and against a unit scaled from the CI run's own whole points by the
-side-by-side ratio (their mean, 595 s, over 0.87: 684 s) it is 10.2. The whole point itself is
-0.86..0.89 of a step-1 point under every load measured (target 0.9). Where a 2-core machine of
-the slower kind runs CI, no plan with these rows lands in 120 minutes (architecture, CI time).
-
-
-## Commands
-
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, KLayout,
-Magic and Netgen, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off
-command, which the project needs and does not contain. `signoff run` ends with one verdict line;
-only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that failed is on the
-pending list).
-
-Run the main job, the whole circuit at the typical corner (the drawn core drawn and extracted,
-production trim emulated at -25, 50 and 125 C, then the calibrated circuit at 27 C with k = 6; it
-prints the trimmed coefficients, the code, the output frequency and its error):
-
-    make run
-
-Run the tests (pytest, then `signoff run` on each configuration in signoff/):
-
-    make test
-
-`.ci/run` does the same on a fresh machine: it installs numpy, scipy and pytest into a venv of its
-own, builds the co-simulation library from rtl/, the drawn core's GDS and its extracted netlists,
-runs `make test`, prints signoff/pending and its own wall time. While designing,
-`make sim BENCH=ldo_loop CORNER=tt` runs one bench at one corner. Recorded runs, not in CI:
-`make converge`, `make supply-order`, `make trim-check` (below).
-
-## How the whole-circuit bench works
-
-`benches/whole.py` writes two kinds of deck that hold the same kit devices in the same order (the
-analog top, a kit buffer on VDD for each enable, a kit buffer at the root of each clock tree, a
-kit buffer on clk_out), so that one seed draws the same mismatch in all four runs of a point
-(tests/test_same_draw.py checks the drawn threshold of ring and buffer devices):
-
-- Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V) emulate the production trim on the
-  analog top alone, its enables driven by the kit buffers from sources: no logic, no reset
-  sequence, no power-up. Each starts from the operating point with the supplies up; the HRRO
-  starts at once (run mode) and fHRRO is measured over 0.3 us after W_ON HRRO edges; then RRO and
-  CRO are enabled and, W_ON HRRO edges later, R = fRRO/fCRO over five CRO periods gives
-  N = round(1024 R) (what a k = 10 count gives within one count). The rail's drift over each
-  window is printed (at most 0.011 mV in this step's runs). The exact quadratic through
-  (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats (model/sactick_model.py).
-- The final run at the row's corner and temperature: the whole circuit with the logic in d_cosim
-  through Verilator (build/cosim/sactick_cosim.so, built by scripts/build_cosim.sh from rtl/),
-  supplies from zero through 10 Ω in 0.6 us, rst_n low through the ramp, then high, low, high;
-  k = 6, the trimmed coefficients; calibration and three output periods. It prints err_pct (the
-  worst of the three periods) and each period's signed error, works, idd_ua, n_count, code,
-  rail_win_mv (the mean rail over the count window against the settled calibration-mode rail)
-  and rail_err_mv (the rail at the first output edge against the settled run-mode rail).
-
-The product's waits, in HRRO cycles (rtl/sactick_pkg.sv), come from ldo_loop's count of HRRO
-edges within each step of the rail's settling to 0.25 mV at the five corners: start-up 130..513,
-rings on 83..131, rings off 84..129; W_UP = 768, W_ON = W_OFF = 224.
-
-Every deck whose ring frequency enters a figure takes its maximum time step from
-benches/timestep.inc (200 ps, trapezoidal, reltol 1e-3, xtrtol 7 for d_cosim): the 3-stage HRRO
-then reads about 0.6 % low against 50 ps, the same in trim and final run (`make converge`).
-
-Production trim (for the datasheet): at -25, 50 and 125 C, VDDA = VDD = 1.2 V, set c2 = c1 = 0,
-c0 = 256 (raw 256·2^8), release rst_n with cal_k10 = 1; read N from n_count and
-fHRRO = 256·f(clk_out); fit the exact quadratic through (N_i, fHRRO_i / 1 MHz); quantise to the
-pin formats (c2 LSB 2^-40, c1 LSB 2^-24, c0 LSB 2^-8, two's complement, 32 bits each). Hold
-rst_n low until both supplies are within 1.14..1.26 V.
+CITIME
 
 ## Documents
 
+- [doc/datasheet.md](doc/datasheet.md): pins, production trim, calibration time, every row of the
+  specification with its figure, and the characterisation.
 - [doc/design_review.rst](doc/design_review.rst): each fault found in the plan and in the
   reviews, its fix and the run that answers it.
 - [doc/failures.md](doc/failures.md): each design failure met, with its cause and fix.
