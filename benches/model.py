@@ -64,6 +64,7 @@ import sactick_model as sm  # noqa: E402
 import whole  # noqa: E402  (header, netlist, time-step cap: one place for each)
 
 TEMPS = (-25.0, 0.0, 25.0, 50.0, 85.0, 100.0, 125.0)   # C; includes the trim points and 0, 85 C
+assert all(t in TEMPS for t in sm.TRIM_TEMPS) and 50.0 in TEMPS
 SUPPLIES = (1.14, 1.20, 1.26)                          # VDDA = VDD
 LOAD_GUESS_UA = {"run": 6.0, "cal": 13.0}               # first pass only (rails_a)
 R_RAIL = 50.0            # ohm, the block runs' rail source impedance (0.3 mV at 6 uA)
@@ -121,12 +122,14 @@ set num_threads=1
 """
 
 
-def ring_group(tag: str, cell: str, en_from_source: bool) -> str:
+def ring_group(tag: str, cell: str) -> str:
     """One ring on its own rail (source, R_RAIL, the regulator's decoupling cap), its wire load,
-    level shifter and clock root buffer; the enable through a kit buffer from a 1 kohm source."""
+    level shifter and clock root buffer; the enable through a kit buffer from a 1 kohm source
+    (the HRRO too, which the analog top ties on: from the operating point a tied-on ring sits at
+    its metastable point, and the enable gives it one edge as the product's rail ramp does)."""
     en = (f"Ven_{tag} en_{tag}_s 0 PWL(0 0 {T_EN} 0 {T_EN + 30e-12} 1.2)\n"
           f"Ren_{tag} en_{tag}_s en_{tag}_l 1k\n"
-          f"Xbe_{tag} en_{tag} en_{tag}_l vd 0 sg13g2_buf_1\n") if en_from_source else ""
+          f"Xbe_{tag} en_{tag} en_{tag}_l vd 0 sg13g2_buf_1\n")
     return f"""* ---- {cell}
 Vs_{tag} s_{tag} 0 0.7
 Rs_{tag} s_{tag} r_{tag} {R_RAIL}
@@ -142,11 +145,13 @@ def ring_deck(header: str, netlist: str, tags: list[tuple[str, str, tuple[int, i
               points: list[tuple[float, list[float]]], tstep: float, tstop0: float) -> str:
     """A transient for each temperature and rail value; measures each ring's rising crossings of
     half its rail, its mean rail and its mean current over its window."""
-    groups = "".join(ring_group(tag, cell, True) for tag, cell, _ in tags)
+    groups = "".join(ring_group(tag, cell) for tag, cell, _ in tags)
     saves = " ".join(f"v(o_{t}) v(r_{t}) i(vs_{t})" for t, _, _ in tags)
     ctl = ["let tstop = " + fmt(tstop0)]
     for t, rails in points:
         for j, vr in enumerate(rails):
+            # the source sits a typical ring current's drop above the wanted rail; the table is
+            # indexed by the mean rail measured at the ring, so the drop need not be exact
             lines = [f"alter vs_{tag} dc = {fmt(vr + 6e-6 * R_RAIL)}" for tag, _, _ in tags]
             lines += [f"option temp = {t}", f"tran {tstep} $&tstop 0 {tstep}", "let tnext = 0"]
             for tag, _, (r1, r2) in tags:
