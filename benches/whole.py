@@ -89,8 +89,10 @@ TRAMP = 0.6e-6                  # supply ramp from zero (trim runs and the final
 T_RST = (0.1e-6, 0.05e-6, 0.05e-6)  # final run, after the ramp: rst_n low, then high, low, high (R4)
 SUPPLY_ORDER_RAMP = 10e-6       # supply-order variant: the specification's 10 us ramp from zero
 SUPPLY_ORDER_DELAY = 5e-6       # VDDA starts rising this long after VDD
-T_RUNMODE = 0.3e-6              # trim: fHRRO in run mode over this long (about 90 HRRO periods)
-N_CRO_PERIODS = 5               # trim: R over this many CRO periods (k = 10 within one count)
+T_RUNMODE = 0.2e-6              # trim: fHRRO in run mode over this long (about 64 HRRO periods;
+                                # 0.3 us in step 2, cut for the model's point run, step 3)
+N_CRO_PERIODS = 3               # trim: R over this many CRO periods (k = 10 within one count;
+                                # 5 in step 2, cut for the model's point run, step 3)
 R_SOURCE = 1000                 # trim: source impedance of the enables, of the order of a kit
                                 # cell's output resistance
 T_EDGE = 30e-12                 # edges of the trim's enable sources, as the final run's bridges

@@ -161,8 +161,8 @@ kit buffer on clk_out), so that one seed draws the same mismatch in all four run
 - Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V) emulate the production trim on the
   analog top alone, its enables driven by the kit buffers from sources: no logic, no reset
   sequence, no power-up. Each starts from the operating point with the supplies up; the HRRO
-  starts at once (run mode) and fHRRO is measured over 0.3 us after W_ON HRRO edges; then RRO and
-  CRO are enabled and, W_ON HRRO edges later, R = fRRO/fCRO over five CRO periods gives
+  starts at once (run mode) and fHRRO is measured over 0.2 us after W_ON HRRO edges; then RRO and
+  CRO are enabled and, W_ON HRRO edges later, R = fRRO/fCRO over three CRO periods gives
   N = round(1024 R) (what a k = 10 count gives within one count). The rail's drift over each
   window is printed (at most 0.011 mV in this step's runs). The exact quadratic through
   (N_i, fHRRO_i / 1 MHz) is quantised to the pin formats (model/sactick_model.py).
