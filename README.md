@@ -241,7 +241,9 @@ jitter_ns (an estimate) and the terms, and writes model_table.csv and model_curv
   same code (320) and err_pct (0.455 %) with either. Extracted core, 2026-12-24
   (build/trim_check.log).
 - `make temp-skew` (V5): whole at ss (1.14 V) and ff (1.26 V) at 0 and 85 C beside the model;
-  results in the datasheet ("Accuracy against temperature"). TEMPSKEW
+  results in the datasheet ("Accuracy against temperature"): err_pct 0.805 % ss 0 C, 0.425 % ss
+  85 C, 0.337 % ff 0 C, 0.131 % ff 85 C (k = 6, extracted core; working tree of commit 7df8550,
+  2026-12-24); the model at the same points -0.19, -0.44/-0.11, +0.35, +0.13 %.
 - `make clk-out`: clk_out's rise and fall through the kit buffer into 10 and 50 fF at tt,
   ss_cold and ff_hot (datasheet, "Output").
 - `make plots` (doc/plots.py, which says that it made them): doc/accuracy.png from a

@@ -212,13 +212,25 @@ two codes that the two possible counts can give; signed error of the mean of thr
 | ss, 125 C, 1.14 V | -0.268 % | -0.271 % | [CI] |
 | ff, -25 C, 1.26 V | +0.116 % | +0.147 % | [CI] |
 | ff, 125 C, 1.26 V | +0.254 % | +0.260 / -0.029 % | [CI] |
-SKEWROWS
+| ss, 0 C, 1.14 V | -0.804 % (err_pct 0.805; agree_pct 0.254) | -0.187 % | [temp-skew] |
+| ss, 85 C, 1.14 V | -0.416 % (err_pct 0.425; agree_pct 0.035) | -0.443 / -0.108 % | [temp-skew] |
+| ff, 0 C, 1.26 V | +0.328 % (err_pct 0.337; agree_pct 0.032) | +0.345 % | [temp-skew] |
+| ff, 85 C, 1.26 V | +0.129 % (err_pct 0.131; agree_pct 0.029) | +0.132 % | [temp-skew] |
 
 Where the model's grid holds the whole bench's point, the transistors land within 0.05 % of one of
-the model's two codes, except at tt 0 C, where the whole bench's
--25 C trim point reads the HRRO 0.7 % low (its period locked to fifteen time steps, F14) and
-bends the fitted quadratic; the model's table does not lock there. Each whole point's own model
-prediction (from a block run at that point, model_agrees) agrees within 0.06 %.
+the model's two codes, except at tt 0 C and ss 0 C. There the whole bench's -25 C trim point reads
+the HRRO with its period locked to fifteen 200 ps steps (333.33 MHz; doc/failures.md F14): 0.7 %
+below the model's unlocked 335.6 MHz at tt and 0.5 % above its 331.7 MHz at ss, which bends the
+fitted quadratic at 0 C (the residue's share at ss 0 C is -0.63 %, from whole's own
+decomposition). The model's table does not lock there. Each whole point's own model prediction,
+from a block run at that very point (model_agrees), agrees within 0.06 % at the ten CI points;
+at ss 0 C ([temp-skew]) the run's count fell 16.9 counts below the model's 1024 R, one raw count
+and a little more, so the model took its own N and its code differs by one (agree_pct 0.254 %,
+within the 0.5 % of the row; design review R10 and S2 are this case).
+
+[temp-skew] ran on the working tree of commit 7df8550, before the trim windows were cut (fHRRO
+over 0.3 us, R over five CRO periods); the CI points above ran with the cut windows (0.2 us,
+three periods).
 
 ### Uncompensated drift
 
