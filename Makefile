@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check clean
+.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check flow clean
 
 all: cosim
 
@@ -57,6 +57,10 @@ supply-order: cosim gds
 # the trim from the operating point against the trim after a power-up, at tt
 trim-check: cosim extract
 	$(PYTHON) benches/trim_check.py | tee build/trim_check.log
+
+# the calibration logic through the kit's stock OpenROAD flow (one thread): build/flow/
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 clean:
 	rm -rf build

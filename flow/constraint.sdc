@@ -1,0 +1,70 @@
+# Sactick calibration logic (sactick_logic): constraints for the kit's stock OpenROAD flow.
+# Read by the flow at every step, and again after the clock tree (flow/flow.py's post-CTS step,
+# after `set ::clock_tree_built 1`), so that port delays count from the built tree.
+# Units: ns, pF (the kit's Liberty).
+
+# ---- Clocks: three ring oscillators, each through its level shifter ------------------------
+# clk_hrro: sequencer, watchdog, period_divider. The fastest HRRO is at ff_cold: whole-circuit
+#   trim runs of step 2 (signoff/sactick.toml whole, extracted core, ff_cold, VDDA 1.2 V) read
+#   351.9 MHz at -25 C, 341.6 at 50 C, 346.6 at 125 C. 2.40 ns (417 MHz) is 18 % over 352 MHz,
+#   for VDDA up to 1.26 V, mismatch, and the 0.8 % low reading of the 200 ps time-step cap.
+#   (The figure is to be confirmed against the model's ring table.)
+# clk_rro: the RRO edge counter. Fastest RRO 154.8 MHz (ff_cold, -25 C); 5.40 ns (185 MHz) is
+#   20 % over it.
+# clk_cro: count window, N and poly_eval. The specification sizes the arithmetic at the slowest
+#   CRO (ss, 125 C: 6.99 MHz, 143 ns); the architecture asks the stricter fastest CRO
+#   (ff_cold, -25 C: 9.59 MHz, 104 ns). 90 ns (11.1 MHz) is 16 % over the fastest, so it
+#   covers both.
+# Every path is timed against the slow Liberty (1.08 V, 125 C) and the fast one (1.32 V, -40 C)
+# at these periods, although the fastest rings occur only at the fast corner: the slow corner's
+# check is the stricter one and is kept.
+create_clock -name clk_hrro -period 2.40 [get_ports clk_hrro]
+create_clock -name clk_rro  -period 5.40 [get_ports clk_rro]
+create_clock -name clk_cro  -period 90.0 [get_ports clk_cro]
+
+# The rings are free-running and unrelated: every crossing goes through a two-flop synchroniser
+# (req, win, done, the resets) or is read only while stable (the RRO count, three CRO cycles
+# after the gate closed; the CRO results, written a CRO cycle before done rises).
+set_clock_groups -asynchronous -group {clk_hrro} -group {clk_rro} -group {clk_cro}
+
+# Per-cycle period jitter of a ring and the tree's modelling error.
+set_clock_uncertainty -setup 0.05 [all_clocks]
+set_clock_uncertainty -hold  0.02 [all_clocks]
+
+# 5 % on-chip variation, early and late, on cells and nets.
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ---- Drivers and loads ---------------------------------------------------------------------
+# Each input, clocks included, is driven by a kit buffer (the level shifters' and pins' last
+# stage); each output loads the next stage: a ring's enable buffer, the output buffer, or the
+# pins' registers, 10 fF with wire.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# ---- Inputs --------------------------------------------------------------------------------
+# rst_n: asynchronous, active low. It only clears the three reset synchronisers (sync2 in each
+# domain), whose release is synchronous to their own clock, so its arrival has no clock: no
+# path from it is timed.
+set_false_path -from [get_ports rst_n]
+
+# cal_k10, c2, c1, c0: quasi-static pins (static during calibration, the datasheet's rule). The CRO
+# domain samples them on the edge that opens the count window: timed as if launched by a CRO
+# edge, arriving within 20 % of the CRO period (18 ns).
+set static_pins [list [get_ports cal_k10] [get_ports {c2[*]}] [get_ports {c1[*]}] [get_ports {c0[*]}]]
+set_input_delay -clock clk_cro 18.0 $static_pins
+# c0[31:7] also feeds the watchdog's code register m0 in the HRRO domain, taken every HRRO
+# cycle until the window opens: timed again against clk_hrro, within 20 % of its period.
+set c0_wdog [get_ports {c0[31] c0[30] c0[29] c0[28] c0[27] c0[26] c0[25] c0[24] c0[23] c0[22] c0[21] c0[20] c0[19] c0[18] c0[17] c0[16] c0[15] c0[14] c0[13] c0[12] c0[11] c0[10] c0[9] c0[8] c0[7]}]
+set_input_delay -clock clk_hrro 0.48 -add_delay $c0_wdog
+# No hold check from the static pins: they do not change from reset's release until the
+# calibration ends, so no sampling edge sees them move; a hold check would only put delay
+# buffers on 122 pins.
+set_false_path -hold -from $static_pins
+
+# ---- Outputs -------------------------------------------------------------------------------
+# All outputs are HRRO-domain registers (en_rro, en_cro, clk_out, cal_done, cal_fault,
+# n_count, code). The enables go to the rings' enable buffers and clk_out to the output
+# buffer: each must settle within 20 % of an HRRO period before the next HRRO edge.
+set_output_delay -clock clk_hrro -max 0.48 [all_outputs]
+set_output_delay -clock clk_hrro -min 0.0  [all_outputs]
