@@ -36,9 +36,12 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY    = 0.60
 
-# Clock tree: the Liberty's fanout limit of 8 binds clock nets too.
+# Clock tree: the Liberty's fanout limit of 8 binds clock nets too. Small buffers: with the
+# tool's own choice (sg13g2_buf_16) the trees took 43 % of the logic's power; buf_2 and buf_4
+# take about a quarter less power in all and leave more setup slack.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # Tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and a routing
 # layer adjustment of 0.3: run-time hooks written by flow/flow.py.
