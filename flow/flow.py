@@ -3,13 +3,15 @@
 
 Usage: python3 flow/flow.py [RUN_DIR]   (default: $SIGNOFF_DIR, else build/flow)
 
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in RUN_DIR/orfs on one
-thread, then prints the figures as `name = number`, read from the flow's own reports.
+Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in RUN_DIR/orfs (emptied
+first) on one thread, then prints the figures as `name = number`, read from the flow's own
+reports (6_report.json, 6_finish.rpt, 5_2_route.log, 5_route_drc.rpt).
 Exits non-zero when the flow fails or a report is missing or can't be read.
 """
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -38,7 +40,8 @@ def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else
                os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work = run / "orfs"
-    work.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(work, ignore_errors=True)   # a fresh run: make would keep stale stages
+    work.mkdir(parents=True)
     (work / "make_tracks.tcl").write_text(MAKE_TRACKS)
     (work / "fastroute.tcl").write_text(FASTROUTE)
 
