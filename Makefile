@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check model temp-skew plots clk-out clean
+.PHONY: all cosim gds extract png run test pytest signoff sim converge supply-order trim-check model temp-skew plots clk-out flow clean
 
 all: cosim
 
@@ -76,6 +76,10 @@ clk-out:
 plots:
 	python3 -m venv build/venv && build/venv/bin/pip install -q numpy matplotlib
 	build/venv/bin/python doc/plots.py
+
+# the calibration logic through the kit's stock OpenROAD flow (one thread): build/flow/
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 clean:
 	rm -rf build
