@@ -78,7 +78,7 @@ def whole_points(signoff: str, skew: str) -> dict:
 
 
 def plot_accuracy(signoff: str, skew: str, out: str) -> None:
-    fig, axes = plt.subplots(1, 3, figsize=(11, 3.6), sharey=True)
+    fig, axes = plt.subplots(1, 3, figsize=(11, 4.4), sharey=True)
     pts = whole_points(signoff, skew)
     colours = {1.14: "tab:blue", 1.2: "tab:green", 1.26: "tab:red"}
     for ax, (proc, corners) in zip(axes, PROCESS.items()):
@@ -107,10 +107,10 @@ def plot_accuracy(signoff: str, skew: str, out: str) -> None:
     axes[0].set_ylabel("output error from 1 MHz (%)")
     axes[0].plot([], [], "o", color="w", mec="k", label="whole, extracted core (CI)")
     axes[0].plot([], [], "s", color="w", mec="k", label="whole, extracted core (temp-skew)")
-    axes[0].legend(fontsize=6, loc="lower left")
+    fig.legend(*axes[0].get_legend_handles_labels(), fontsize=7, loc="lower center", ncol=4)
     fig.suptitle("Sactick: output error after the per-corner trim (model: model bench; points: "
                  "whole bench), ±1.5 % dashed", fontsize=9)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.1, 1, 1))
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")
 
