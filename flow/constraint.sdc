@@ -1,6 +1,6 @@
 # Sactick calibration logic (sactick_logic): constraints for the kit's stock OpenROAD flow.
-# Read by the flow at every step, and again after the clock tree (flow/flow.py's post-CTS step,
-# after `set ::clock_tree_built 1`), so that port delays count from the built tree.
+# Read by the flow at every step (the stock flow's own post-tree repair; no post-CTS hook is used:
+# the port delays below are plain clock-relative delays).
 # Units: ns, pF (the kit's Liberty).
 
 # ---- Clocks: three ring oscillators, each through its level shifter ------------------------
@@ -8,7 +8,10 @@
 #   trim runs of step 2 (signoff/sactick.toml whole, extracted core, ff_cold, VDDA 1.2 V) read
 #   351.9 MHz at -25 C, 341.6 at 50 C, 346.6 at 125 C. 2.40 ns (417 MHz) is 18 % over 352 MHz,
 #   for VDDA up to 1.26 V, mismatch, and the 0.8 % low reading of the 200 ps time-step cap.
-#   (The figure is to be confirmed against the model's ring table.)
+#   The model bench's ring table (benches/model.py, step 3 CI run, extracted rings) gives the
+#   fastest HRRO over -25..125 C and 1.14..1.26 V as 352.5 MHz (ff, -25 C, 1.26 V): the margin is
+#   18.3 %; its fastest RRO is 154.75 MHz (margin 19.6 %) and its CRO spans 6.99 (ss) to
+#   9.62 MHz (ff) (margin 15.6 % on the fastest).
 # clk_rro: the RRO edge counter. Fastest RRO 154.8 MHz (ff_cold, -25 C); 5.40 ns (185 MHz) is
 #   20 % over it.
 # clk_cro: count window, N and poly_eval. The specification sizes the arithmetic at the slowest

@@ -84,8 +84,8 @@ their estimated wire loads, as every transistor row runs; "model" means the mode
 | model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.028 % tt; 0.006..0.059 % over the ten points; the run's n_count within one raw count of the model's N at every point (n_diff -10.1..+12.6) | ten whole points | model against extracted |
 | logic_bench: self-checking Verilator bench on the model's vectors | 0 failures | 0 (236 cases, 1.08·10^7 checks) | RTL | logic |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 (12250 samples) | RTL | logic |
-| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | FLOWSLACK | the stock OpenROAD flow | routed logic |
-| flow_routed: routing and DRC violations | 0 | FLOWVIOL | | routed logic |
+| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.196 ns, hold 0.103 ns (clk_hrro at 2.40 ns, clk_rro 5.40 ns, clk_cro 90 ns) | the stock OpenROAD flow | routed logic |
+| flow_routed: routing and DRC violations | 0 | 0 (routing DRC 0, antenna 0, slew, cap and fanout 0); 3995 cells, 51,422 um² of cells | | routed logic |
 | stretch: acc_model_1v2, model k = 10 at 1.2 V | ±0.5 % | 0.374 % tt, 0.354 % ss, 0.248 % ff | | model |
 | stretch: jitter, rms period jitter of clk_out (an estimate from .noise) | ≤ 5 ns | 1.32 ns tt; 1.05..1.32 ns over the five corners | five corners | model (estimate) |
 | stretch: drift_uncompensated, code held at its 50 C value | reported | 6.95 % tt, 12.48 % ss, 3.21 % ff peak to peak | | model |

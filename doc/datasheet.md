@@ -147,9 +147,9 @@ signoff/sactick.limits.toml); figures from [CI] unless the row says otherwise.
 | Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.006 .. 0.059 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
 | Logic: self-checking bench (logic_bench) | 0 failures | 0 of 1.08·10^7 checks over 236 cases | RTL |
 | Logic: unknown outputs after reset in Icarus (logic_reset) | 0 | 0 (12250 samples) | RTL |
-| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | FLOWSETUP | routed |
-| the same, hold slack (flow_hold) | ≥ 0 ns | FLOWHOLD | routed |
-| routing and DRC violations (flow_routed) | 0 | FLOWVIOL | routed |
+| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | 0.196 ns (slow corner, HRRO clock at 2.40 ns) | routed |
+| the same, hold slack (flow_hold) | ≥ 0 ns | 0.103 ns (fast corner) | routed |
+| routing and DRC violations (flow_routed) | 0 | 0 (routing DRC, antenna, slew, capacitance and fanout) | routed |
 | Stretch: model, k = 10, 1.2 V (acc_model_1v2) | ±0.5 % | 0.374 % tt, 0.354 % ss, 0.248 % ff | model |
 | Stretch: rms period jitter, an estimate from .noise (jitter) | ≤ 5 ns | 1.32 ns tt, 1.30 ss_cold, 1.28 ss_hot, 1.24 ff_cold, 1.05 ff_hot (estimate) | model |
 | Stretch: uncompensated drift, -25..125 C, code held at its 50 C value, peak to peak (drift_uncompensated) | reported | 6.95 % tt, 12.48 % ss, 3.21 % ff | model |
@@ -271,7 +271,8 @@ VDDA's noise; cyclostationary weighting beyond the slope at the trip point (mode
 | level shifter (three in the analog top) | 48.2 um² each | |
 | drawn core, in all | 550 um² | |
 | bias and regulator (not drawn; the regulator's two cap_cmim alone are 40 x 40 and 27 x 27 um) | about 2300 um² of capacitor | schematic |
-| logic (standard cells) | LOGICAREA | the stock OpenROAD flow, [CI] |
+| logic: standard cells (3995 cells, clock tree and repair buffers included, fill not) | 51,422 um² | the stock OpenROAD flow, [CI] |
+| logic: the flow's core (45 % utilisation) and die | 106,886 um² and 132,722 um² | |
 
 ## 7. Plots
 
