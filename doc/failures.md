@@ -343,3 +343,20 @@ their enables only from the first reset on (tb/tb_logic.cpp).
 by one passed: the N_MIN boundary cases used trimmed coefficients, which clamp near N = 2048, so
 cal_fault rose from the clamp anyway. Fix: those cases use coefficients that keep the code within
 128..1023 (model/vectors.py); the mutant then gave 1 and 2 failures.
+
+**FL1. The flow repaired hold on static pins.** With a zero minimum input delay on the 122
+quasi-static pins (cal_k10, c2, c1, c0) against about 0.5 ns of clock latency, the stock flow
+found 107 hold endpoints and added buffers worth 4.8 % of the cell area. Cause: the pins are
+sampled while they are static (at the window's opening), so a hold check on them times a path
+that never switches near the edge. Fix: no hold check from those pins (set_false_path -hold, with
+the reason in flow/constraint.sdc); their setup is still timed.
+
+**FL2 (open). The flow takes longer than its line of the cost table.** The first run took 862 s
+on one thread: detailed routing runs 1.5 to 3 minutes an iteration, pin access about a minute
+twice. Tried and dropped: placement density 0.48 (no gain), 60 % utilisation (about 600
+violations left after three passes). Kept: area-oriented synthesis (14 % fewer cells, 509 s) and
+small clock buffers (430 s). 430 s is about 0.76 step-1 points against the architecture's 0.5.
+
+**FL3. The clock trees were built of sg13g2_buf_16.** Left to itself the flow built the trees from
+the largest buffer, 43 % of the logic's power at the fast corner. Fix: CTS_BUF_LIST of
+sg13g2_buf_2 and sg13g2_buf_4: 27 % less power, and setup slack up from 0.15 to 0.20 ns.
