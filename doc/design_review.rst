@@ -234,6 +234,12 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
        wait); a faster regulator (A12, +3.4 uA at tt, phase margin 61.2 deg at ff_hot); waits from
        measured settling.
      - See V1: 0.86 step-1 points with the drawn core extracted and the measured waits.
+       Step 3: with the model's point run (one more block run, R10 and S2) and the trim windows
+       cut to 0.2 us (fHRRO) and three CRO periods (R), side by side with the step-1 deck under
+       one load (tt 27 C, `signoff sim`, 2026-12-24): 572.8 s against 636.9 s, 0.90 step-1
+       points (the architecture's line, 0.9). The cut moved the tt trim's N by -4, +2, -2 counts
+       and fHRRO by +0.000, +0.006, -0.030 % at -25, 50, 125 C; code (320) and err_pct (0.455 %)
+       did not change.
    * - P2
      - The CI budget left items out and was counted on the faster machine.
      - high
