@@ -360,3 +360,22 @@ small clock buffers (430 s). 430 s is about 0.76 step-1 points against the archi
 **FL3. The clock trees were built of sg13g2_buf_16.** Left to itself the flow built the trees from
 the largest buffer, 43 % of the logic's power at the fast corner. Fix: CTS_BUF_LIST of
 sg13g2_buf_2 and sg13g2_buf_4: 27 % less power, and setup slack up from 0.15 to 0.20 ns.
+
+**FL4. OpenSTA charged each idle flip-flop's clock pin about 2.5 times over.** The first power
+report of the routed logic gave 2069 uA from VDD in run mode at tt. Cause: OpenSTA
+(Power::findInputInternalPower) adds every internal_power group of an input pin at full weight,
+the one without a `when` condition too, which in Liberty applies only to the states that no
+`when` covers; in the kit's dfrbpq flip-flops the CLK and D conditions cover every reachable
+state. A flip-flop that holds its value was charged 17..20 uW at 320 MHz. Check at transistor
+level (ngspice, the kit's SPICE netlist, tt, an idle sg13g2_dfrbpq_1 clocked at 320 MHz by an
+sg13g2_buf_4): 19.7 fJ a cycle with Q = 0 and 19.9 fJ with Q = 1, against 21.5 and 32 fJ from the
+conditional groups alone and 53.6 and 64 fJ from OpenSTA's sum. Fix: the flow's power step
+(flow/flow.py) reads a run-time copy of each Liberty (never committed) without those default
+groups on the flip-flops' CLK and D pins, and prints both figures (i_vdd_*_ua corrected,
+i_vdd_*_sta_ua as OpenSTA reads the kit's file). For the tool notes: this is OpenSTA's, not
+signoff's.
+
+**FL5. The first activity file annotated only the ports.** The gate-level run dumped the netlist's
+top-level nets only ($dumpvars(1, ...)); read_vcd then annotated 132 ports and left 12,481 pins
+without activity. Fix: the dump goes down into the cells ($dumpvars(0, dut)), and the power step
+fails when more than 1 % of pins have no activity.
