@@ -14,7 +14,11 @@ The specification is built whole (step 3 of 3): the circuit on transistors with 
 and extracted, the Python model on ring tables that its own bench makes, the calibration logic
 with its own bench, reset test and the kit's stock OpenROAD flow, four planted faults, and the
 [datasheet](doc/datasheet.md). What is not met stands in [signoff/pending](signoff/pending):
-PENDINGSUMMARY
+nothing: every row of the specification and every own row is met in the CI run below, and the
+stretch rows too. Open, and said plainly in the datasheet and doc/design_review.rst: the logic's
+VDD current (1.2 mA in run mode at tt, far above the analog part's 26 uA), the whole bench's HRRO
+locking to the time step at -25 C (doc/failures.md F14), and two benches over their lines of the
+cost table (hrro_supply and flow; "CI time" below).
 
 ## Block diagram
 
@@ -61,7 +65,7 @@ The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 
 ## Results
 
 All figures below come from one run unless the row says otherwise: **the CI run of step 3**
-(`.ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME, 2026-12-24; `signoff run
+(`.ci/run` on a clean clone of commit a682b48 with an empty HOME, 2026-12-24, 1355 s wall on 8 cores, SIGNOFF PASS on both configurations; `signoff run
 signoff/sactick.toml` and `signoff run signoff/core.toml`, build/signoff/*/spec/values.csv).
 "Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted netlist
 (Magic, capacitance only, through signoff) with the bias and the regulator as schematics with
@@ -72,7 +76,7 @@ their estimated wire loads, as every transistor row runs; "model" means the mode
 |---|---|---|---|---|
 | acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | 0.514 % tt, 0.532 % ss, 0.345 % ff | tt, ss_cold, ff_hot (each sweeps 7 temperatures and 3 supplies) | model |
 | acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.628 % (0 C), 0.270 % (85 C) | tt | extracted |
-| acc_corners: output error, k = 6 | ±2.0 % | 0.455 % tt, 0.200 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | five corners | extracted |
+| acc_corners: output error, k = 6 | ±2.0 % | 0.455 % tt, 0.100 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | five corners | extracted |
 | hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.214 % (fHRRO 322.9 MHz at 1.2 V) | tt, 27 C | extracted |
 | ldo_pm: regulator phase margin, worst of four loads | ≥ 45° | 72.9° tt, 83.5° ss_cold, 68.9° ss_hot, 73.0° ff_cold, 61.2° ff_hot | five corners | extracted |
 | bias_startup: to 95 % after a 10 us ramp | ≤ 5 us | 0 us (tt, ss_hot, ff_cold, ff_hot), 0.975 us (ss_cold) | five corners | schematic |
@@ -81,7 +85,7 @@ their estimated wire loads, as every transistor row runs; "model" means the mode
 | works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1004.4 kHz, duty 50.0 %, code 320, n_count 17712) | tt | extracted |
 | works_corners | 1 | 1 at all five corners | five corners | extracted |
 | acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.334 %, 0.252 %, 0.327 % | tt, 3 samples | extracted |
-| model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.028 % tt; 0.006..0.059 % over the ten points; the run's n_count within one raw count of the model's N at every point (n_diff -10.1..+12.6) | ten whole points | model against extracted |
+| model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.061 % tt; 0.009..0.069 % over the ten points; the run's n_count within one raw count of the model's N at nine points (n_diff -11.2..+15.2), 16.2 counts off at tt 0 C, where the model took its own N | ten whole points | model against extracted |
 | logic_bench: self-checking Verilator bench on the model's vectors | 0 failures | 0 (236 cases, 1.08·10^7 checks) | RTL | logic |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 (12250 samples) | RTL | logic |
 | flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.196 ns, hold 0.103 ns (clk_hrro at 2.40 ns, clk_rro 5.40 ns, clk_cro 90 ns) | the stock OpenROAD flow | routed logic |
@@ -252,7 +256,38 @@ jitter_ns (an estimate) and the terms, and writes model_table.csv and model_curv
 
 ## CI time
 
-CITIME
+The unit is one **step-1 point**: the whole bench at tt 27 C as step 1 built it (commit 7242866),
+567.7 s wall on this 8-core machine (`signoff sim signoff/sactick.toml whole --corner tt`, three
+such runs at once, whole.py's sim_s). Side by side with it, started together under one load
+(2026-12-24, tt 27 C): the step-1 deck 636.9 s, this step's (extracted core, the product's waits,
+the model's point run, trim windows of 0.2 us and three CRO periods) 572.8 s: **0.90 step-1
+points** (the architecture's line: 0.9).
+
+Cost table of the CI run above (scripts/ci_table.py on its build/signoff folders; one run a core
+on 8 cores; a run's time is its folder's span or its sim_s line):
+
+| bench or check | runs | core-minutes | step-1 points (unit 567.7 s) | architecture's line |
+|---|---|---|---|---|
+| sactick: whole (three trim runs, the model's point run, the final run) | 10 | 97.4 | 10.30 | 9.0 |
+| sactick: model (block runs, the model, the jitter estimate) | 5 | 8.7 | 0.92 | 1.5 |
+| sactick: ldo_loop | 5 | 6.5 | 0.69 | 0.75 |
+| sactick: hrro_supply | 1 | 5.9 | 0.62 | 0.4 (doc/failures.md F12) |
+| sactick: flow (the stock OpenROAD flow, one thread) | 1 | 6.5 | 0.68 | 0.5 (doc/failures.md FL2) |
+| sactick: logic (Verilator bench and Icarus reset test) | 1 | 0.2 | 0.02 | 0.1 |
+| sactick: bias_startup | 10 | 0.3 | 0.03 | 0.05 |
+| sactick: faults (bias at bias_startup, five corners; the model-moving fault at the model bench, tt; the logic fault at the logic bench) | | 1.4 | 0.15 | 0.7 with the layout fault |
+| core: core_rro, core_hrro, core_cro, core_lvlshift | 19 | 3.8 | 0.40 | 0.7 with DRC, LVS, extraction |
+| core: DRC, the layout fault (wall, report.json) | | 0.2 | 0.02 | |
+| sum | | 130.9 | **13.84** | 13.7 (14 asked) |
+
+Wall time of that CI run: 1355 s (23 min) on 8 cores; the sum over 2 cores is at least 65.5
+minutes (130.9 core-minutes, perfect packing), the longest single run 10.7 minutes. The whole
+points ran at 534..644 s each under CI's load of eight runs at once, 1.03 step-1 points each
+against the lightly loaded unit; side by side under one load they are 0.90 (above). Against the
+unit measured in step 2 with eight runs at once (759.8 s) the sum is 10.3 points. The power step
+of the flow (added after this run: a gate-level simulation and report_power in each mode) takes
+11..15 s more. Where a 2-core machine of the slower kind runs CI, no plan with these rows lands in
+120 minutes (architecture, CI time).
 
 ## Documents
 

@@ -12,11 +12,14 @@ drawn core (RRO, HRRO, CRO and the level shifter) simulated from its extracted n
 capacitance only) with the bias and the regulator as schematics with estimated wire loads; every
 transistor-level row of the specification runs so. The runs:
 
-- **[CI]**: `.ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME, 2026-12-24 (8 cores):
+- **[CI]**: `.ci/run` on a clean clone of commit a682b48 with an empty HOME, 2026-12-24 (8 cores, 1355 s wall; SIGNOFF PASS on both configurations):
   `signoff run signoff/sactick.toml` and `signoff run signoff/core.toml`; figures from their
   values.csv and run logs (build/signoff/*/spec/).
 - **[temp-skew]**: `make temp-skew`, 2026-12-24: the whole bench at ss and ff at 0 and 85 C, and
   the model bench at ss_cold and ff_cold, through `signoff sim` (build/temp_skew/summary.txt).
+- **[power]**: `python3 flow/flow.py build/x/fullflow` (the stock flow end to end and its power
+  step: a gate-level Icarus run of the routed netlist with the kit's cell models dumps each mode's
+  activity, read by OpenROAD's report_power with the routed parasitics), commit cedc7cb, 2026-12-24.
 - **[clk-out]**: `make clk-out`, 2026-12-24: benches/clk_out_edge.sp at tt, ss_cold and ff_hot
   through `signoff sim` (kit cells, schematic).
 - **[converge]**, **[supply-order]**, **[trim-check]**: the recorded runs of step 2 (README).
@@ -116,7 +119,7 @@ output period (1 us). The CRO runs at 7.0..9.6 MHz over process and temperature 
 | | k = 6 | k = 10 |
 |---|---|---|
 | window, tt 25 C | 64 / 8.19 MHz = 7.8 us | 1024 / 8.19 MHz = 125 us |
-| from the supply ramp's start to the first clk_out edge, tt 27 C | TFIRST us (whole, [CI], t_first_out_us; a 0.6 us ramp and the rst_n sequence included) | about TFIRST10 us (the k = 6 figure plus 960 CRO periods) |
+| from the supply ramp's start to the first clk_out edge, tt 27 C | 14.5 us (whole, [CI], t_first_out_us; a 0.6 us ramp and the rst_n sequence included) | about 132 us (the k = 6 figure plus 960 CRO periods at 8.17 MHz; not simulated) |
 | longest (CRO at 6.99 MHz, ss, 125 C) | 9.2 us window | 146 us window |
 | the count's error term, worst over -25..125 C and 1.14..1.26 V (model bench, [CI]) | 0.163 % tt, 0.181 % ss, 0.076 % ff | 0.010 % tt, 0.011 % ss, 0.007 % ff |
 
@@ -137,14 +140,14 @@ signoff/sactick.limits.toml); figures from [CI] unless the row says otherwise.
 |---|---|---|---|
 | Model, k = 10, -25..125 C, 1.14..1.26 V, every process corner (acc_model_k10) | ±1.5 % | 0.514 % tt, 0.532 % ss, 0.345 % ff (worst over 7 temperatures and 3 supplies) | model |
 | Transistors, tt, 1.2 V, k = 6, 0 and 85 C (acc_tt_0_85) | ±1.0 % | 0.628 % at 0 C, 0.270 % at 85 C | extracted |
-| Transistors, every corner, k = 6 (acc_corners) | ±2.0 % | 0.455 % tt, 0.200 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | extracted |
+| Transistors, every corner, k = 6 (acc_corners) | ±2.0 % | 0.455 % tt, 0.100 % ss_cold, 0.268 % ss_hot, 0.119 % ff_cold, 0.264 % ff_hot | extracted |
 | Transistors, tt, 27 C: HRRO change over 1.14..1.26 V (hrro_supply) | ±0.75 % | 0.214 % | extracted |
 | Regulator phase margin, every corner, with its decoupling and ring load (ldo_pm) | ≥ 45° | 72.9° tt, 83.5° ss_cold, 68.9° ss_hot, 73.0° ff_cold, 61.2° ff_hot (worst of four loads) | extracted rings |
 | Bias current to 95 % after a 10 us ramp from zero, every corner (bias_startup) and over 5 mismatch samples (bias_startup_mc) | ≤ 5 us | 0 .. 0.975 us (ss_cold); 0 us in every sample | schematic |
 | VDDA current once calibrated, tt (idd_analog) | ≤ 32 uA | 26.1 uA | extracted |
 | The whole circuit calibrates and gives three periods near 1 MHz (works_tt, works_corners) | 1 | 1 at tt and at the five corners | extracted |
 | Mismatch, k = 6, own trim each (acc_mc) | ±2.0 % | 0.334 %, 0.252 %, 0.327 % (three fixed-seed samples at tt) | extracted |
-| Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.006 .. 0.059 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
+| Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.009 .. 0.069 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
 | Logic: self-checking bench (logic_bench) | 0 failures | 0 of 1.08·10^7 checks over 236 cases | RTL |
 | Logic: unknown outputs after reset in Icarus (logic_reset) | 0 | 0 (12250 samples) | RTL |
 | Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | 0.196 ns (slow corner, HRRO clock at 2.40 ns) | routed |
@@ -169,18 +172,29 @@ tt, model bench); S = |Δln fHRRO| / |Δln R| over -25..125 C at most 2 (1.10 tt
 | | tt 27 C | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
 | VDDA, running (three output periods) | 26.1 uA | 24.2 | 26.2 | 29.2 | 34.3 | whole, [CI], extracted |
-| VDDA, calibrating (over the count window) | IDDCAL | | | | | whole, [CI], extracted |
+| VDDA, calibrating (over the count window) | 36.2 uA | 34.7 | 35.3 | 40.9 | 45.8 | whole, [CI], extracted |
 | ring rail load, run / calibration mode (HRRO; all three rings, with their level shifters' rail side) | 7.05 / 13.5 uA | 7.78 / 14.8 | 7.14 / 13.5 | 7.14 / 13.8 | 8.15 / 15.4 | ldo_loop, [CI], extracted |
-| VDD, the logic | LOGICI | | | | | flow's power report, [CI] |
+| VDD, the logic, run mode (HRRO clocking; gate-level activity) | 1.20 mA (typ Liberty, 320 MHz) | | | 1.50 mA (fast Liberty, 352 MHz) | | [power], routed layout |
+| VDD, the logic, calibrating | 1.40 mA (typ Liberty; 320 / 140 / 8.2 MHz) | | | | | [power], routed layout |
 
 The specification holds the VDDA current at tt only (idd_analog, 32 uA); at ff_hot it is 34.3 uA.
+
+The logic's VDD current is the product's largest. In run mode the HRRO clocks about a hundred
+registers at 320 MHz: at tt the sequencer's (static in its run state) take 548 uW, the divider
+325 uW, the HRRO clock tree 570 uW ([power]). The figures above read the kit's Liberty without the
+flip-flops' unconditional internal-power groups, which OpenSTA adds on top of the conditional ones
+(doc/failures.md FL4; an idle flip-flop at transistor level draws 19.7 fJ a cycle, the Liberty's
+conditional groups give 21.5 fJ, OpenSTA's sum 53.6 fJ); with the kit's Liberty as OpenSTA reads
+it they are 2.07 mA (run, tt), 2.55 mA (run, fast) and 2.40 mA (calibrating). The stock flow's own
+report at the fast corner with all three clocks at their constraint periods and default activity
+gives 4.41 mW, a bound. GATINGNOTE
 
 ### Output
 
 | | figure | source |
 |---|---|---|
-| duty cycle | 49.84 .. 50.01 % over the seven whole points (50.00 % at tt 27 C) | whole, [CI], extracted |
-| start-up, supply ramp start to the first clk_out edge, k = 6 | TFIRST us at tt 27 C (TFIRSTRANGE over the corners) | whole, [CI], extracted |
+| duty cycle | 49.83 .. 50.01 % over the ten whole points (50.00 % at tt 27 C) | whole, [CI], extracted |
+| start-up, supply ramp start to the first clk_out edge, k = 6 | 14.5 us at tt 27 C (12.6 us ff_cold .. 16.7 us ss_hot over the five corners) | whole, [CI], extracted |
 | clk_out rise / fall (10..90 %) into 10 fF, kit buffer sg13g2_buf_1 on VDD | 73 / 57 ps tt; 101 / 80 ps ss_cold; 54 / 48 ps ff_hot | [clk-out], schematic |
 | the same into 50 fF | 307 / 224 ps tt; 432 / 322 ps ss_cold; 216 / 186 ps ff_hot | [clk-out], schematic |
 | divider step (one code) | 0.30 % at code 330 .. 0.35 % at code 290 | design |
@@ -208,7 +222,7 @@ two codes that the two possible counts can give; signed error of the mean of thr
 | tt, 0 C, 1.2 V | +0.623 % (err_pct 0.628) | +0.068 / +0.374 % | [CI] |
 | tt, 27 C, 1.2 V | +0.441 % | not on the model's grid (25 C: +0.253 %) | [CI] |
 | tt, 85 C, 1.2 V | -0.253 % | -0.250 % | [CI] |
-| ss, -25 C, 1.14 V | -0.200 % | -0.197 % | [CI] |
+| ss, -25 C, 1.14 V | +0.100 % (fHRRO locked at 333.33 MHz, F14) | -0.197 % | [CI] |
 | ss, 125 C, 1.14 V | -0.268 % | -0.271 % | [CI] |
 | ff, -25 C, 1.26 V | +0.116 % | +0.147 % | [CI] |
 | ff, 125 C, 1.26 V | +0.254 % | +0.260 / -0.029 % | [CI] |
@@ -218,12 +232,14 @@ two codes that the two possible counts can give; signed error of the mean of thr
 | ff, 85 C, 1.26 V | +0.129 % (err_pct 0.131; agree_pct 0.029) | +0.132 % | [temp-skew] |
 
 Where the model's grid holds the whole bench's point, the transistors land within 0.05 % of one of
-the model's two codes, except at tt 0 C and ss 0 C. There the whole bench's -25 C trim point reads
-the HRRO with its period locked to fifteen 200 ps steps (333.33 MHz; doc/failures.md F14): 0.7 %
-below the model's unlocked 335.6 MHz at tt and 0.5 % above its 331.7 MHz at ss, which bends the
-fitted quadratic at 0 C (the residue's share at ss 0 C is -0.63 %, from whole's own
-decomposition). The model's table does not lock there. Each whole point's own model prediction,
-from a block run at that very point (model_agrees), agrees within 0.06 % at the ten CI points;
+the model's two codes, except where the whole bench's HRRO locks its period to fifteen 200 ps steps
+(333.33 MHz; doc/failures.md F14): at ss -25 C the final run itself reads 333.33 MHz (+0.100 %
+against the model's -0.197 %), and at tt 0 C and ss 0 C the -25 C trim point does (0.7 % below
+the model's unlocked 335.6 MHz at tt, 0.5 % above its 331.7 MHz at ss), which bends the fitted
+quadratic at 0 C (the residue's share at ss 0 C is -0.63 %, from whole's own decomposition). The
+model's table does not lock there. Each whole point's own model prediction, from a block run at
+that very point (model_agrees), agrees within 0.07 % at the ten CI points (at tt 0 C the run's
+count was 16.2 counts above the model's 1024 R and the model took its own N, with the same code);
 at ss 0 C ([temp-skew]) the run's count fell 16.9 counts below the model's 1024 R, one raw count
 and a little more, so the model took its own N and its code differs by one (agree_pct 0.254 %,
 within the 0.5 % of the row; design review R10 and S2 are this case).
