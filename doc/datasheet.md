@@ -295,8 +295,12 @@ VDDA's noise; cyclostationary weighting beyond the slope at the trip point (mode
 Made by doc/plots.py (`make plots`) from the runs named on each:
 
 - [accuracy.png](accuracy.png): the output error against temperature at each process, the
-  model's curves at 1.14, 1.20 and 1.26 V for k = 10 and 6, and the whole bench's points.
+  model's curves at 1.14, 1.20 and 1.26 V for k = 10 and 6 (the band between the two counts at
+  k = 6), and the whole bench's points: [CI] (circles) and [temp-skew] (squares). Drawn from the
+  [CI] run's folders (model_curves.csv of each corner's model run, whole's logs) and
+  build/temp_skew.
 - [whole_run.png](whole_run.png): one whole run at tt, 27 C: the ring rail, en_cro, cal_done and
-  clk_out (`SACTICK_KEEP_RAW=1 make run`).
+  clk_out (`SACTICK_KEEP_RAW=1 make run` on the working tree of commit 7df8550, 2026-12-24; its
+  final run is the same deck as [CI]'s tt point: code 320, f_out 1004.4 kHz).
 - The drawn core: [rro](layout_rro.png), [hrro](layout_hrro.png), [cro](layout_cro.png),
   [lvlshift](layout_lvlshift.png) (layout/png.py).
