@@ -6,8 +6,9 @@
 // together, so the output begins with a full period, rising edge first. cal_done then stays
 // high until reset.
 //
-// The half-period counts less one (hm1, lm1) are registered from code every cycle; code is
-// stable from at least two cycles before start (the sequencer's W_OFF wait) until reset.
+// The half-period counts less one (hm1, lm1) are registered from code on the edges of the
+// sequencer's S_OFF wait only (a clock gate: they hold otherwise); code is stable from the
+// start of that wait (at least two cycles before start) until reset.
 // Timing at the fastest HRRO (2.2 ns, slow Liberty): the 9-bit down counter is a 4-bit low part
 // and a 5-bit high part that steps on a registered borrow, and the end of a half period is a
 // registered flag (last, set when the count reaches 0), so no loop holds a 9-bit borrow chain.
@@ -17,6 +18,7 @@ module period_divider (
     input  logic       rst_n,     // HRRO-domain reset (asynchronous assert, synchronised release)
     input  logic [9:0] code,      // M, 128..1023
     input  logic       start,     // one-cycle pulse
+    input  logic       load,      // take hm1, lm1 from code on this edge (the sequencer's S_OFF)
     output logic       clk_out,
     output logic       cal_done
 );
@@ -29,10 +31,27 @@ module period_divider (
 
     assign next_half = clk_out ? lm1 : hm1;
 
+    // hm1 and lm1 are read only from the start edge on, and code does not change from the
+    // sequencer's S_OFF (which ends with the start edge) until reset, so they take the clock
+    // through a gate that is open only in S_OFF (load): W_OFF >= 2 edges load them before
+    // start. Outside S_OFF, in reset included, load is 0 and they hold. The counter keeps the
+    // free clock.
+    logic gclk;
+
+    clock_gate u_cg (.clk(clk), .en(load), .gclk(gclk));
+
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            hm1 <= 9'd0;
+            lm1 <= 9'd0;
+        end else begin
+            hm1 <= code[9:1] - 9'd1;
+            lm1 <= code[9:1] - {8'd0, ~code[0]};
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hm1      <= 9'd0;
-            lm1      <= 9'd0;
             c        <= 9'd0;
             borrow   <= 1'b0;
             last     <= 1'b0;
@@ -40,8 +59,6 @@ module period_divider (
             clk_out  <= 1'b0;
             cal_done <= 1'b0;
         end else begin
-            hm1 <= code[9:1] - 9'd1;
-            lm1 <= code[9:1] - {8'd0, ~code[0]};
             if (!running) begin
                 if (start) begin
                     running  <= 1'b1;

@@ -38,7 +38,7 @@ module sactick_logic #(
     logic        n_fault, n_valid;
     logic [9:0]  code_c;
     logic        fault_c, done_c;
-    logic        start;
+    logic        start, load;
 
     // Reset synchronisers of the CRO and RRO domains (the HRRO one is in the sequencer).
     sync2 u_rst_cro (.clk(clk_cro), .rst_n(rst_n), .d(1'b1), .q(rst_c_n));
@@ -51,7 +51,7 @@ module sactick_logic #(
         .c0_in(c0[31:7]),
         .en_rro(en_rro), .en_cro(en_cro), .req(req),
         .done_c(done_c), .code_c(code_c), .fault_c(fault_c), .n_c(n_c),
-        .code(code), .n_count(n_count), .cal_fault(cal_fault), .start(start)
+        .code(code), .n_count(n_count), .cal_fault(cal_fault), .start(start), .load(load)
     );
 
     ratio_counter u_ratio (
@@ -68,7 +68,7 @@ module sactick_logic #(
     );
 
     period_divider u_div (
-        .clk(clk_hrro), .rst_n(rst_h_n), .code(code), .start(start),
+        .clk(clk_hrro), .rst_n(rst_h_n), .code(code), .start(start), .load(load),
         .clk_out(clk_out), .cal_done(cal_done)
     );
 endmodule

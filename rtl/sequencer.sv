@@ -17,6 +17,10 @@
 // split into a 6-bit low part, a 6-bit middle part and a high part (7 bits by default), each
 // stepped by a registered carry, and the end of a wait is a registered compare (hit, set one
 // cycle early). No path holds more than a 7-bit increment or a 20-input compare.
+//
+// Run-mode power: in S_RUN nothing here changes, so all registers but the reset synchroniser
+// are clocked through a clock gate (clock_gate) that closes one cycle after start; a closed
+// gate holds code, n_count, cal_fault and the rest until rst_n clears them.
 module sequencer #(
     parameter int W_UP      = sactick_pkg::W_UP,
     parameter int W_ON      = sactick_pkg::W_ON,
@@ -41,7 +45,8 @@ module sequencer #(
     output logic [9:0]  code,
     output logic [15:0] n_count,
     output logic        cal_fault,
-    output logic        start
+    output logic        start,
+    output logic        load        // S_OFF: the divider takes its half periods from code
 );
     localparam int WMAX = (W_UP > W_ON) ? ((W_UP > W_OFF) ? W_UP : W_OFF)
                                         : ((W_ON > W_OFF) ? W_ON : W_OFF);
@@ -67,8 +72,21 @@ module sequencer #(
     logic             done_h;
     logic [9:0]       m0;       // watchdog code from the c0 pins, frozen when the window opens
 
-    sync2 u_rst_sync  (.clk(clk), .rst_n(rst_n),   .d(1'b1),   .q(rst_h_n));
-    sync2 u_done_sync (.clk(clk), .rst_n(rst_h_n), .d(done_c), .q(done_h));
+    // Clock gate: in S_RUN every register below rests (the counter at 0, the results held),
+    // so they take the HRRO clock only through a gate that is open in every other state and
+    // for the one S_RUN cycle that ends the start pulse. Only the reset synchroniser keeps the
+    // free clock (it must release rst_h_n with the gate open). rst_h_n clears state to S_UP
+    // and start to 0 asynchronously, so gate_en is 1 in reset and the latch takes 1 on the
+    // first low phase of the clock; from an unknown state too.
+    logic gclk;
+    logic gate_en;
+
+    assign gate_en = (state != S_RUN) || start;
+    assign load    = (state == S_OFF);
+
+    sync2      u_rst_sync  (.clk(clk),  .rst_n(rst_n),   .d(1'b1),   .q(rst_h_n));
+    clock_gate u_cg        (.clk(clk),  .en(gate_en),    .gclk(gclk));
+    sync2      u_done_sync (.clk(gclk), .rst_n(rst_h_n), .d(done_c), .q(done_h));
 
     // Watchdog code M0 = clamp((c0 + 128) >>> 8, 128, 1023), written without a 32-bit adder:
     // (c0 + 128) >>> 8 = c0[31:8] + c0[7]; c0 < 0 gives M0 <= 0, c0[30:18] != 0 gives M0 >= 1024,
@@ -103,7 +121,7 @@ module sequencer #(
     localparam logic [LW-1:0] LO_PRE = {{(LW-1){1'b1}}, 1'b0};
     localparam logic [MW-1:0] MI_ONE = {MW{1'b1}};
 
-    always_ff @(posedge clk or negedge rst_h_n) begin
+    always_ff @(posedge gclk or negedge rst_h_n) begin
         if (!rst_h_n) begin
             cnt    <= '0;
             carry1 <= 1'b0;
@@ -126,7 +144,7 @@ module sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_h_n) begin
+    always_ff @(posedge gclk or negedge rst_h_n) begin
         if (!rst_h_n) begin
             state     <= S_UP;
             en_rro    <= 1'b0;
