@@ -75,7 +75,7 @@ module sequencer #(
     // Clock gate: in S_RUN every register below rests (the counter at 0, the results held),
     // so they take the HRRO clock only through a gate that is open in every other state and
     // for the one S_RUN cycle that ends the start pulse. Only the reset synchroniser keeps the
-    // free clock (it must release rst_h_n with the gate open). rst_h_n clears state to S_UP
+    // free clock (rst_h_n's release must not wait for the gate). rst_h_n clears state to S_UP
     // and start to 0 asynchronously, so gate_en is 1 in reset and the latch takes 1 on the
     // first low phase of the clock; from an unknown state too.
     logic gclk;
