@@ -254,7 +254,7 @@ def owners(insts):
             if pin not in ("X", "Y", "Q", "Q_N", "L_HI", "L_LO"):
                 loads.setdefault(net, []).append(name)
     for name, (cell, pins) in insts.items():
-        if name.startswith(("clkbuf_", "clkload")):
+        if name.startswith(("clkbuf_", "clkload", "delaybuf_")) or cell == "sg13g2_lgcp_1":
             owner[name] = "clock_tree"
         elif cell.startswith("sg13g2_dfr"):
             label = name if name.startswith("u_") else pins.get("Q", "")
@@ -400,30 +400,18 @@ def power_step(orfs, out):
     if abs(sum(blocks.values()) - total("run", "state")) > 1e-3 * total("run", "state"):
         fail("power: the instances' powers do not add up to the design's total")
 
-    # Clock gating (estimate; the RTL has none): an sg13g2_lgcp_1 ahead of the gated registers
-    # would save their clock-pin power and their share of the leaf clock buffers' power, less
-    # the gate's own clock pin (taken as one idle register's).
+    # The HRRO-clocked registers and their share of the leaf clock buffers, for the summary.
+    # (The RTL gates the sequencer's and the divider's idle registers behind sg13g2_lgcp_1.)
     hrro_flops = [n for n, (c, pins) in insts.items()
                   if c.startswith("sg13g2_dfr") and "clk_hrro" in pins.get("CLK", "")]
     leaf = sum(p for n, p in per_inst.items() if n.startswith("clkbuf_") and "__f_clk_hrro" in n)
     per_sink = leaf / len(hrro_flops)
-    idle = min(per_inst[n] for n in hrro_flops)
-
-    def gated(names):
-        return sum(per_inst[n] + per_sink for n in names) - idle
-
-    seq = [n for n in hrro_flops if owner[n] == "sequencer" and "u_rst_sync" not in n
-           and "u_rst_sync" not in insts[n][1].get("Q", "")]
-    div_code = [n for n in hrro_flops if re.match(r"u_div\.(hm1|lm1)\[", n)
-                or re.match(r"u_div\.(hm1|lm1)\[", insts[n][1].get("Q", ""))]
-    fig["p_gate_sequencer_saves_uw_est"] = round(gated(seq) * 1e6, 1)
-    fig["p_gate_div_code_saves_uw_est"] = round(gated(div_code) * 1e6, 1)
 
     # A summary for the designer (not figures): the registers that burn most in run mode.
     lines = [f"{m}: VCD {sims[m]['vcd_t0_ps']:.0f}..{sims[m]['vcd_t1_ps']:.0f} ps"
              + (f", code {sims[m]['code']:.0f}" if MODES[m][0] == "run" else "") for m in MODES]
     lines.append(f"HRRO registers {len(hrro_flops)}, leaf clock power per register "
-                 f"{per_sink * 1e6:.2f} uW; gated: sequencer {len(seq)}, divider code {len(div_code)}")
+                 f"{per_sink * 1e6:.2f} uW")
     lines.append("run mode, tt, 320 MHz, the registers that burn most (uW):")
     for n in sorted(hrro_flops, key=lambda n: -per_inst[n])[:15]:
         lines.append(f"  {per_inst[n] * 1e6:8.2f}  {owner[n]:15s} {insts[n][1].get('Q', n)}")

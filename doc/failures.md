@@ -379,3 +379,12 @@ signoff's.
 top-level nets only ($dumpvars(1, ...)); read_vcd then annotated 132 ports and left 12,481 pins
 without activity. Fix: the dump goes down into the cells ($dumpvars(0, dut)), and the power step
 fails when more than 1 % of pins have no activity.
+
+**G1. The first clock gate on the divider raised the calibration current by 24 %.** With the
+divider's gate enabled by !running (flow run of 2026-12-24, branch s3_gate), run mode fell to
+403 uA but calibration rose from 1398 to 1739 uA. Cause: the tree builder made a separate gated
+tree for hm1/lm1, which still clocked in every calibration cycle, and added latency-balancing
+delay buffers around the gates (84 uW in both modes). Fix: the divider's gate opens only in S_OFF
+(the sequencer's load), where the code is already stable: run mode 394 uA, calibration 1459 uA
+at tt. Still open: the balancing buffers (69 uW) and a separate tree for the 16 free-clock
+registers (116 uW) remain.
