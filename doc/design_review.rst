@@ -289,6 +289,18 @@ On the model bench's table, which does not lock there, the residue is at most 0.
 (acc_model_k10 at most 0.532 % against 1.5 %). The shapes behind it: fHRRO falls 5.1 % from -25
 to 50 C but 1.3 % from 50 to 125 C at tt while R rises almost evenly.
 
+Also noted in step 3, not ranked: the logic's VDD current. The architecture reports it from the
+flow and does not budget it; the first routed logic drew 1.20 mA in run mode at tt (gate-level
+activity, flow bench's power step, commit cedc7cb), about 46 times the analog part's 26 uA, because
+about a hundred registers in the HRRO domain clocked at 320 MHz while the sequencer sat in its run
+state. Fix: two integrated clock gates (sg13g2_lgcp_1; rtl/clock_gate.sv) ahead of the sequencer's
+registers (closed in the run state after the start pulse) and the divider's half-period registers
+(open only in S_OFF). CI run of commit ba54669: 394 uA in run mode at tt (493 uA at the fast Liberty), 1459 uA calibrating;
+the logic bench, the reset test and the flow's rows unchanged. Open: the divider's counter, which
+must run at fHRRO, and the clock network around the gates (latency-balancing buffers and a small
+tree for the free-clock registers, about 150 uA) remain; a divider clocked at a fraction of
+fHRRO would change the divider's step and is not done.
+
 Departures from the architecture
 --------------------------------
 

@@ -16,7 +16,7 @@ with its own bench, reset test and the kit's stock OpenROAD flow, four planted f
 [datasheet](doc/datasheet.md). What is not met stands in [signoff/pending](signoff/pending):
 nothing: every row of the specification and every own row is met in the CI run below, and the
 stretch rows too. Open, and said plainly in the datasheet and doc/design_review.rst: the logic's
-VDD current (1.2 mA in run mode at tt, far above the analog part's 26 uA), the whole bench's HRRO
+VDD current (394 uA in run mode at tt after the clock gates, 1.20 mA before; the analog part draws 26 uA), the whole bench's HRRO
 locking to the time step at -25 C (doc/failures.md F14), and two benches over their lines of the
 cost table (hrro_supply and flow; "CI time" below).
 
@@ -65,7 +65,7 @@ The drawn core (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 
 ## Results
 
 All figures below come from one run unless the row says otherwise: **the CI run of step 3**
-(`.ci/run` on a clean clone of commit a682b48 with an empty HOME, 2026-12-24, 1355 s wall on 8 cores, SIGNOFF PASS on both configurations; `signoff run
+(`.ci/run` on a clean clone of commit ba54669 with an empty HOME, 2026-12-24, 1421 s wall on 8 cores, SIGNOFF PASS on both configurations; `signoff run
 signoff/sactick.toml` and `signoff run signoff/core.toml`, build/signoff/*/spec/values.csv).
 "Extracted" means the drawn core (rro, hrro, cro, lvlshift) simulated from its extracted netlist
 (Magic, capacitance only, through signoff) with the bias and the regulator as schematics with
@@ -88,8 +88,8 @@ their estimated wire loads, as every transistor row runs; "model" means the mode
 | model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.061 % tt; 0.009..0.069 % over the ten points; the run's n_count within one raw count of the model's N at nine points (n_diff -11.2..+15.2), 16.2 counts off at tt 0 C, where the model took its own N | ten whole points | model against extracted |
 | logic_bench: self-checking Verilator bench on the model's vectors | 0 failures | 0 (236 cases, 1.08·10^7 checks) | RTL | logic |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 (12250 samples) | RTL | logic |
-| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.196 ns, hold 0.103 ns (clk_hrro at 2.40 ns, clk_rro 5.40 ns, clk_cro 90 ns) | the stock OpenROAD flow | routed logic |
-| flow_routed: routing and DRC violations | 0 | 0 (routing DRC 0, antenna 0, slew, cap and fanout 0); 3995 cells, 51,422 um² of cells | | routed logic |
+| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.153 ns, hold 0.093 ns (clk_hrro at 2.40 ns, clk_rro 5.40 ns, clk_cro 90 ns) | the stock OpenROAD flow | routed logic |
+| flow_routed: routing and DRC violations | 0 | 0 (routing DRC 0, antenna 0, slew, cap and fanout 0); 4051 cells, 52,289 um² of cells; VDD current 394 uA in run mode, 1459 uA calibrating (tt, gate-level activity) | | routed logic |
 | stretch: acc_model_1v2, model k = 10 at 1.2 V | ±0.5 % | 0.374 % tt, 0.354 % ss, 0.248 % ff | | model |
 | stretch: jitter, rms period jitter of clk_out (an estimate from .noise) | ≤ 5 ns | 1.32 ns tt; 1.05..1.32 ns over the five corners | five corners | model (estimate) |
 | stretch: drift_uncompensated, code held at its 50 C value | reported | 6.95 % tt, 12.48 % ss, 3.21 % ff peak to peak | | model |
@@ -268,26 +268,26 @@ on 8 cores; a run's time is its folder's span or its sim_s line):
 
 | bench or check | runs | core-minutes | step-1 points (unit 567.7 s) | architecture's line |
 |---|---|---|---|---|
-| sactick: whole (three trim runs, the model's point run, the final run) | 10 | 97.4 | 10.30 | 9.0 |
-| sactick: model (block runs, the model, the jitter estimate) | 5 | 8.7 | 0.92 | 1.5 |
-| sactick: ldo_loop | 5 | 6.5 | 0.69 | 0.75 |
-| sactick: hrro_supply | 1 | 5.9 | 0.62 | 0.4 (doc/failures.md F12) |
-| sactick: flow (the stock OpenROAD flow, one thread) | 1 | 6.5 | 0.68 | 0.5 (doc/failures.md FL2) |
+| sactick: whole (three trim runs, the model's point run, the final run) | 10 | 94.7 | 10.01 | 9.0 |
+| sactick: model (block runs, the model, the jitter estimate) | 5 | 7.0 | 0.74 | 1.5 |
+| sactick: ldo_loop | 5 | 7.2 | 0.76 | 0.75 |
+| sactick: hrro_supply | 1 | 5.5 | 0.59 | 0.4 (doc/failures.md F12) |
+| sactick: flow (the stock OpenROAD flow, one thread, and its power step) | 1 | 10.5 | 1.11 | 0.5 (doc/failures.md FL2) |
 | sactick: logic (Verilator bench and Icarus reset test) | 1 | 0.2 | 0.02 | 0.1 |
 | sactick: bias_startup | 10 | 0.3 | 0.03 | 0.05 |
-| sactick: faults (bias at bias_startup, five corners; the model-moving fault at the model bench, tt; the logic fault at the logic bench) | | 1.4 | 0.15 | 0.7 with the layout fault |
-| core: core_rro, core_hrro, core_cro, core_lvlshift | 19 | 3.8 | 0.40 | 0.7 with DRC, LVS, extraction |
+| sactick: faults (bias at bias_startup, five corners; the model-moving fault at the model bench, tt; the logic fault at the logic bench) | | 1.3 | 0.14 | 0.7 with the layout fault |
+| core: core_rro, core_hrro, core_cro, core_lvlshift | 19 | 3.4 | 0.34 | 0.7 with DRC, LVS, extraction |
 | core: DRC, the layout fault (wall, report.json) | | 0.2 | 0.02 | |
-| sum | | 130.9 | **13.84** | 13.7 (14 asked) |
+| sum | | 130.3 | **13.77** | 13.7 (14 asked) |
 
-Wall time of that CI run: 1355 s (23 min) on 8 cores; the sum over 2 cores is at least 65.5
-minutes (130.9 core-minutes, perfect packing), the longest single run 10.7 minutes. The whole
-points ran at 534..644 s each under CI's load of eight runs at once, 1.03 step-1 points each
-against the lightly loaded unit; side by side under one load they are 0.90 (above). Against the
-unit measured in step 2 with eight runs at once (759.8 s) the sum is 10.3 points. The power step
-of the flow (added after this run: a gate-level simulation and report_power in each mode) takes
-11..15 s more. Where a 2-core machine of the slower kind runs CI, no plan with these rows lands in
-120 minutes (architecture, CI time).
+Wall time of that CI run: 1421 s (24 min) on 8 cores; the sum over 2 cores is at least 65.1
+minutes (130.3 core-minutes, perfect packing), the longest single run 10.5 minutes (the flow).
+The whole points ran at about 530..640 s each under CI's load of eight runs at once, 1.0 step-1
+points each against the lightly loaded unit; side by side under one load they are 0.90 (above).
+Against the unit measured in step 2 with eight runs at once (759.8 s) the sum is 10.3 points.
+Over their lines: the flow (621 s in this run, 388 s in the run before the clock gates, whose
+tree took longer to route: FL2) and hrro_supply (F12). Where a 2-core machine of the slower kind
+runs CI, no plan with these rows lands in 120 minutes (architecture, CI time).
 
 ## Documents
 

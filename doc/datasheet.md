@@ -12,14 +12,13 @@ drawn core (RRO, HRRO, CRO and the level shifter) simulated from its extracted n
 capacitance only) with the bias and the regulator as schematics with estimated wire loads; every
 transistor-level row of the specification runs so. The runs:
 
-- **[CI]**: `.ci/run` on a clean clone of commit a682b48 with an empty HOME, 2026-12-24 (8 cores, 1355 s wall; SIGNOFF PASS on both configurations):
+- **[CI]**: `.ci/run` on a clean clone of commit ba54669 with an empty HOME, 2026-12-24 (8 cores, 1421 s wall; SIGNOFF PASS on both configurations):
   `signoff run signoff/sactick.toml` and `signoff run signoff/core.toml`; figures from their
   values.csv and run logs (build/signoff/*/spec/).
 - **[temp-skew]**: `make temp-skew`, 2026-12-24: the whole bench at ss and ff at 0 and 85 C, and
   the model bench at ss_cold and ff_cold, through `signoff sim` (build/temp_skew/summary.txt).
-- **[power]**: `python3 flow/flow.py build/x/fullflow` (the stock flow end to end and its power
-  step: a gate-level Icarus run of the routed netlist with the kit's cell models dumps each mode's
-  activity, read by OpenROAD's report_power with the routed parasitics), commit cedc7cb, 2026-12-24.
+  The flow bench's power step: a gate-level Icarus run of the routed netlist with the kit's cell
+  models dumps each mode's activity, read by OpenROAD's report_power with the routed parasitics.
 - **[clk-out]**: `make clk-out`, 2026-12-24: benches/clk_out_edge.sp at tt, ss_cold and ff_hot
   through `signoff sim` (kit cells, schematic).
 - **[converge]**, **[supply-order]**, **[trim-check]**: the recorded runs of step 2 (README).
@@ -150,8 +149,8 @@ signoff/sactick.limits.toml); figures from [CI] unless the row says otherwise.
 | Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.009 .. 0.069 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
 | Logic: self-checking bench (logic_bench) | 0 failures | 0 of 1.08·10^7 checks over 236 cases | RTL |
 | Logic: unknown outputs after reset in Icarus (logic_reset) | 0 | 0 (12250 samples) | RTL |
-| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | 0.196 ns (slow corner, HRRO clock at 2.40 ns) | routed |
-| the same, hold slack (flow_hold) | ≥ 0 ns | 0.103 ns (fast corner) | routed |
+| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | 0.153 ns (slow corner, at the output code[1]; HRRO clock at 2.40 ns) | routed |
+| the same, hold slack (flow_hold) | ≥ 0 ns | 0.093 ns (fast corner) | routed |
 | routing and DRC violations (flow_routed) | 0 | 0 (routing DRC, antenna, slew, capacitance and fanout) | routed |
 | Stretch: model, k = 10, 1.2 V (acc_model_1v2) | ±0.5 % | 0.374 % tt, 0.354 % ss, 0.248 % ff | model |
 | Stretch: rms period jitter, an estimate from .noise (jitter) | ≤ 5 ns | 1.32 ns tt, 1.30 ss_cold, 1.28 ss_hot, 1.24 ff_cold, 1.05 ff_hot (estimate) | model |
@@ -174,20 +173,24 @@ tt, model bench); S = |Δln fHRRO| / |Δln R| over -25..125 C at most 2 (1.10 tt
 | VDDA, running (three output periods) | 26.1 uA | 24.2 | 26.2 | 29.2 | 34.3 | whole, [CI], extracted |
 | VDDA, calibrating (over the count window) | 36.2 uA | 34.7 | 35.3 | 40.9 | 45.8 | whole, [CI], extracted |
 | ring rail load, run / calibration mode (HRRO; all three rings, with their level shifters' rail side) | 7.05 / 13.5 uA | 7.78 / 14.8 | 7.14 / 13.5 | 7.14 / 13.8 | 8.15 / 15.4 | ldo_loop, [CI], extracted |
-| VDD, the logic, run mode (HRRO clocking; gate-level activity) | 1.20 mA (typ Liberty, 320 MHz) | | | 1.50 mA (fast Liberty, 352 MHz) | | [power], routed layout |
-| VDD, the logic, calibrating | 1.40 mA (typ Liberty; 320 / 140 / 8.2 MHz) | | | | | [power], routed layout |
+| VDD, the logic, run mode (HRRO clocking; gate-level activity) | 394 uA (typ Liberty, 320 MHz) | | | 493 uA (fast Liberty, 352 MHz) | | flow bench's power step, [CI], routed layout |
+| VDD, the logic, calibrating | 1459 uA (typ Liberty; 320 / 140 / 8.2 MHz) | | | | | flow bench's power step, [CI], routed layout |
 
 The specification holds the VDDA current at tt only (idd_analog, 32 uA); at ff_hot it is 34.3 uA.
 
-The logic's VDD current is the product's largest. In run mode the HRRO clocks about a hundred
-registers at 320 MHz: at tt the sequencer's (static in its run state) take 548 uW, the divider
-325 uW, the HRRO clock tree 570 uW ([power]). The figures above read the kit's Liberty without the
-flip-flops' unconditional internal-power groups, which OpenSTA adds on top of the conditional ones
-(doc/failures.md FL4; an idle flip-flop at transistor level draws 19.7 fJ a cycle, the Liberty's
-conditional groups give 21.5 fJ, OpenSTA's sum 53.6 fJ); with the kit's Liberty as OpenSTA reads
-it they are 2.07 mA (run, tt), 2.55 mA (run, fast) and 2.40 mA (calibrating). The stock flow's own
-report at the fast corner with all three clocks at their constraint periods and default activity
-gives 4.41 mW, a bound. GATINGNOTE
+The logic's VDD current is the product's largest. In run mode the HRRO clocks the divider's
+counter at 320 MHz; the sequencer's registers (static in its run state) and the divider's
+half-period registers sit behind two integrated clock gates (the kit's sg13g2_lgcp_1,
+rtl/clock_gate.sv), closed in run mode. At tt the run-mode power is 472 uW: the clock network
+275 uW (with the latency-balancing buffers that the tree builder puts around the gates), the
+divider 176 uW, the sequencer 21 uW ([CI], the flow bench's power step). Before the gates
+(commit cedc7cb) it was 1444 uW, 1.20 mA (doc/failures.md G1). The figures read the kit's Liberty
+without the flip-flops' unconditional internal-power groups, which OpenSTA adds on top of the
+conditional ones (doc/failures.md FL4; an idle flip-flop at transistor level draws 19.7 fJ a
+cycle, the Liberty's conditional groups give 21.5 fJ, OpenSTA's sum 53.6 fJ); as OpenSTA reads the
+kit's Liberty unchanged they are 529 uA (run, tt), 658 uA (run, fast) and 2312 uA
+(calibrating). The stock flow's own report at the fast corner with all three clocks at their
+constraint periods and default activity gives 4390 uW, a bound.
 
 ### Output
 
@@ -287,8 +290,8 @@ VDDA's noise; cyclostationary weighting beyond the slope at the trip point (mode
 | level shifter (three in the analog top) | 48.2 um² each | |
 | drawn core, in all | 550 um² | |
 | bias and regulator (not drawn; the regulator's two cap_cmim alone are 40 x 40 and 27 x 27 um) | about 2300 um² of capacitor | schematic |
-| logic: standard cells (3995 cells, clock tree and repair buffers included, fill not) | 51,422 um² | the stock OpenROAD flow, [CI] |
-| logic: the flow's core (45 % utilisation) and die | 106,886 um² and 132,722 um² | |
+| logic: standard cells (4051 cells, the two clock gates, clock tree and repair buffers included, fill not) | 52,289 um² | the stock OpenROAD flow, [CI] |
+| logic: the flow's core (45 % utilisation) | 107,042 um² | |
 
 ## 7. Plots
 
