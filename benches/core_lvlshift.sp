@@ -1,31 +1,37 @@
-* core_lvlshift: the drawn level shifter alone: its output pulse widths at the kit flip-flop's clock
-* pin against that flip-flop's minimum clock pulse widths (signoff/core.toml, design review P4)
+* core_lvlshift: the drawn level shifter alone: its output pulse widths at the logic's clock pins
+* against those pins' minimum clock pulse widths (signoff/core.toml, design review P4)
 * Input: 1.5 times the HRRO's frequency at the corner ({fhrro_mhz}, from core_hrro on the
 * extracted HRRO), driven as a ring tap drives it: a 0..vrail pulse with 100 ps edges through
 * 100 ohm into an inverter of the rings' stage size (0.3/0.53, 0.6/0.53), which makes the ring's
 * slow edge, then the rings' output buffer (0.15/0.13, 0.3/0.13), all on the rail {vrail} from a
 * source through 50 ohm with 20 pF of cap_cmim, then the analog top's 2 fF wire estimate.
-* Load: a kit sg13g2_dfrbpq_1 toggling (D = NOT Q through a kit inverter) on VDD.
-* Liberty: min_pulse_width of pin CLK of sg13g2_dfrbpq_1 in
+* Load: what the product puts on the HRRO's clock (benches/clk_loads.inc, clk_pins_hrro): the
+* logic's four clock pins as the kit's cells (two sg13g2_dfrbpq_1, two sg13g2_lgcp_1), the routed
+* net and the run from the analog top; the cells on VDD.
+* Liberty: min_pulse_width of pin CLK of sg13g2_dfrbpq_1 and of sg13g2_lgcp_1 in
 *   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib   (lib = 0)
 *   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (lib = 1)
 *   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib (lib = 2)
-* table mpw_CONSTRAINT_4x4, first two points of index_1 (CLK transition 0.0186 and 0.51636 ns):
-*   rise_constraint (high pulse): typ 0.0926208, 0.852051; slow 0.14389, 0.852051;
-*                                 fast 0.0637817, 0.852051 ns
-*   fall_constraint (low pulse):  typ 0.131073, 0.852051;  slow 0.214386, 0.852051;
-*                                 fast 0.0862122, 0.852051 ns
-* read at the larger of the measured 20-80 % rise and fall times at the clock pin (the library's
-* slew thresholds), linearly between those points, and at 0.0186 ns below the first.
+* tables mpw_CONSTRAINT_4x4, first two points of index_1 (CLK transition 0.0186 and 0.51636 ns):
+*   rise_constraint (high pulse), sg13g2_dfrbpq_1: typ 0.0926208, slow 0.14389, fast 0.0637817;
+*                                 sg13g2_lgcp_1:   typ 0.230408,  slow 0.361786, fast 0.150299;
+*                                 both 0.852051 at 0.51636 ns
+*   fall_constraint (low pulse),  sg13g2_dfrbpq_1: typ 0.131073,  slow 0.214386, fast 0.0862122;
+*                                 sg13g2_lgcp_1:   typ 0.102234,  slow 0.159912, fast 0.0669861;
+*                                 both 0.852051 at 0.51636 ns
+* Each pulse is held to the larger of the two cells' minimums (high: the clock gate's; low: the
+* flip-flop's), read at the larger of the measured 20-80 % rise and fall times at the clock pins
+* (the library's slew thresholds), linearly between those points, and at 0.0186 ns below the
+* first.
 * Prints:
-*   ls_high_ps, ls_low_ps   shortest high and low pulse at the clock pin over periods 8..15 (50 %)
+*   ls_high_ps, ls_low_ps   shortest high and low pulse at the clock pins over periods 8..15 (50 %)
 *   ls_slew_ps              the larger 20-80 % transition time there
 *   ls_mpw_high_ps, ls_mpw_low_ps   the Liberty minimums at that transition
 *   ls_margin_ps            min(high - its minimum, low - its minimum)
 *   ls_duty_pct             high time over the period, period 8
 
 .csparam fin = {1.5e6*fhrro_mhz}
-.csparam r0 = {lib == 1 ? 0.14389 : (lib == 2 ? 0.0637817 : 0.0926208)}
+.csparam r0 = {lib == 1 ? 0.361786 : (lib == 2 ? 0.150299 : 0.230408)}
 .csparam f0 = {lib == 1 ? 0.214386 : (lib == 2 ? 0.0862122 : 0.131073)}
 .csparam rf1 = 0.852051
 
@@ -44,10 +50,10 @@ XMbp tap s vrail vrail sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xw tap 0 cparasitic c=2f
 
 Xl vrail vdda 0 tap ch lvlshift
-Xf q ch d vd vd 0 sg13g2_dfrbpq_1
-Xi d q vd 0 sg13g2_inv_1
+.include benches/clk_loads.inc
+Xp ch vd 0 clk_pins_hrro
 
-.save v(vd) v(vrail) v(tap) v(ch) v(q) v(xl.x) v(xl.y) i(vdda)
+.save v(vd) v(vrail) v(tap) v(ch) v(xl.x) v(xl.y) i(vdda)
 .control
 set num_threads=1
 let tstop = 17/fin

@@ -3,8 +3,9 @@ the header, netlist and .spiceinit of runs outside signoff. Deck writers only: t
 them (benches/ngrun.py) and analyse their raw files.
 
 Two deck kinds share one block of device lines (device_lines below): the analog top Xa, the kit
-buffer of each enable, the kit buffer at the root of each clock tree and the kit buffer of
-clk_out with its load, every kit device in the same order. ngspice draws the kit's mismatch per
+buffer of each enable, what the product puts on each ring's clock (the logic's clock pins as the
+kit's cells and the wire: benches/clk_loads.inc) and the kit buffer of clk_out with its load,
+every kit device in the same order. ngspice draws the kit's mismatch per
 instance in netlist order, so with one seed a trim deck and the final deck draw the same value
 for every device (design review R7; tests/test_same_draw.py shows it for ring and buffer
 devices, and a second seed as the live check).
@@ -218,16 +219,19 @@ def pin_params(k10: int, coef: sm.Coefficients, recal_req: int = 0, recal_sel: i
 def device_lines() -> str:
     """Every kit device of the whole-circuit bench, in one order for the trim and final decks:
     one mismatch draw for both (R7). The nets at the logic's side (en_*_l, ck_*, clk_out_l) are
-    driven and read by the logic's bridges in the final deck and by sources in the trim deck."""
-    return """* ---- the analog top; each enable leaves the logic through a kit buffer on VDD
-Xa vdda 0 en_rro_b en_cro_b clk_rro clk_cro clk_hrro sactick_analog
+    driven and read by the logic's bridges in the final deck and by sources in the trim deck.
+    Each ring's clock ck_* carries what the product puts on it (benches/clk_loads.inc: the
+    logic's clock pins as the kit's cells, the routed net and the run from the analog top)."""
+    return f"""* ---- the analog top; each enable leaves the logic through a kit buffer on VDD
+.include {os.path.join(ROOT, 'benches', 'clk_loads.inc')}
+Xa vdda 0 en_rro_b en_cro_b ck_rro ck_cro ck_hrro sactick_analog
 Xbuf_rro en_rro_b en_rro_l vdd 0 sg13g2_buf_1
 Xbuf_cro en_cro_b en_cro_l vdd 0 sg13g2_buf_1
-* each level shifter drives the root buffer of its clock tree (a kit buffer on VDD), whose
-* output ck_* is the clock the logic sees
-Xck_rro  ck_rro  clk_rro  vdd 0 sg13g2_buf_1
-Xck_cro  ck_cro  clk_cro  vdd 0 sg13g2_buf_1
-Xck_hrro ck_hrro clk_hrro vdd 0 sg13g2_buf_1
+* each ring's clock into the logic's clock pins (the HRRO's four, the roots of the RRO's and
+* the CRO's clock trees) and their wire; the bridges read the clocks there
+Xpins_rro  ck_rro  vdd 0 clk_pins_rro
+Xpins_cro  ck_cro  vdd 0 clk_pins_cro
+Xpins_hrro ck_hrro vdd 0 clk_pins_hrro
 Xw_out clk_out 0 cparasitic c=10f
 * clk_out leaves through a kit buffer on VDD into 10 fF
 Xbuf_out clk_out clk_out_l vdd 0 sg13g2_buf_1
@@ -469,7 +473,7 @@ write {raw} {' '.join(saves)}
 {trim_supplies(order)}
 {device_lines()}
 * ---- the logic's side: the enables from sources through {R_SOURCE} ohm (the .control part
-* sets when they rise); clk_out held low; ck_* unloaded, as into the final deck's bridges
+* sets when they rise); clk_out held low
 Ven_rro en_rro_s 0 PWL(0 0 1 0)
 Ren_rro en_rro_s en_rro_l {R_SOURCE}
 Ven_cro en_cro_s 0 PWL(0 0 1 0)

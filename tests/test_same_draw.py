@@ -6,8 +6,10 @@ Both hold the kit devices in one order (whole_decks.device_lines), so one seed m
 values in both. This test writes a trim deck (-25 C) and a final deck (85 C, 1.14 V, other pins),
 the latter also with the recalibration appended (its stepping pins and recal_req PWL sources),
 with the kit's mismatch models and one seed, and prints the drawn threshold shift (delvto) of
-devices in each drawn ring (its extracted netlist) and of every device of the six kit buffers: all three must be equal. A
-final deck with another seed must differ, which shows that the printed value is a live draw.
+devices in each drawn ring and in the HRRO's level shifter (their extracted netlists) and of every
+device of the kit cells beside the analog top (the enables' and clk_out's buffers, and the clock
+pins that the product puts on each ring's clock: benches/clk_loads.inc): all three must be equal.
+A final deck with another seed must differ, which shows that the printed value is a live draw.
 """
 import os
 import re
@@ -20,15 +22,21 @@ import sactick_model as sm  # noqa: E402
 import ngrun  # noqa: E402
 import whole_decks as whole  # noqa: E402
 
-BUFFERS = ("xbuf_rro", "xbuf_cro", "xck_rro", "xck_cro", "xck_hrro", "xbuf_out")
+# the kit cells of the bench outside the analog top: (instance path, kit cell)
+KIT_CELLS = (("xbuf_rro", "sg13g2_buf_1"), ("xbuf_cro", "sg13g2_buf_1"),
+             ("xpins_rro.xroot", "sg13g2_buf_4"), ("xpins_cro.xroot", "sg13g2_buf_4"),
+             ("xpins_hrro.xq0", "sg13g2_dfrbpq_1"), ("xpins_hrro.xout", "sg13g2_dfrbpq_1"),
+             ("xpins_hrro.xcg2", "sg13g2_lgcp_1"), ("xpins_hrro.xcg", "sg13g2_lgcp_1"),
+             ("xbuf_out", "sg13g2_buf_1"))
 
 
 def ring_devices() -> list[str]:
-    """The first two MOS instances of each ring's simulated netlist (the drawn rings' extracted
-    netlists, build/extracted/RING.spice from `make extract`) that are not shorted dummies, as
-    ngspice names them inside the analog top."""
+    """The first two MOS instances of each ring's and of the HRRO's level shifter's simulated
+    netlist (the drawn cells' extracted netlists, build/extracted/CELL.spice from `make
+    extract`) that are not shorted dummies, as ngspice names them inside the analog top."""
     names = []
-    for ring, inst in (("hrro", "xhrro"), ("rro", "xrro"), ("cro", "xcro")):
+    for ring, inst in (("hrro", "xhrro"), ("rro", "xrro"), ("cro", "xcro"),
+                       ("lvlshift", "xls_hrro")):
         text = open(os.path.join(ROOT, "build", "extracted", f"{ring}.spice")).read()
         mos = re.findall(r"(?im)^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_(n|p)mos", text)
         mos = [(m, kind) for m, d, g, src, kind in mos if len({d, g, src}) > 1]
@@ -39,13 +47,16 @@ def ring_devices() -> list[str]:
 
 
 def buffer_devices() -> list[str]:
-    """Every MOS of the kit's sg13g2_buf_1 in each of the bench's six kit buffers."""
+    """Every MOS of each kit cell of KIT_CELLS."""
     lib = open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
                             "spice", "sg13g2_stdcell.spice")).read()
-    body = re.search(r"(?ims)^\.subckt sg13g2_buf_1 .*?^\.ends", lib).group(0)
-    mos = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(n|p)mos", body)
-    assert len(mos) >= 3, "sg13g2_buf_1 not read"
-    return [f"n.{b}.{m.lower()}.nsg13_lv_{kind}mos" for b in BUFFERS for m, kind in mos]
+    names = []
+    for path, cell in KIT_CELLS:
+        body = re.search(rf"(?ims)^\.subckt {cell} .*?^\.ends", lib).group(0)
+        mos = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(n|p)mos", body)
+        assert len(mos) >= 4, f"{cell} not read"
+        names += [f"n.{path}.{m.lower()}.nsg13_lv_{kind}mos" for m, kind in mos]
+    return names
 
 
 def drawn(tmp_path, name: str, text: str) -> dict[str, float]:
@@ -96,8 +107,8 @@ def test_trim_and_final_run_draw_alike(tmp_path):
 
 
 def test_trim_and_final_decks_list_the_same_kit_devices_in_order():
-    """Every subcircuit instance (the analog top, the kit buffers, the load) of the final deck
-    stands in the trim deck, in the same order, and neither deck has another."""
+    """Every subcircuit instance (the analog top, the kit buffers, the clock pins, the load) of the
+    final deck stands in the trim deck, in the same order, and neither deck has another."""
     netlist = whole.own_netlist()
     tstep = whole.tstep_max()
     trim = whole.trim_deck(whole.own_header(27.0), netlist, temp=50.0, vdd=1.2, raw="x.raw",
