@@ -9,6 +9,9 @@
 *             u_div.u_cg2 and u_seq.u_cg (sg13g2_lgcp_1, CLK 4.94 fF)
 *   clk_rro   the root of its clock tree, clkbuf_0_clk_rro (sg13g2_buf_4, A 3.70 fF)
 *   clk_cro   the root of its clock tree, clkbuf_0_clk_cro (sg13g2_buf_4, A 3.70 fF)
+* Each root drives the next level of its tree, four sg13g2_buf_4 (A 3.70 fF) on 11.8 fF of routed
+* net (clk_rro's) and 28.3 fF (clk_cro's): that load stands as capacitance on the root's output,
+* 26.6 and 43.1 fF (the tree beyond the root is the logic's, on VDD).
 * The cells' other inputs are held (D low, RESET_B high, GATE low): the load that a clock pin
 * puts on its net is its input stage's, which switches with the clock in any state.
 *
@@ -32,11 +35,35 @@ Xcg  g1  ck VSS VDD VSS sg13g2_lgcp_1
 Xw_route ck VSS cparasitic c=9.8f
 Xw_run   ck VSS cparasitic c=10f
 Xroot tree ck VDD VSS sg13g2_buf_4
+Xw_tree tree VSS cparasitic c=26.6f
 .ends clk_pins_rro
 
 .subckt clk_pins_cro ck VDD VSS
 Xw_route ck VSS cparasitic c=30.2f
 Xw_run   ck VSS cparasitic c=10f
 Xroot tree ck VDD VSS sg13g2_buf_4
+Xw_tree tree VSS cparasitic c=43.1f
 .ends clk_pins_cro
 
+* The same loads as capacitance alone (the pins' typical-Liberty capacitance and the same wire),
+* for the benches where the shifter's clock driver on VDD stands between the pins and every
+* figure: the whole bench (its VDDA current, rail and output), ldo_loop, the model bench's ring
+* decks, the jitter estimate and core_hrro, core_rro, core_cro. As cells the pins doubled the
+* whole bench's cost a time step (doc/failures.md F32); with the driver they move none of those
+* figures: VDDA sees only the driver's input. The cells stand where a figure reads the pins:
+* hrro_supply (the VDDA current of run mode, row idd_analog_pins) and core_lvlshift (the pulse
+* widths at the pins).
+*   clk_hrro  2 x 2.77 + 2 x 4.94 fF of pins, 23 + 10 fF of wire: 48.4 fF
+*   clk_rro   3.70 fF of pin, 9.8 + 10 fF of wire: 23.5 fF
+*   clk_cro   3.70 fF of pin, 30.2 + 10 fF of wire: 43.9 fF
+.subckt clk_cap_hrro ck VSS
+Xc ck VSS cparasitic c=48.4f
+.ends clk_cap_hrro
+
+.subckt clk_cap_rro ck VSS
+Xc ck VSS cparasitic c=23.5f
+.ends clk_cap_rro
+
+.subckt clk_cap_cro ck VSS
+Xc ck VSS cparasitic c=43.9f
+.ends clk_cap_cro

@@ -7,7 +7,8 @@
 * source through 50 ohm with 20 pF of cap_cmim, then the analog top's 2 fF wire estimate.
 * Load: what the product puts on the HRRO's clock (benches/clk_loads.inc, clk_pins_hrro): the
 * logic's four clock pins as the kit's cells (two sg13g2_dfrbpq_1, two sg13g2_lgcp_1), the routed
-* net and the run from the analog top; the cells on VDD.
+* net and the run from the analog top, driven by the shifter's clock driver; driver and cells on
+* VDD, the shifter on VDDA.
 * Liberty: min_pulse_width of pin CLK of sg13g2_dfrbpq_1 and of sg13g2_lgcp_1 in
 *   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib   (lib = 0)
 *   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (lib = 1)
@@ -24,11 +25,12 @@
 * (the library's slew thresholds), linearly between those points, and at 0.0186 ns below the
 * first.
 * Prints:
-*   ls_high_ps, ls_low_ps   shortest high and low pulse at the clock pins over periods 8..15 (50 %)
+*   ls_high_ps, ls_low_ps   shortest high and low pulse at the clock pins over periods 8..15 (50 %),
+*                           each period from the first rise after k/fin (0 where one holds no pulse)
 *   ls_slew_ps              the larger 20-80 % transition time there
 *   ls_mpw_high_ps, ls_mpw_low_ps   the Liberty minimums at that transition
 *   ls_margin_ps            min(high - its minimum, low - its minimum)
-*   ls_duty_pct             high time over the period, period 8
+*   ls_duty_pct             high time over the period, the first after 8/fin
 
 .csparam fin = {1.5e6*fhrro_mhz}
 .csparam r0 = {lib == 1 ? 0.361786 : (lib == 2 ? 0.150299 : 0.230408)}
@@ -49,24 +51,32 @@ XMbn tap s 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMbp tap s vrail vrail sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xw tap 0 cparasitic c=2f
 
-Xl vrail vdda 0 tap ch lvlshift
+Xl vrail vdda vd 0 tap ch lvlshift
 .include benches/clk_loads.inc
 Xp ch vd 0 clk_pins_hrro
 
 .save v(vd) v(vrail) v(tap) v(ch) v(xl.x) v(xl.y) i(vdda)
 .control
 set num_threads=1
-let tstop = 17/fin
+let tstop = 18/fin
 tran 5p $&tstop 0 5p
 let thd = v(vd)[0]/2
 let hmin = 1
 let lmin = 1
+* periods 8..15 by time: each from the first rise after k/fin, so that a start-up runt (the
+* shifter starts from rest and may pass no pulse in its first period) shifts no window; a period
+* that holds no pulse (tn - tr over 1.5/fin) counts as a pulse of zero width
 foreach k 8 9 10 11 12 13 14 15
-  meas tran tr when v(ch)=$&thd rise=$k
+  let tk = $k/fin
+  meas tran tr when v(ch)=$&thd rise=1 td=$&tk
   meas tran tf when v(ch)=$&thd fall=1 td=$&tr
   meas tran tn when v(ch)=$&thd rise=1 td=$&tf
   let hw = tf - tr
   let lw = tn - tf
+  if tn - tr > 1.5/fin
+    let hw = 0
+    let lw = 0
+  end
   if hw < hmin
     let hmin = hw
   end
@@ -76,10 +86,11 @@ foreach k 8 9 10 11 12 13 14 15
 end
 let v20 = 0.2*v(vd)[0]
 let v80 = 0.8*v(vd)[0]
-meas tran a1 when v(ch)=$&v20 rise=10
-meas tran a2 when v(ch)=$&v80 rise=10
-meas tran b1 when v(ch)=$&v80 fall=10
-meas tran b2 when v(ch)=$&v20 fall=10
+let t10 = 10/fin
+meas tran a1 when v(ch)=$&v20 rise=1 td=$&t10
+meas tran a2 when v(ch)=$&v80 rise=1 td=$&a1
+meas tran b1 when v(ch)=$&v80 fall=1 td=$&t10
+meas tran b2 when v(ch)=$&v20 fall=1 td=$&b1
 let sr = (a2 - a1)*1e9
 let sf = (b2 - b1)*1e9
 let s = sr
@@ -102,7 +113,8 @@ let ls_margin_ps = mh
 if ml < mh
   let ls_margin_ps = ml
 end
-meas tran d1 when v(ch)=$&thd rise=8
+let t8 = 8/fin
+meas tran d1 when v(ch)=$&thd rise=1 td=$&t8
 meas tran d2 when v(ch)=$&thd fall=1 td=$&d1
 meas tran d3 when v(ch)=$&thd rise=1 td=$&d2
 let ls_duty_pct = 100*(d2-d1)/(d3-d1)

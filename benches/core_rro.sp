@@ -2,7 +2,8 @@
 * The ring sits on a rail from a source at {vrail} (the regulator's value at the corner's
 * process, signoff/core.toml) through 50 ohm, with 20 pF of cap_cmim at the ring. Its enable is
 * a 100 ps step to VDD through a kit buffer on VDD; its tap drives its level shifter (the drawn
-* lvlshift) through the analog top's 2 fF wire estimate, and the shifter a kit flip-flop's clock pin.
+* lvlshift) through the analog top's 2 fF wire estimate, and the shifter's clock driver the
+* capacitance of the logic's clock pins and wire on its clock (benches/clk_loads.inc, clk_cap_rro).
 * Prints:
 *   rro_f_mhz   settled frequency, mean over rises 6..16 of the tap after the enable
 *   rro_edges   stages whose input and output sit on the same side of vrail/2, the maximum over
@@ -19,9 +20,9 @@ Xb en a vd 0 sg13g2_buf_1
 
 Xh vrail 0 en oh rro
 Xw oh 0 cparasitic c=2f
-Xl vrail vdda 0 oh ch lvlshift
-Xf q ch d vd vd 0 sg13g2_dfrbpq_1
-Xi d q vd 0 sg13g2_inv_1
+Xl vrail vdda vd 0 oh ch lvlshift
+.include benches/clk_loads.inc
+Xload ch 0 clk_cap_rro
 
 .save v(vrail) v(oh) v(xh.n0) v(xh.n1) v(xh.n2) v(xh.n3) v(xh.n4) v(xh.n5) v(xh.n6)
 .control

@@ -1,7 +1,9 @@
 * hrro_supply: HRRO frequency against VDDA and VDD stepped together, analog top in run mode (Sactick)
 * The analog top (spice/sactick_analog.sp: bias, ldo with vfb on the rail, three rings, three
-* level shifters, HRRO enable tied on) in run mode: en_rro and en_cro held low by kit buffers on
-* VDD; each clock loaded by a kit flip-flop's clock pin. VDDA and VDD come from one PWL each
+* level shifters with their clock drivers, HRRO enable tied on) in run mode: en_rro and en_cro held
+* low by kit buffers on VDD; each clock loaded as the product loads it (benches/clk_loads.inc: the
+* logic's clock pins as the kit's cells, the routed net and the run from the analog top). VDDA and
+* VDD come from one PWL each
 * through 10 ohm and move together: 0 -> 0.95*{vdd} in 0.3 us, hold to 2.3 us (the rail's
 * start-up, ldo_loop's settle_up_us: 0.94 us at tt, is the bias's); to 1.05*{vdd} over 0.3 us,
 * hold to 3.6 us; to {vdd} over 0.3 us, hold to 4.9 us (at tt: 1.14, 1.26, 1.20 V): each supply
@@ -21,25 +23,35 @@
 * second 50 HRRO periods within 0.05 %; the constant load's ring, running beside the HRRO in run
 * mode, modulates the HRRO's period by more than that over 50 periods while the rail's mean stands
 * within 5 uV: doc/failures.md F31.)
-* Prints: f_hrro_mhz (at {vdd}), f_lo_mhz, f_hi_mhz, dev_pct = max |f - f(vdd)| / f(vdd) in %.
+* Prints: f_hrro_mhz (at {vdd}), f_lo_mhz, f_hi_mhz, dev_pct = max |f - f(vdd)| / f(vdd) in %;
+* idd_ua, the VDDA current in run mode at {vdd} with the clocks loaded by the logic's clock pins
+* as the kit's cells (the own row idd_analog_pins, issue 20), and idd_drv_ua, the analog top's VDD
+* current (its clock drivers), both over the last window's 100 HRRO periods.
 .include spice/sactick_analog.sp
 .include benches/timestep.inc
 Vsa supa 0 pwl(0 0 0.3u {0.95*vdd} 2.3u {0.95*vdd} 2.6u {1.05*vdd} 3.6u {1.05*vdd} 3.9u {vdd})
 Rsa supa vdda 10
 Vsd supd 0 pwl(0 0 0.3u {0.95*dvdd} 2.3u {0.95*dvdd} 2.6u {1.05*dvdd} 3.6u {1.05*dvdd} 3.9u {dvdd})
 Rsd supd vdd 10
-Xtop vdda 0 en_rro en_cro clk_rro clk_cro clk_hrro sactick_analog
+* the chip's decoupling at each supply pin, outside the IP (as the whole bench's
+* SUPPLY_DECOUPLING, benches/whole_decks.py: doc/failures.md F34)
+Cdc_vdda vdda 0 10p
+Cdc_vdd vdd 0 10p
+* the analog top's VDD (its three clock drivers) through an ammeter of its own
+Vdrv vdd vdd_a 0
+Xtop vdda vdd_a 0 en_rro en_cro clk_rro clk_cro clk_hrro sactick_analog
 * run mode: both enables low through kit buffers (inputs tied low through 1 k)
 Rpr 0 ar 1k
 Rpc 0 ac 1k
 Xbr en_rro ar vdd 0 sg13g2_buf_1
 Xbc en_cro ac vdd 0 sg13g2_buf_1
-* each clock loaded by a kit flip-flop's clock pin (D low, reset released)
-Xff_h q_h clk_hrro 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xff_r q_r clk_rro 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xff_c q_c clk_cro 0 vdd vdd 0 sg13g2_dfrbpq_1
+* each clock loaded as the product loads it
+.include benches/clk_loads.inc
+Xpins_h clk_hrro vdd 0 clk_pins_hrro
+Xpins_r clk_rro  vdd 0 clk_pins_rro
+Xpins_c clk_cro  vdd 0 clk_pins_cro
 .options reltol=1e-4
-.save v(clk_hrro) v(xtop.vrail)
+.save v(clk_hrro) v(xtop.vrail) i(vsa) i(vdrv)
 .control
 * the fine control over each window (0.1 us before it to its end), ngspice's default elsewhere
 stop when time > 1.84u
@@ -87,6 +99,12 @@ while m lt 3
   let sq[m] = abs(ra - rb)
   let m = m + 1
 end
+* the currents at {vdd} (the last window's 100 HRRO periods, ta..tc): VDDA (the analog part,
+* run mode) and the clock drivers' VDD
+meas tran iva avg i(vsa) from=$&ta to=$&tc
+meas tran ivd avg i(vdrv) from=$&ta to=$&tc
+let idd_ua = -iva*1e6
+let idd_drv_ua = ivd*1e6
 let f0 = fq[2]
 let d1 = abs(fq[0] - f0)/f0*100
 let d2 = abs(fq[1] - f0)/f0*100
@@ -116,5 +134,7 @@ echo "f_hrro_mhz = $&f_hrro_mhz"
 echo "f_lo_mhz = $&f_lo_mhz"
 echo "f_hi_mhz = $&f_hi_mhz"
 echo "dev_pct = $&dev_pct"
+echo "idd_ua = $&idd_ua"
+echo "idd_drv_ua = $&idd_drv_ua"
 .endc
 .end

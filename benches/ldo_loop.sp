@@ -10,8 +10,9 @@
 * the analog top does and runs while RRO and CRO are stopped. RRO and CRO enables come from kit
 * buffers on VDD; the HRRO's enable follows the
 * rail as in the analog top (Reh 1 ohm; for .ac it is moved to VSS so the loop is measured with
-* every ring stopped). Each level shifter is loaded by a kit flip-flop's clock-pin capacitance
-* (2 fF): the flip-flop is on VDD and does not load the rail.
+* every ring stopped). Each level shifter's clock driver (on VDD) is loaded by its clock's pins and
+* wire as capacitance (benches/clk_loads.inc, clk_cap_*): the driver and the pins are on VDD and
+* do not load the rail.
 * 1) One transient with the loop closed, at the shared step cap (benches/timestep.inc),
 *    trapezoidal, reltol 1e-3. VDDA and VDD ramp from zero to their corner values in 0.6 us
 *    through 10 ohm; the HRRO runs once the rail is up (run mode). Three steps:
@@ -70,6 +71,10 @@ Vsa supa 0 dc {vdd} pwl(0 0 0.6u {vdd})
 Rsa supa vdda 10
 Vsd supd 0 dc {dvdd} pwl(0 0 0.6u {dvdd})
 Rsd supd vdd 10
+* the chip's decoupling at each supply pin, outside the IP (as the whole bench's
+* SUPPLY_DECOUPLING, benches/whole_decks.py: doc/failures.md F34)
+Cdc_vdda vdda 0 10p
+Cdc_vdd vdd 0 10p
 Xbias vdda 0 pbias pcas bias
 Xldo vdda 0 pbias pcas vrail vfb ldo
 * loop break (bench only): closed for the transient, opened by alter before .ac
@@ -92,12 +97,13 @@ Vil vrail rl 0
 Xhrro rh 0 en_h hrro_o hrro
 Xrro  rr 0 en_r rro_o  rro
 Xcro  rc 0 en_c cro_o  cro
-Xls_h rh vdda 0 hrro_o clk_h lvlshift
-Xls_r rr vdda 0 rro_o  clk_r lvlshift
-Xls_c rc vdda 0 cro_o  clk_c lvlshift
-Xcl_h clk_h 0 cparasitic c=2f
-Xcl_r clk_r 0 cparasitic c=2f
-Xcl_c clk_c 0 cparasitic c=2f
+Xls_h rh vdda vdd 0 hrro_o clk_h lvlshift
+Xls_r rr vdda vdd 0 rro_o  clk_r lvlshift
+Xls_c rc vdda vdd 0 cro_o  clk_c lvlshift
+.include benches/clk_loads.inc
+Xcl_h clk_h 0 clk_cap_hrro
+Xcl_r clk_r 0 clk_cap_rro
+Xcl_c clk_c 0 clk_cap_cro
 * the constant load on the RRO's enable (as in the analog top): runs while en_r is low. In the
 * transient Rle joins it to en_r; for .ac, Rle opens and Rlh holds its enable at VDD, so the
 * block is stopped like the rings (a running ring has no operating point: it would sit at its

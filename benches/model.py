@@ -120,8 +120,8 @@ Vleak vrail vlk 0
 Ven0 en0 0 0
 Xr vlk 0 en0 ro rro
 Xc vlk 0 en0 co cro
-Xlr vlk vdda 0 ro rc lvlshift
-Xlc vlk vdda 0 co cc lvlshift
+Xlr vlk vdda vdda 0 ro rc lvlshift
+Xlc vlk vdda vdda 0 co cc lvlshift
 .control
 set num_threads=1
 {chr(10).join(ctl)}
@@ -132,7 +132,8 @@ set num_threads=1
 
 def ring_group(tag: str, cell: str) -> str:
     """One ring on its own rail (source, R_RAIL, the regulator's decoupling cap), its wire load,
-    level shifter and clock root buffer; the enable through a kit buffer from a 1 kohm source
+    level shifter and, on the shifter's clock driver, its clock's pins and wire as capacitance
+    (benches/clk_loads.inc, clk_cap_*); the enable through a kit buffer from a 1 kohm source
     (the HRRO too, which the analog top ties on: from the operating point a tied-on ring sits at
     its metastable point, and the enable gives it one edge as the product's rail ramp does)."""
     en = (f"Ven_{tag} en_{tag}_s 0 PWL(0 0 {T_EN} 0 {T_EN + 30e-12} 1.2)\n"
@@ -144,8 +145,8 @@ Rs_{tag} s_{tag} r_{tag} {R_RAIL}
 XCl_{tag} r_{tag} 0 cap_cmim w=40u l=40u
 {en}X{tag} r_{tag} 0 en_{tag} o_{tag} {cell}
 Xw_{tag} o_{tag} 0 cparasitic c=2f
-Xls_{tag} r_{tag} va 0 o_{tag} c_{tag} lvlshift
-Xck_{tag} ck_{tag} c_{tag} vd 0 sg13g2_buf_1
+Xls_{tag} r_{tag} va vd 0 o_{tag} c_{tag} lvlshift
+Xck_{tag} c_{tag} 0 clk_cap_{cell}
 """
 
 
@@ -196,6 +197,7 @@ def ring_deck(header: str, netlist: str, tags: list[tuple[str, str, tuple[int, i
     return f"""* model rings: block runs of the rings on a rail source (benches/model.py)
 {header}
 {netlist}
+.include {os.path.join(ROOT, 'benches', 'clk_loads.inc')}
 Vvd vd 0 1.2
 Vva va 0 1.2
 {groups}

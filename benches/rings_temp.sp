@@ -9,12 +9,13 @@
 *                                        running (mean over settled periods) and stopped
 *   i_ls_hrro_ua_T ...                   each level shifter's current (VDDA plus its vrail
 *                                        inverter) at its ring's frequency
-*   ls_hrro_duty_pct_T ...               level shifter output duty at the flip-flop clock pin
+*   ls_hrro_duty_pct_T ...               level shifter output duty at the logic's clock pins
 * and over the range: s_ratio = ln(fHRRO(125)/fHRRO(-25)) / |ln(R(125)/R(-25))| (R6: <= 2),
 * dlnf_hrro, dlnr. `rusage time` after each transient prints its CPU seconds.
 * Each ring and each level shifter sits on its own 0.70 V source (ideal: this deck measures the
 * blocks on 0.70 V; ring_start puts them on a real rail). Each enable is a 100 ps logic step
-* through a kit buffer on VDD; each level shifter drives a toggling kit flip-flop's clock pin.
+* through a kit buffer on VDD; each level shifter's clock driver drives what the product puts on
+* its clock (benches/clk_loads.inc: the logic's clock pins as the kit's cells and the wire).
 * One ring runs at a time: HRRO at 10 ps steps, RRO at 20 ps, CRO at 0.2 ns.
 
 .param ton_h=2n ton_r=1 ton_c=1
@@ -42,15 +43,13 @@ Xc vrc 0 enc oc cro
 Xwh oh 0 cparasitic c=2f
 Xwr or 0 cparasitic c=2f
 Xwc oc 0 cparasitic c=2f
-Xlh vlh vah 0 oh ch lvlshift
-Xlr vlr var 0 or cr lvlshift
-Xlc vlc vac 0 oc cc lvlshift
-Xfh qh ch dh vd vd 0 sg13g2_dfrbpq_1
-Xih dh qh vd 0 sg13g2_inv_1
-Xfr qr cr dr vd vd 0 sg13g2_dfrbpq_1
-Xir dr qr vd 0 sg13g2_inv_1
-Xfc qc cc dc vd vd 0 sg13g2_dfrbpq_1
-Xic dc qc vd 0 sg13g2_inv_1
+Xlh vlh vah vd 0 oh ch lvlshift
+Xlr vlr var vd 0 or cr lvlshift
+Xlc vlc vac vd 0 oc cc lvlshift
+.include benches/clk_loads.inc
+Xph ch vd 0 clk_pins_hrro
+Xpr cr vd 0 clk_pins_rro
+Xpc cc vd 0 clk_pins_cro
 
 .options method=gear reltol=1e-4
 .save v(oh) v(or) v(oc) v(ch) v(cr) v(cc) v(vah)

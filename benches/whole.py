@@ -30,6 +30,8 @@ extracted netlists with the bias and regulator as schematics; outside it the sam
 build/extracted from `make extract`):
   works, err_pct (worst |error| of the three output periods, %), err1_pct..err3_pct (signed),
   idd_ua (VDDA over the three output periods), idd_cal_ua (VDDA over the count window),
+  idd_drv_ua and idd_drv_cal_ua (the analog top's VDD, its three clock drivers, which charge the
+  logic's clock pins and their wire, over the same spans),
   t_first_out_us (from the start of the supply ramp to the first clk_out edge), n_count, code, code_check, cal_fault,
   rail_win_mv (|mean rail over the count window - settled calibration-mode rail|),
   rail_err_mv (|rail at the first output edge - settled run-mode rail|),
@@ -179,8 +181,8 @@ def analyse_final(d: dict, vdd: float, w_on: int) -> dict:
     rail = d["v(xa.vrail)"]
     fig: dict = {"works": 0, "err_pct": BAD, "err1_pct": BAD, "err2_pct": BAD, "err3_pct": BAD,
                  "rail_win_mv": BAD, "rail_cal_drift_mv": BAD, "rail_err_mv": BAD,
-                 "rail_run_drift_mv": BAD, "idd_ua": BAD, "f_hrro_mhz": BAD, "f_out_khz": BAD,
-                 "duty_min_pct": BAD, "duty_max_pct": BAD, "hrro_mode_pct": BAD}
+                 "rail_run_drift_mv": BAD, "idd_ua": BAD, "idd_drv_ua": BAD, "f_hrro_mhz": BAD,
+                 "f_out_khz": BAD, "duty_min_pct": BAD, "duty_max_pct": BAD, "hrro_mode_pct": BAD}
     fault = bool(np.max(d["v(cal_fault)"]) > vth)
     fig["cal_fault"] = int(fault)
     fig["n_count"] = int(sum((d[f"v(a_{b})"][-1] > vth) << (15 - i) for i, b in enumerate(N_BITS)))
@@ -209,6 +211,9 @@ def analyse_final(d: dict, vdd: float, w_on: int) -> dict:
                                            * 1e3)
                 # VDDA current while calibrating: the mean over the count window
                 fig["idd_cal_ua"] = float(-ngraw.mean_over(t, d["i(vvdda)"], t_open, t_close) * 1e6)
+                # Vvdd_a runs from VDD to the analog top: its current is positive into the top
+                fig["idd_drv_cal_ua"] = float(ngraw.mean_over(t, d["i(vvdd_a)"], t_open, t_close)
+                                              * 1e6)
                 fig["rail_cal_drift_mv"] = float(abs(ngraw.mean_over(t, rail, ea[-1 - q], ea[-1])
                                                      - ngraw.mean_over(t, rail, ea[-1 - 2 * q],
                                                                        ea[-1 - q])) * 1e3)
@@ -241,6 +246,7 @@ def analyse_final(d: dict, vdd: float, w_on: int) -> dict:
     fig["duty_min_pct"] = float(min(duties))
     fig["duty_max_pct"] = float(max(duties))
     fig["idd_ua"] = float(-ngraw.mean_over(t, d["i(vvdda)"], e[0], e[-1]) * 1e6)
+    fig["idd_drv_ua"] = float(ngraw.mean_over(t, d["i(vvdd_a)"], e[0], e[-1]) * 1e6)
     f_run = ngraw.frequency(t, d["v(ck_hrro)"], vth, e[0], e[-1], 50)
     fig["f_hrro_mhz"] = float(f_run / 1e6)
     en_l = ngraw.rising_edges(t, d["v(en_cro_b)"], vth)

@@ -3,9 +3,9 @@ the header, netlist and .spiceinit of runs outside signoff. Deck writers only: t
 them (benches/ngrun.py) and analyse their raw files.
 
 Two deck kinds share one block of device lines (device_lines below): the analog top Xa, the kit
-buffer of each enable, what the product puts on each ring's clock (the logic's clock pins as the
-kit's cells and the wire: benches/clk_loads.inc) and the kit buffer of clk_out with its load,
-every kit device in the same order. ngspice draws the kit's mismatch per
+buffer of each enable, the capacitance of what the product puts on each ring's clock (the
+logic's clock pins and their wire: benches/clk_loads.inc) and the kit buffer of clk_out with its
+load, every kit device in the same order. ngspice draws the kit's mismatch per
 instance in netlist order, so with one seed a trim deck and the final deck draw the same value
 for every device (design review R7; tests/test_same_draw.py shows it for ring and buffer
 devices, and a second seed as the live check).
@@ -220,18 +220,24 @@ def device_lines() -> str:
     """Every kit device of the whole-circuit bench, in one order for the trim and final decks:
     one mismatch draw for both (R7). The nets at the logic's side (en_*_l, ck_*, clk_out_l) are
     driven and read by the logic's bridges in the final deck and by sources in the trim deck.
-    Each ring's clock ck_* carries what the product puts on it (benches/clk_loads.inc: the
-    logic's clock pins as the kit's cells, the routed net and the run from the analog top)."""
+    Each ring's clock ck_* is driven by its level shifter's clock driver (on VDD, in the analog
+    top) and carries the capacitance of what the product puts on it (benches/clk_loads.inc,
+    clk_cap_*: the logic's clock pins and their wire; the pins as the kit's cells stand in
+    hrro_supply and core_lvlshift, which hold the VDDA current and the pulse widths that they set:
+    as cells here they doubled the bench's cost a step, doc/failures.md F32)."""
     return f"""* ---- the analog top; each enable leaves the logic through a kit buffer on VDD
 .include {os.path.join(ROOT, 'benches', 'clk_loads.inc')}
-Xa vdda 0 en_rro_b en_cro_b ck_rro ck_cro ck_hrro sactick_analog
+* the analog top's VDD (its three clock drivers) through an ammeter of its own
+Vvdd_a vdd vdd_a 0
+Xa vdda vdd_a 0 en_rro_b en_cro_b ck_rro ck_cro ck_hrro sactick_analog
 Xbuf_rro en_rro_b en_rro_l vdd 0 sg13g2_buf_1
 Xbuf_cro en_cro_b en_cro_l vdd 0 sg13g2_buf_1
-* each ring's clock into the logic's clock pins (the HRRO's four, the roots of the RRO's and
-* the CRO's clock trees) and their wire; the bridges read the clocks there
-Xpins_rro  ck_rro  vdd 0 clk_pins_rro
-Xpins_cro  ck_cro  vdd 0 clk_pins_cro
-Xpins_hrro ck_hrro vdd 0 clk_pins_hrro
+* each ring's clock from its clock driver into the capacitance of the logic's clock pins (the
+* HRRO's four, the roots of the RRO's and the CRO's clock trees) and their wire; the bridges read
+* the clocks there
+Xpins_rro  ck_rro  0 clk_cap_rro
+Xpins_cro  ck_cro  0 clk_cap_cro
+Xpins_hrro ck_hrro 0 clk_cap_hrro
 Xw_out clk_out 0 cparasitic c=10f
 * clk_out leaves through a kit buffer on VDD into 10 fF
 Xbuf_out clk_out clk_out_l vdd 0 sg13g2_buf_1
@@ -357,20 +363,31 @@ def first_wait(order: str, w_up: int, w_on: int) -> tuple[float, int]:
     return (0.0, w_on) if order == "op_start" else (TRAMP, w_up + 2)
 
 
+# Each supply's source resistance and the chip's decoupling at the IP's pins (outside the IP: a
+# plain capacitor, which draws no mismatch). Through 10 ohm alone a supply node held a few
+# femtofarads, a time constant far under the 200 ps step, and the trapezoidal rule rang on it
+# point to point once the clock drivers' edges drew from VDD, until the transient stopped
+# ("timestep too small", doc/failures.md F34). 10 pF makes it 100 ps.
+SUPPLY_DECOUPLING = """Cdc_vdda vdda 0 10p
+Cdc_vdd vdd 0 10p"""
+
+
 def trim_supplies(order: str) -> str:
     """The trim deck's supplies: from zero through 10 ohm, or (op_start) at their value from the
-    operating point on, through the same 10 ohm."""
+    operating point on, through the same 10 ohm; each with the chip's decoupling."""
     if order == "op_start":
-        return """* ---- supplies at their value from the operating point on, through 10 ohm (no power-up)
-Vvdda vdda_s 0 {vdd}
+        return f"""* ---- supplies at their value from the operating point on, through 10 ohm (no power-up)
+Vvdda vdda_s 0 {{vdd}}
 Rvdda vdda_s vdda 10
-Vvdd vdd_s 0 {dvdd}
-Rvdd vdd_s vdd 10"""
+Vvdd vdd_s 0 {{dvdd}}
+Rvdd vdd_s vdd 10
+{SUPPLY_DECOUPLING}"""
     return f"""* ---- supplies from zero through 10 ohm
 Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
 Rvdda vdda_s vdda 10
 Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
-Rvdd vdd_s vdd 10"""
+Rvdd vdd_s vdd 10
+{SUPPLY_DECOUPLING}"""
 
 
 def trim_deck(header: str, netlist: str, temp: float, vdd: float, raw: str,
@@ -499,18 +516,20 @@ def power_up(vdd: float, supply_order: bool = False) -> tuple[str, str]:
         # through VDD's ramp, then high, low, high: released while VDDA is still rising.
         t_vdd_up = SUPPLY_ORDER_RAMP
         supplies = f"""* ---- supply order (design review R11, P3): VDD ramps from zero over 10 us, VDDA over
-* 10 us from 5 us later; both through 10 ohm
+* 10 us from 5 us later; both through 10 ohm, each with the chip's decoupling
 Vvdda vdda_s 0 PWL(0 0 {SUPPLY_ORDER_DELAY} 0 {SUPPLY_ORDER_DELAY + SUPPLY_ORDER_RAMP} {{vdd}})
 Rvdda vdda_s vdda 10
 Vvdd vdd_s 0 PWL(0 0 {SUPPLY_ORDER_RAMP} {{dvdd}})
-Rvdd vdd_s vdd 10"""
+Rvdd vdd_s vdd 10
+{SUPPLY_DECOUPLING}"""
     else:
         t_vdd_up = TRAMP
-        supplies = f"""* ---- supplies from zero through 10 ohm
+        supplies = f"""* ---- supplies from zero through 10 ohm, each with the chip's decoupling
 Vvdda vdda_s 0 PWL(0 0 {TRAMP} {{vdd}})
 Rvdda vdda_s vdda 10
 Vvdd vdd_s 0 PWL(0 0 {TRAMP} {{dvdd}})
-Rvdd vdd_s vdd 10"""
+Rvdd vdd_s vdd 10
+{SUPPLY_DECOUPLING}"""
     t_up = t_vdd_up + T_RST[0]
     t_rst = [0.0, t_up, t_up + T_RST[1], t_up + T_RST[1] + T_RST[2]]
     rst_pwl = (f"0 0 {t_rst[1]} 0 {t_rst[1] + 50e-12} {vdd} {t_rst[2]} {vdd} {t_rst[2] + 50e-12} 0 "
@@ -572,7 +591,7 @@ def final_deck(header: str, netlist: str, temp: float, vdda: float, vdd: float, 
     vth = 0.5 * vdd
     supplies, rst_pwl = power_up(vdd, supply_order)
     saves = ["v(ck_hrro)", "v(ck_rro)", "v(ck_cro)", "v(en_cro_l)", "v(en_cro_b)", "v(rst_a)",
-             "v(clk_out)", "v(cal_done)", "v(cal_fault)", "v(xa.vrail)", "i(vvdda)"]
+             "v(clk_out)", "v(cal_done)", "v(cal_fault)", "v(xa.vrail)", "i(vvdda)", "i(vvdd_a)"]
     saves += [f"v(a_{b})" for b in N_BITS + CODE_BITS]
     tmax = 60e-6 + (SUPPLY_ORDER_DELAY + SUPPLY_ORDER_RAMP if supply_order else 0.0)
     title = "Sactick whole circuit (final run)"

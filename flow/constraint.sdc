@@ -63,10 +63,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---- Drivers and loads ---------------------------------------------------------------------
-# Each input, clocks included, is driven by a kit buffer (the level shifters' and pins' last
-# stage); each output loads the next stage: a ring's enable buffer, the output buffer, or the
-# pins' registers, 10 fF with wire.
+# The three ring clocks are driven by the level shifters' clock driver, the kit's sg13g2_buf_2
+# on VDD (spice/lvlshift.sp, drawn in its cell by layout/core.py), through the run from the
+# analog top to this block's port, about 100 um of wire: 10 fF on each clock port (the same
+# estimate as the benches' loads, benches/clk_loads.inc). Every other input is driven by a kit
+# buffer (the pins' last stage); each output loads the next stage: a ring's enable buffer, the
+# output buffer, or the pins' registers, 10 fF with wire.
+set ring_clocks [get_ports {clk_hrro clk_rro clk_cro}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X $ring_clocks
+set_load 0.010 $ring_clocks
 set_load 0.010 [all_outputs]
 
 # ---- Inputs --------------------------------------------------------------------------------

@@ -442,6 +442,38 @@ SYT1 = SYP + 600 + 300 + 250       # ntap1 strips
 NWSP = 1800                        # NWell to NWell of another net (NW.b1)
 
 
+STD_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                       "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+STD_Y0 = 390                       # a kit cell's origin: its VSS rail on the cell's (0..780)
+
+
+def kit_cell(name, x, y):
+    """The kit's standard cell NAME from its GDS, placed at (x, y) without its text labels (the
+    ports are labelled in the top cell). Returns the instance and, in the top cell's
+    coordinates, the A pin, the X pin and the VDD rail (their Metal1 pin shapes, 8/2)."""
+    src = pya.Layout()
+    src.read(STD_GDS)
+    c = ly.create_cell(name)
+    c.copy_tree(src.cell(name))
+    for li in ly.layer_indexes():
+        texts = [sh for sh in c.shapes(li).each() if sh.is_text()]
+        for sh in texts:
+            c.shapes(li).erase(sh)
+    t = pya.Trans(x, y)
+    inst = top.insert(pya.CellInstArray(c.cell_index(), t))
+    pins = [b.transformed(t) for b in boxes(c, L(8, 2))]
+    top_y = max(b.top for b in pins)
+    rail = [b for b in pins if b.top == top_y][0]
+    inner = [b for b in pins if b.bottom > y + 300 and b.top < top_y - 300]
+    assert len(inner) == 2, f"{name}: expected the A and X pins, found {inner}"
+    src_pins = {sh.text.string: sh.text for sh in src.cell(name).shapes(src.layer(8, 25)).each()
+                if sh.is_text()}
+    xa = src_pins["A"].x + x
+    a_pin = min(inner, key=lambda b: abs(b.center().x - xa))
+    x_pin = [b for b in inner if b != a_pin][0]
+    return inst, a_pin, x_pin, rail
+
+
 def pad_below(gate, xc, yn):
     """Gate contact under the NMOS row: poly from the gate down to a 300 x 300 pad at xc, Metal1
     260 x 160 (kept 180 below the drain columns)."""
@@ -522,11 +554,25 @@ def lvlshift():
     # rails and wells: vrail over the inverter, VDDA over the rest
     r = rails(0, xend, SYT1, SYP - 310,
               [(i0p.act.left, i0p.act.right, "vrail"), (xpa, xend, "VDDA")])
+    # the clock driver on VDD: the kit's sg13g2_buf_2 (spice/lvlshift.sp), its VSS rail on the
+    # shifter's, its NWell (VDD) NW.b1 from the shifter's VDDA well
+    xb = xend + 310 + NWSP + 240
+    drv, a_pin, x_pin, vdd_rail = kit_cell("sg13g2_buf_2", xb, STD_Y0)
+    rect(L(8), xend - 100, STD_Y0 - 220, xb + 300, STD_Y0 + 220)
+    # oa: the output inverter's drain strip to the driver's A pin on Metal2
+    xo, yo = on.right.center().x, SYJ - 400
+    xa, ya = a_pin.center().x // 10 * 10, a_pin.center().y // 10 * 10
+    via1(xo, yo)
+    rect(L(10), xo - 145, yo - 100, xa + 100, yo + 100)
+    rect(L(10), xa - 100, ya - 145, xa + 100, yo + 100)
+    rect(L(19), xa - V1 // 2, ya - V1 // 2, xa + V1 // 2, ya + V1 // 2)
     label("VSS", r["VSS"], True)
     label("vrail", r["vrail"], True)
     label("VDDA", r["VDDA"], True)
+    label("VDD", vdd_rail, True)
     label("in", pin, True)
-    label("out", pya.Box(on.right.left, SYG - 80, on.right.right, SYG + 80), True)
+    label("out", x_pin, True)
+    label("oa", pya.Box(on.right.left, SYG - 80, on.right.right, SYG + 80), False)
     label("inb", pya.Box(i0n.right.left, SYJ - 80, i0n.right.right, SYJ + 80), False)
     label("x", pya.Box(pa.left.left, SYJ - 80, pa.left.right, SYJ + 80), False)
     label("y", pya.Box(pb.right.left, SYG - 80, pb.right.right, SYG + 80), False)

@@ -90,8 +90,8 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ngrun  # noqa: E402  (starting and checking ngspice: one check for every bench)
 
 K_B = 1.380649e-23          # J/K
@@ -191,8 +191,8 @@ def _device_line(tok: list[str], name: str, nodes: dict[str, str]) -> str:
 
 def ring_deck(header: str, netlist: str) -> str:
     """Part B, a circuit of its own that the session loads with `source` (so the transients
-    carry only the ring): the drawn HRRO with its level shifter and the kit buffer of its clock
-    tree as the load, the rail (altered to part A's rail voltage) through R_RING_SRC with the
+    carry only the ring): the drawn HRRO with its level shifter, whose clock driver carries the
+    HRRO clock's pins and wire as capacitance (benches/clk_loads.inc, clk_cap_hrro), the rail (altered to part A's rail voltage) through R_RING_SRC with the
     regulator's 2.4 pF cmim (its CL). The product ties the HRRO's enable to the rail, where the
     ring's operating point is its metastable point; here the enable rises after the operating
     point, a 1.2 V edge of 30 ps through 1 kohm, and releases one edge, as in spice/hrro.sp."""
@@ -208,8 +208,9 @@ Vdd_b vddb 0 dc {{vdd}}
 Vdd_d vddd 0 dc {{dvdd}}
 Xh rr 0 en_h hrro_o hrro
 Xw_h hrro_o 0 cparasitic c=2f
-Xls rr vddb 0 hrro_o clk_h lvlshift
-Xck ck_h clk_h vddd 0 sg13g2_buf_1
+Xls rr vddb vddd 0 hrro_o clk_h lvlshift
+.include {os.path.join(ROOT, 'benches', 'clk_loads.inc')}
+Xck clk_h 0 clk_cap_hrro
 .end
 """
 

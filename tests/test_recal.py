@@ -292,8 +292,8 @@ def test_the_reference_starts_at_t_ref():
 def test_the_whole_benchs_final_figures_end_at_the_tail():
     """benches/whole.py's analyse_final on a final run with a recalibration appended (synthetic
     waveforms on a 0.5 ns grid: the count window, cal_done at 7 us, clk_out a 1 us clock from
-    it; from 12 us the rail 2 mV lower, the HRRO faster, another code and count, VDDA's current
-    higher, and cal_fault high from 20 us) reads exactly what it reads on the run cut at the
+    it; from 12 us the rail 2 mV lower, the HRRO faster, another code and count, VDDA's and the
+    clock drivers' currents higher, and cal_fault high from 20 us) reads exactly what it reads on the run cut at the
     tail's end (the first point past cal_done + FINAL_TAIL): every figure unchanged."""
     import whole
     import whole_decks as wd
@@ -309,7 +309,8 @@ def test_the_whole_benchs_final_figures_end_at_the_tail():
          "v(clk_out)": 1.2 * ((t >= 7e-6) & (((t - 7e-6) / 1e-6) % 1.0 < 0.5)),
          "v(cal_fault)": 1.2 * (t >= 20e-6),
          "v(xa.vrail)": np.where(late, 0.705, 0.707) + 1e-4 * np.sin(t / 1e-6),
-         "i(vvdda)": np.where(late, -30e-6, -25e-6)}
+         "i(vvdda)": np.where(late, -30e-6, -25e-6),
+         "i(vvdd_a)": np.where(late, 26e-6, 24e-6)}
     for bits, old, new in ((wd.N_BITS, 1107, 1200), (wd.CODE_BITS, 320, 322)):
         for i, b in enumerate(bits):
             w = len(bits) - 1 - i

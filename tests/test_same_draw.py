@@ -7,8 +7,8 @@ values in both. This test writes a trim deck (-25 C) and a final deck (85 C, 1.1
 the latter also with the recalibration appended (its stepping pins and recal_req PWL sources),
 with the kit's mismatch models and one seed, and prints the drawn threshold shift (delvto) of
 devices in each drawn ring and in the HRRO's level shifter (their extracted netlists) and of every
-device of the kit cells beside the analog top (the enables' and clk_out's buffers, and the clock
-pins that the product puts on each ring's clock: benches/clk_loads.inc): all three must be equal.
+device of the kit buffers beside the analog top (the enables' and clk_out's): all three must be
+equal.
 A final deck with another seed must differ, which shows that the printed value is a live draw.
 """
 import os
@@ -24,9 +24,6 @@ import whole_decks as whole  # noqa: E402
 
 # the kit cells of the bench outside the analog top: (instance path, kit cell)
 KIT_CELLS = (("xbuf_rro", "sg13g2_buf_1"), ("xbuf_cro", "sg13g2_buf_1"),
-             ("xpins_rro.xroot", "sg13g2_buf_4"), ("xpins_cro.xroot", "sg13g2_buf_4"),
-             ("xpins_hrro.xq0", "sg13g2_dfrbpq_1"), ("xpins_hrro.xout", "sg13g2_dfrbpq_1"),
-             ("xpins_hrro.xcg2", "sg13g2_lgcp_1"), ("xpins_hrro.xcg", "sg13g2_lgcp_1"),
              ("xbuf_out", "sg13g2_buf_1"))
 
 
@@ -107,7 +104,7 @@ def test_trim_and_final_run_draw_alike(tmp_path):
 
 
 def test_trim_and_final_decks_list_the_same_kit_devices_in_order():
-    """Every subcircuit instance (the analog top, the kit buffers, the clock pins, the load) of the
+    """Every subcircuit instance (the analog top, the kit buffers, the clock loads, the load) of the
     final deck stands in the trim deck, in the same order, and neither deck has another."""
     netlist = whole.own_netlist()
     tstep = whole.tstep_max()
