@@ -263,9 +263,11 @@ let tnow = time[nn-1]"""
 def control_place_edge(k: int, out: str) -> str:
     """ngspice .control lines: run in legs until just before the k-th rising edge of ck_hrro
     after the time in vector `after`, each leg ending short of it by the local period (from the
-    last 8 edges), the last leg half a period after the edge before it; then `out` = that edge's
-    time, one local period after the last edge. The HRRO's period may still fall by a percent an
-    edge there (ss_cold, W_UP = 256), so no longer extrapolation is used."""
+    last 8 edges, once 16 have passed: a ring started from rest may pause after its first edges,
+    and a period taken over that pause overshot the edge, doc/failures.md F35), the last leg
+    half a period after the edge before it; then `out` = that edge's time, one local period after
+    the last edge. The HRRO's period may still fall by a percent an edge there (ss_cold,
+    W_UP = 256), so no longer extrapolation is used."""
     return f"""let found = 0
 set sts = "$&after"
 delete all
@@ -279,7 +281,7 @@ while found eq 0
   end
 {control_count_edges('ck_hrro', 'after', 'nedg')}
   let tstop = tnow + 20n
-  if nedg ge 9
+  if nedg ge 16
     let kl = nedg - 8
     let tla = -1
     let tkl = -1
