@@ -59,14 +59,17 @@ TRAMP = 0.6e-6                  # supply ramp from zero (trim runs and the final
 T_RST = (0.1e-6, 0.05e-6, 0.05e-6)  # final run, after the ramp: rst_n low, then high, low, high (R4)
 SUPPLY_ORDER_RAMP = 10e-6       # supply-order variant: the specification's 10 us ramp from zero
 SUPPLY_ORDER_DELAY = 5e-6       # VDDA starts rising this long after VDD
-T_RUNMODE = 0.2e-6              # trim: fHRRO in run mode over this long (about 64 HRRO periods;
-                                # 0.3 us in step 2, cut for the model's point run, step 3)
+T_RUNMODE = 0.1e-6              # trim: fHRRO in run mode over this long (about 32 HRRO periods;
+                                # 0.3 us in step 2, 0.2 from step 3 for the model's point run,
+                                # 0.1 from issue 20 for CI's time: doc/failures.md F36)
 N_CRO_PERIODS = 3               # trim: R over this many CRO periods (k = 10 within one count;
                                 # 5 in step 2, cut for the model's point run, step 3)
 R_SOURCE = 1000                 # trim: source impedance of the enables, of the order of a kit
                                 # cell's output resistance
 T_EDGE = 30e-12                 # edges of the trim's enable sources, as the final run's bridges
-FINAL_TAIL = 3.25e-6            # final run: after cal_done, three output periods and a margin
+FINAL_TAIL = 3.1e-6             # final run: after cal_done, three output periods and a margin
+                                # (0.25 us until issue 20; the slowest periods of the CI run of
+                                # 68bcaf5, -0.40 % at tt 85 C, take 3.012 us: 0.088 us to spare)
 K_FINAL = 6
 COSIM_SO = os.path.join(ROOT, "build", "cosim", "sactick_cosim.so")
 TIMESTEP_INC = os.path.join(ROOT, "benches", "timestep.inc")
@@ -165,12 +168,29 @@ COSIM_OUT = ([("en_rro", "en_rro_l"), ("en_cro", "en_cro_l"), ("clk_out", "clk_o
 
 def options_line(cosim: bool) -> str:
     """The .options line of every whole-circuit deck and of the model bench's ring decks (one
-    place, design review V3): trapezoidal (the default), reltol 1e-3; with d_cosim xtrtol=7, as
-    ngspice cuts trtol to 1 once an XSPICE device is present."""
-    return ".options reltol=1e-3" + (" xtrtol=7" if cosim else "")
+    place, design review V3): trapezoidal (the default), reltol 1e-3, and the truncation-error
+    factor of the coarse stretches (trtol_coarse, benches/timestep.inc); with d_cosim the same
+    as xtrtol, as ngspice cuts trtol to 1 once an XSPICE device is present and sets it from xtrtol
+    at each resume."""
+    tr = f"{trtol('trtol_coarse'):g}"
+    return f".options reltol=1e-3 trtol={tr}" + (f" xtrtol={tr}" if cosim else "")
 
 
 CHGTOL_DEFAULT = 1e-14     # ngspice's own charge tolerance, outside the measuring windows
+
+
+def trtol(name: str) -> float:
+    """A truncation-error factor of benches/timestep.inc (trtol_coarse, trtol_window)."""
+    m = re.search(rf"(?m)^\.csparam\s+{name}\s*=\s*(\S+)", open(TIMESTEP_INC).read())
+    if not m:
+        raise SystemExit(f"whole_decks: no `.csparam {name}=` line in benches/timestep.inc")
+    return float(m.group(1))
+
+
+def trtol_option(name: str) -> str:
+    """`trtol=X xtrtol=X` for an `option` line of .control: a deck with d_cosim takes xtrtol
+    (ngspice sets trtol from it at each resume), a deck without it takes trtol."""
+    return f"trtol={trtol(name):g} xtrtol={trtol(name):g}"
 
 
 def chgtol_window() -> float:
@@ -193,11 +213,11 @@ def chgtol_recal() -> float:
 def window_on() -> str:
     """The .control line that opens a measuring window: the truncation-error control takes the
     step down where the rings' nodes switch (benches/timestep.inc)."""
-    return f"option chgtol={chgtol_window():g}"
+    return f"option chgtol={chgtol_window():g} {trtol_option('trtol_window')}"
 
 
 def window_off() -> str:
-    return f"option chgtol={CHGTOL_DEFAULT:g}"
+    return f"option chgtol={CHGTOL_DEFAULT:g} {trtol_option('trtol_coarse')}"
 
 
 def tran_args(tstep: float, tstop) -> str:
@@ -723,7 +743,7 @@ def recal_control(vdd: float, n_edge: int, first_leg: float, alters: str,
                 f"{i}let tstop = tnow + {step}\n{base}end")
 
     return f"""* the recalibration's step control (timestep.inc, chgtol_recal): no locked period
-option chgtol={chgtol_recal():g}
+option chgtol={chgtol_recal():g} {trtol_option('trtol_window')}
 let vth = {vth}
 let legs = 0
 let t_from = time[length(time)-1]
