@@ -467,11 +467,10 @@ Each change to a block, a port or a budget of architecture.md, with its reason.
      - the complement of its input; a stopped RRO and HRRO rest with their clock high, the CRO's
        low. The counters count rising edges, so the frequency is unchanged.
      - spice/lvlshift.sp (failures B2)
-   * - clock loads in the whole bench
-     - each level shifter drives a kit buffer (the root of its clock tree), not a kit
-       flip-flop's clock pin: 96 devices fewer for the whole-circuit run (R8); ring_start and
-       hrro_supply keep the flip-flops.
-     - doc/failures.md F1
+   * - clock loads (issue 20)
+     - each level shifter ends in a drawn sg13g2_buf_2 on VDD driving the logic's clock pins:
+       kit cells in hrro_supply and core_lvlshift, their capacitance in the whole bench.
+     - doc/failures.md F32..F34
    * - regulator reference
      - Vref (diode-connected NMOS and rppd, flat over temperature only near 0.39 V in this kit)
        is multiplied by 1.8 through the divider between vfb and the OTA's input, which is also

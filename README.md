@@ -26,7 +26,7 @@ reset, clocks stopped, clk_out and cal_done low, the HRRO domain's reset release
 rail-up count of 1024 HRRO edges: rtl/rail_wait.sv).
 
 What is not met stands in [signoff/pending](signoff/pending), with its best figure: the logic's
-run-mode VDD current (115.3 uA against the step's 60 uA budget, after the recorded attempts of
+run-mode VDD current (115.2 uA against the step's 60 uA budget, after the recorded attempts of
 doc/failures.md G2, G3, FL11; 394 uA in step 3). Every locked row of the specification is met
 (see the results below). Not built yet, said plainly: the drawn bias and regulator are judged
 alone but the whole circuit's benches still simulate their schematics (their extracted netlists
@@ -35,8 +35,11 @@ bias, the regulator and the shifters switched off, the rail pulled down, and its
 i_pd_na and t_rail_us) is a first cut on branch s5_pd_analog, not in this product; so pd
 stops the logic and clk_out, and the analog part keeps drawing its current. A weakness found and
 not yet fixed: the level shifter's pulse-width row over mismatch (lvlshift_pw_mc) passes its
-three fixed seeds, but about one draw in five fails at ss_cold (doc/failures.md F30). The CI
-budget of 18 step-1 points is exceeded ("CI time" below).
+three fixed seeds, but about one draw in six fails at ss_cold (4 of 24 seeds with the clock
+driver in: doc/failures.md F30, F33). The CI budget of 18 step-1 points is exceeded, and the
+landing CI of commit 68bcaf5 ran past its 120 minutes on two cores; issue 20's cut of the benches'
+step control (10.5 % of the sum, doc/failures.md F36) brings a machine as slow as that one to
+about the limit, not safely under it ("CI time" below).
 
 ## Block diagram
 
@@ -51,7 +54,8 @@ budget of 18 step-1 points is exceeded ("CI time" below).
                                       │ │    │ │    │      │are off   │  │ ratio_counter  (RRO, CRO)  │
                                      ┌▼─┴────▼─┴────▼──┐   └──────────┘  │ poly_eval      (CRO)       │
                                      │ 3 x lvlshift    ├────────────────►│ period_divider (HRRO, /16) ├─► clk_out
-                                     │ 0.7 V -> VDDA   │                 │ sequencer      (HRRO)      ├─► cal_done, cal_fault
+                                     │ 0.7 V -> VDDA,  │ clk_*: 4 pins,  │ sequencer      (HRRO)      ├─► cal_done, cal_fault
+                                     │ driver on VDD   │ tree roots      │                            │
                          en_rro, en_cro (1.2 V) ◄──────────────────────────┤ recal_ctrl     (clk_out)   ├─► n_count[15:0], code[9:0]
                                                                          └──▲─────────────────────────┘─► recal_busy
                                        rst_n, pd, cal_k10, c2[31:0], c1[31:0], c0[31:0], recal_sel[1:0], recal_req
@@ -63,7 +67,7 @@ budget of 18 step-1 points is exceeded ("CI time" below).
 | spice/ldo.sp | ring rail regulator: 5T OTA, PMOS pass device, Miller cap with rppd nulling resistor, cap_cmim decoupling; settles a ring step in 0.23..0.40 us; drawn (signoff/core.toml), simulated as its schematic in the whole circuit (F26) |
 | spice/rail_load.sp | the constant load (step 4): a 5-stage ring of the RRO's devices that runs while the rings' enable is low, so the regulator sees one load in both modes (14 transistors, schematic with estimated wire loads) |
 | spice/rro.sp, hrro.sp, cro.sp | the three rings on sg13_lv devices (7 and 3 inverter stages, 5 NOR4 stages); drawn |
-| spice/lvlshift.sp | cross-coupled level shifter from the rail to VDDA; drawn |
+| spice/lvlshift.sp | cross-coupled level shifter from the rail to VDDA, ending in its clock driver on VDD (the kit's sg13g2_buf_2), which drives the logic's clock pins; drawn |
 | spice/sactick_analog.sp | the analog top |
 | rtl/*.sv | calibration logic (sequencer, counters, shift-and-add evaluation, the divider with two flip-flops on the free HRRO clock, recal_ctrl for the tracking recalibration, rail_wait for the wake-up from power-down); the waits in rtl/sactick_pkg.sv |
 | layout/core.py | the drawn analog blocks: rro, hrro, cro, lvlshift, bias and ldo from the kit's PCells and plain rectangles (`make gds`); layout/png.py draws doc/layout_*.png |
@@ -75,9 +79,10 @@ budget of 18 step-1 points is exceeded ("CI time" below).
 | signoff/ | sactick.toml (kind models: every locked row, on the extracted core), core.toml (kind analog: DRC, LVS and each drawn block's own rows), the copied limits, pending |
 
 The drawn analog blocks (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 um², CRO
-230.2 um², level shifter 48.2 um² (three instances in the analog top): the core, 550 um²; the
+230.2 um², level shifter with its clock driver 77.3 um² (three instances in the analog top): the
+core, 637 um²; the
 bias 5029 um² and the regulator 11,430 um² (its two cap_cmim plates, 40 x 40 and 27 x 27 um, and
-its three rppd chains of 20, 20 and 3 segments take most of it): 17,009 um² in all, the constant
+its three rppd chains of 20, 20 and 3 segments take most of it): 17,096 um² in all, the constant
 load (not drawn) and the wiring between blocks aside (CELL.area_um2 of `signoff run
 signoff/core.toml`, CI run below). Pictures, made by layout/png.py: [rro](doc/layout_rro.png),
 [hrro](doc/layout_hrro.png), [cro](doc/layout_cro.png), [lvlshift](doc/layout_lvlshift.png),
@@ -86,55 +91,63 @@ signoff/core.toml`, CI run below). Pictures, made by layout/png.py: [rro](doc/la
 
 ## Results
 
-All figures below come from one run unless the row says otherwise: **the CI run of step 5**
-(`.ci/run` on a clean clone of commit e12a8e8 with an empty HOME and a copy of shared/ beside
-it, 2026-12-25, SIGNOFF_JOBS=6, 3084 s wall on 8 cores; `signoff run -j 1 signoff/core.toml`:
-SIGNOFF PASS; `signoff run -j 6 signoff/sactick.toml`: SIGNOFF OPEN, spec 31 of 32 with the one miss (i_vdd_run) under signoff/pending, faults 6 of 6; build/signoff/*/spec/values.csv).
-Commits after e12a8e8 change only the README, the datasheet and doc/. "Extracted" means the drawn
-core (rro, hrro, cro, lvlshift) simulated from its extracted netlist (Magic, capacitance only,
-through signoff) with the bias and the regulator as schematics without wire loads (they are drawn;
-doc/failures.md F26 says why their extracted netlists are not simulated here) and the constant load
-as a schematic with its estimated wire loads, as every transistor row runs; "model" means the
-model bench (benches/model.py) on the ring table that it makes from block runs of those same
-netlists. Every HRRO frequency is read under the fine step control of benches/timestep.inc (W1).
+All figures below come from one run unless the row says otherwise: **the CI run of issue 20**
+(`.ci/run` on a clean clone of commit ed25e93 with an empty HOME and a copy of shared/ beside
+it, 2026-12-26, SIGNOFF_JOBS=6, 4246 s wall on 8 cores; pytest 60 of 60; `signoff run -j 1
+signoff/core.toml`: SIGNOFF PASS; `signoff run -j 6 signoff/sactick.toml`: SIGNOFF OPEN, spec 32
+of 33 with the one miss (i_vdd_run) under signoff/pending, faults 6 of 6;
+build/signoff/*/spec/values.csv). Commits after ed25e93 change only the README, the datasheet and
+doc/. "Extracted" means the drawn core (rro, hrro, cro,
+lvlshift with its clock driver) simulated from its extracted netlist (Magic, capacitance only,
+through signoff) with the bias and the regulator as schematics without wire loads (they are
+drawn; doc/failures.md F26 says why their extracted netlists are not simulated here) and the
+constant load as a schematic with its estimated wire loads, as every transistor row runs; "model"
+means the model bench (benches/model.py) on the ring table that it makes from block runs of
+those same netlists. Every HRRO frequency is read under the fine step control of
+benches/timestep.inc (W1). Each ring clock is loaded as the product loads it
+(benches/clk_loads.inc): the HRRO's by four clock pins (two sg13g2_dfrbpq_1, two sg13g2_lgcp_1),
+23 fF of routed net and 10 fF from the analog top; the RRO's and the CRO's by the root buffer of a
+clock tree and its wire; as the kit's cells in hrro_supply and core_lvlshift, as their
+capacitance elsewhere (doc/failures.md F32).
 
 | row | limit | figure | where | kind |
 |---|---|---|---|---|
-| acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | 0.501 % tt, 0.413 % ss, 0.271 % ff | tt, ss_cold, ff_hot (each sweeps 7 temperatures and 3 supplies) | model |
-| acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.261 % (0 C), 0.099 % (85 C) | tt | extracted |
-| acc_corners: output error, k = 6 | ±2.0 % | 0.048 % tt, 0.495 % ss_cold, 0.056 % ss_hot, 0.164 % ff_cold, 0.227 % ff_hot (ss_cold: the residue of the quadratic -0.27 % and the count's term -0.19 %, the model's shares; 0.176 % in step 4, before F21's Rr and R1) | five corners | extracted |
-| hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.205 % (-0.19 % at 1.14 V, +0.20 % at 1.26 V; the rail settled within 4 uV in each window) | tt, 27 C | extracted |
-| ldo_pm: regulator phase margin, worst load once the rail is up (run mode with the constant load, calibration mode, the HRRO alone, run mode with the rings' conductance) | ≥ 45° | 71.7° tt, 83.3° ss_cold, 71.1° ss_hot, 69.4° ff_cold, 60.6° ff_hot (the drawn regulator alone: 64.2° tt, 52.2° ff_hot, core_ldo below) | five corners | extracted rings, schematic regulator |
+| acc_model_k10: model, k = 10, -25..125 C, 1.14..1.26 V | ±1.5 % | 0.450 % tt, 0.683 % ss, 0.480 % ff | tt, ss_cold, ff_hot (each sweeps 7 temperatures and 3 supplies) | model |
+| acc_tt_0_85: output error, tt, 1.2 V, k = 6 | ±1.0 % | 0.240 % (0 C), 0.121 % (85 C) | tt | extracted |
+| acc_corners: output error, k = 6 | ±2.0 % | 0.327 % tt, 0.549 % ss_cold, 0.060 % ss_hot, 0.074 % ff_cold, 0.212 % ff_hot | five corners | extracted |
+| hrro_supply: HRRO change over 1.14..1.26 V | ±0.75 % | 0.208 % (-0.21 % at 1.14 V, +0.08 % at 1.26 V; the rail settled within 3 uV in each window) | tt, 27 C | extracted |
+| ldo_pm: regulator phase margin, worst load once the rail is up (run mode with the constant load, calibration mode, the HRRO alone, run mode with the rings' conductance) | ≥ 45° | 71.7° tt, 83.3° ss_cold, 71.0° ss_hot, 69.4° ff_cold, 60.7° ff_hot (the drawn regulator alone: 64.2° tt, 52.2° ff_hot, core_ldo below) | five corners | extracted rings, schematic regulator |
 | bias_startup: to 95 % after a 10 us ramp | ≤ 5 us | 0 us (tt, ss_hot, ff_cold, ff_hot), 0.365 us (ss_cold) | five corners | schematic |
 | bias_startup_mc | ≤ 5 us | 0 us in every sample | tt, 5 samples | schematic |
-| idd_analog: VDDA current once calibrated | ≤ 32 uA | 30.22 uA | tt | extracted |
-| works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1000.41 kHz, duty 49.998..50.005 %, code 326, n_count 17728) | tt | extracted |
+| idd_analog: VDDA current once calibrated | ≤ 32 uA | 30.50 uA (the HRRO's clock pins as the kit's cells, hrro_supply: 30.41 uA, own row idd_analog_pins below) | tt | extracted |
+| works_tt: calibrates, three periods near 1 MHz | 1 | 1 (f_out 1003.24 kHz, duty 49.843 %, code 325, n_count 17744) | tt | extracted |
 | works_corners | 1 | 1 at all five corners | five corners | extracted |
-| acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.177 %, 0.088 %, 0.032 % | tt, 3 samples | extracted |
-| model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.013 % tt; 0.002..0.023 % over the ten points; the run's n_count 2.2..16 raw counts from the model's N (n_diff -15.9..+12.1), where the model took the run's count | ten whole points | model against extracted |
+| acc_mc: output error over mismatch, own trim each | ±2.0 % | 0.147 %, 0.192 %, 0.022 % | tt, 3 samples | extracted |
+| model_agrees: the model's output frequency for the run against the transistors' | ±0.5 % | 0.011 % tt; 0.000..0.023 % over the ten points; the run's n_count 1.2..12.6 counts from the model's 1024 R (n_diff -12.6..+4.9), within one raw count (16) at every point, so the model took the run's count | ten whole points | model against extracted |
 | logic_bench: self-checking Verilator bench on the model's vectors | 0 failures | 0 (285 cases, 2.35·10^8 checks; the recalibration's and power-down's cases included) | RTL | logic |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 (28,822 samples; recal_sel, recal_req, recal_busy and pd included) | RTL | logic |
-| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.052 ns, hold 0.056 ns | the stock OpenROAD flow | routed logic |
-| flow_routed: routing and DRC violations | 0 | 0 (routing DRC, antenna, slew, cap and fanout); 4356 cells, 57,556 um² of cells | | routed logic |
-| stretch: acc_model_1v2, model k = 10 at 1.2 V | ±0.5 % | 0.350 % tt, 0.203 % ss, 0.157 % ff | | model |
+| flow_setup, flow_hold: worst slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.014 ns, hold 0.051 ns (the ring clocks driven by sg13g2_buf_2 with 10 fF on each port) | the stock OpenROAD flow | routed logic |
+| flow_routed: routing and DRC violations | 0 | 0 (routing DRC, antenna, slew, cap and fanout); 4379 cells, 57,981 um² of cells | | routed logic |
+| stretch: acc_model_1v2, model k = 10 at 1.2 V | ±0.5 % | 0.305 % tt, 0.471 % ss, 0.116 % ff | | model |
 | stretch: jitter, rms period jitter of clk_out (an estimate from .noise) | ≤ 5 ns | 1.34 ns tt; 1.06..1.34 ns over the five corners | five corners | model (estimate) |
-| stretch: drift_uncompensated, code held at its 50 C value | reported | 6.31 % tt, 11.83 % ss, 2.63 % ff peak to peak | | model |
+| stretch: drift_uncompensated, code held at its 50 C value | reported | 6.31 % tt, 11.85 % ss, 2.54 % ff peak to peak | | model |
 
 The project's own rows (signoff/sactick.toml, not locked), same run:
 
 | row | limit | figure | kind |
 |---|---|---|---|
-| rail_window, rail_window_mc: mean rail over the count window against the settled calibration-mode rail | ≤ 0.25 mV | at most 0.0022 mV over the five corners, the two tt temperatures and the three samples | extracted |
-| rail_first_edge, rail_first_edge_mc: rail at the first output edge against the settled run-mode rail | ≤ 0.25 mV | at most 0.065 mV | extracted |
+| rail_window, rail_window_mc: mean rail over the count window against the settled calibration-mode rail | ≤ 0.25 mV | at most 0.0026 mV over the five corners, the two tt temperatures and the three samples | extracted |
+| rail_first_edge, rail_first_edge_mc: rail at the first output edge against the settled run-mode rail | ≤ 0.25 mV | at most 0.060 mV | extracted |
 | hrro_one_edge, rro_one_edge, cro_one_edge: edges in flight, each ring started from its enable on the real bias and regulator (ldo_loop) | 1 | 1 in every ring at all five corners | extracted |
 | rail_line: the rail's largest move from VDDA 1.20 V to 1.14 or 1.26 V, -25..125 C, both modes (design review R9) | ≤ 0.7 mV | 0.564 mV | model bench, tt |
-| s_ratio: \|Δln fHRRO\| / \|Δln R\| from -25 to 125 C (design review R6) | ≤ 2 | 0.978 tt, 1.865 ss, 0.100 ff (2.027 ss in step 4, doc/failures.md F21) | model bench |
-| recal_rail_step: the settled rail of run mode against calibration mode (step 4; 0.15 % of fHRRO at 0.35 % a mV) | ≤ 0.4 mV | 0.097 tt, 0.008 ss_cold, 0.063 ss_hot, 0.021 ff_cold, 0.161 ff_hot mV (1.1..2.9 mV in step 3) | ldo_loop, extracted rings |
-| recal_dev: a recalibration in run mode (k = 6), the largest deviation of an output period from the request to the third after the hand-over | ≤ 0.15 % | 0.032 % ss_cold, 0.077 % ff_hot (0.94..1.17 % before the constant load, doc/failures.md F16; ff_hot read 0.202 % under the coarser step control, F27) | whole, extracted |
-| recal_ok: the code handed over at a rising edge of clk_out, every period M_old or M_new HRRO periods, cal_fault low, recal_busy from the request to the hand-over, the HRRO's periods not locked | 1 | 1 at ss_cold (336 -> 340) and ff_hot (354 -> 366) | whole, extracted |
-| i_vdd_run: the logic's VDD current in run mode (flow bench's power step, typical Liberty, gate-level activity) | ≤ 60 uA | **115.3 uA (missed; signoff/pending, doc/failures.md G2, G3)**; 394 uA in step 3 | routed logic |
-| i_vdd_cal: the same while recalibrating | ≤ 500 uA | 357.8 uA (1459 uA in step 3) | routed logic |
-| i_vdd_pd: the same in power-down (pd high, every ring stopped; the logic's share of VDDA + VDD ≤ 1 uA, design review Q3) | ≤ 950 nA | 574.4 nA | routed logic |
+| s_ratio: \|Δln fHRRO\| / \|Δln R\| from -25 to 125 C (design review R6) | ≤ 2 | 0.984 tt, 1.862 ss, 0.097 ff (2.027 ss in step 4, doc/failures.md F21) | model bench |
+| recal_rail_step: the settled rail of run mode against calibration mode (step 4; 0.15 % of fHRRO at 0.35 % a mV) | ≤ 0.4 mV | 0.094 tt, 0.017 ss_cold, 0.063 ss_hot, 0.031 ff_cold, 0.161 ff_hot mV (1.1..2.9 mV in step 3) | ldo_loop, extracted rings |
+| recal_dev: a recalibration in run mode (k = 6), the largest deviation of an output period from the request to the third after the hand-over | ≤ 0.15 % | 0.036 % ss_cold, 0.063 % ff_hot (0.94..1.17 % before the constant load, doc/failures.md F16; ff_hot read 0.202 % under the coarser step control, F27) | whole, extracted |
+| recal_ok: the code handed over at a rising edge of clk_out, every period M_old or M_new HRRO periods, cal_fault low, recal_busy from the request to the hand-over, the HRRO's periods not locked | 1 | 1 at ss_cold (336 -> 341) and ff_hot (354 -> 365) | whole, extracted |
+| idd_analog_pins: VDDA current in run mode at 1.20 V with the ring clocks loaded by the logic's clock pins as the kit's cells (hrro_supply; issue 20, doc/failures.md F32) | ≤ 32 uA | 30.41 uA (the clock drivers' VDD: 25.6 uA) | extracted |
+| i_vdd_run: the logic's VDD current in run mode (flow bench's power step, typical Liberty, gate-level activity) | ≤ 60 uA | **115.2 uA (missed; signoff/pending, doc/failures.md G2, G3)**; 394 uA in step 3 | routed logic |
+| i_vdd_cal: the same while recalibrating | ≤ 500 uA | 358.1 uA (1459 uA in step 3) | routed logic |
+| i_vdd_pd: the same in power-down (pd high, every ring stopped; the logic's share of VDDA + VDD ≤ 1 uA, design review Q3) | ≤ 950 nA | 585.3 nA | routed logic |
 
 Planted faults, each a patch to a copy whose first lines say it is a deliberate test bug, all
 caught in the same run (signoff's faults check, 6 of 6 in sactick.toml, 2 of 2 in core.toml):
@@ -164,8 +177,8 @@ signoff/core.toml BENCH --corner C --schematic`, commit 44c9e29's tree, 2026-12-
 | rro_band | 85.7..192.9 MHz | 139.3 | 144.4 | 153.8 | 145.1 |
 | cro_band | 5.36..12.06 MHz | 8.04 | 8.34 | 9.52 | 8.23 |
 | hrro_mode, rro_mode, cro_mode: edges in flight | 1 | 1 | 1 | 1 | 1 |
-| lvlshift_pw: shortest output pulse at the kit flip-flop's clock pin minus its Liberty minimum, input at 1.5 x fHRRO | ≥ 0 ps | 608 | 433 | 548 | 591 |
-| lvlshift_pw_mc: the same over three fixed-seed samples | ≥ 0 ps | | 377, 520, 545 | | |
+| lvlshift_pw: shortest pulse at the HRRO clock's four pins (kit cells, behind the shifter's clock driver) minus the larger Liberty minimum of the two cells, input at 1.5 x fHRRO | ≥ 0 ps | 633 | 394 | 689 | 626 |
+| lvlshift_pw_mc: the same over three fixed-seed samples | ≥ 0 ps | | 195, 490, 435 | | |
 | bias_current: the drawn bias's branch current (architecture 0.6..1.6 uA) | 0.6..1.6 uA | 0.929 (schematic 0.929) | 0.684 (0.684) | 0.858 (0.861) | 1.447 (1.447) |
 | ldo_rail: the drawn regulator's rail at the run-mode load (0.64..0.77 V widened by ±15 mV) | 0.625..0.785 V | 0.7090 (0.7089) | 0.7766 (0.7767) | 0.6459 (0.6452) | 0.6683 (0.6684) |
 | ldo_pm_core: its worst phase margin | ≥ 45° | 64.2 (72.8) | 76.3 (84.3) | 61.6 (70.7) | 52.2 (61.1) |
@@ -175,9 +188,9 @@ wiring's capacitance on the pass device's gate, the divider node and the rppd ch
 nodes: doc/failures.md F24) and holds its rail within 0.7 mV; the bias current moves at most
 0.3 %. Settling, the whole loop with the real rings at ff_hot (ldo_loop; extracted bias and
 regulator on branch s5_draw, 2026-12-24, against the schematics of this run): start-up to
-0.25 mV 0.353 us against 0.343 us (127 against 124 HRRO cycles, τ 0.063 us both), the rings'
-enable 0.062 against 0.061 us, their stop 0.142 against 0.144 us; the modes' settled rails
-0.154 against 0.161 mV apart; phase margin 51.8 against 60.6 degrees.
+0.25 mV 0.353 us against 0.342 us (127 against 123 HRRO cycles, τ 0.063 us both), the rings'
+enable 0.062 us both, their stop 0.142 against 0.141 us; the modes' settled rails
+0.154 against 0.161 mV apart; phase margin 51.8 against 60.7 degrees.
 
 The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the characterisation: currents
 calibrating and running, the logic's VDD current and area, start-up time, clk_out's edges, the
@@ -214,14 +227,17 @@ installs matplotlib into build/venv and redraws the datasheet's plots (below).
 ## How the whole-circuit bench works
 
 `benches/whole.py` runs two kinds of deck, written by `benches/whole_decks.py`, that hold the same kit devices in the same order (the
-analog top, a kit buffer on VDD for each enable, a kit buffer at the root of each clock tree, a
-kit buffer on clk_out), so that one seed draws the same mismatch in all four runs of a point
-(tests/test_same_draw.py checks the drawn threshold of ring and buffer devices):
+analog top, a kit buffer on VDD for each enable, what the product puts on each ring's clock
+(benches/clk_loads.inc: the logic's clock pins as the kit's cells, the routed net and the run from
+the analog top), a kit buffer on clk_out), so that one seed draws the same mismatch in all four
+runs of a point (tests/test_same_draw.py checks the drawn threshold of ring, shifter and kit-cell
+devices). Each supply comes through 10 Ω with 10 pF of the chip's decoupling (doc/failures.md
+F34):
 
 - Three trim runs at -25, 50 and 125 C (VDDA = VDD = 1.2 V) emulate the production trim on the
   analog top alone, its enables driven by the kit buffers from sources: no logic, no reset
   sequence, no power-up. Each starts from the operating point with the supplies up; the HRRO
-  starts at once (run mode) and fHRRO is measured over 0.2 us after W_ON HRRO edges; then RRO and
+  starts at once (run mode) and fHRRO is measured over 0.1 us after W_ON HRRO edges; then RRO and
   CRO are enabled and, W_ON HRRO edges later, R = fRRO/fCRO over three CRO periods gives
   N = round(1024 R) (what a k = 10 count gives within one count). The rail's drift over each
   window is printed (at most 0.011 mV in this step's runs). The exact quadratic through
@@ -274,16 +290,21 @@ function each in whole_decks.py (options_line, tran_args), which the model bench
 use too.
 
 Every deck whose ring frequency enters a figure takes its step control from benches/timestep.inc
-(design review V3, W1): a 200 ps cap (trapezoidal, reltol 1e-3, xtrtol 7 for d_cosim), and
-inside the windows where an HRRO frequency is read (each trim run's run-mode window, the final
-run's three output periods, the model bench's HRRO deck) ngspice's charge tolerance chgtol at
-1e-17 instead of 1e-14, set with `option chgtol` in .control before the window and back after
-it. At the cap alone the truncation-error control never acted on the rings (their nodes hold a
-few fC), every step sat at the cap, the HRRO read 0.7..0.95 % low and at -25 C its period
-locked to fifteen steps (doc/failures.md F14, F17); with the windows it reads within 0.1 % of a
-50 ps cap at -25, 27 and 125 C with no period locked (`make converge`, below). A window costs
-about 3.4 times a coarse microsecond; the R windows (RRO and CRO) stay at the cap in trim and
-final run alike.
+(design review V3, W1): a 200 ps cap (trapezoidal, reltol 1e-3, trtol 15, and xtrtol 15 in the
+decks with d_cosim), and inside the windows where an HRRO frequency is read (each trim run's
+run-mode window, the final run's three output periods, the model bench's HRRO deck) ngspice's
+charge tolerance chgtol at 3e-17 instead of 1e-14 and trtol at 7, ngspice's default, set with
+`option chgtol=... trtol=... xtrtol=...` in .control before the window and back after it (in a
+deck with d_cosim ngspice takes trtol from xtrtol at each resume). trtol 15 outside the windows
+cuts only the steps that trtol 7 took on the nodes with real charge, the clock drivers' loads and
+the supplies' decoupling: the rings ride the cap either way (doc/failures.md F36). At the cap
+alone the truncation-error control never acted on the rings (their nodes hold a few fC), every
+step sat at the cap, the HRRO read 0.7..0.95 % low and at -25 C its period locked to fifteen
+steps (doc/failures.md F14, F17); with the windows it reads within 0.1 % of a 50 ps cap at -25,
+27 and 125 C with no period locked (`make converge`, below, run with chgtol 1e-17; 3e-17, taken
+in issue 20 for CI's time, read 0.10 % under a 25 ps cap where 1e-17 read 0.077 %, on a scratch
+window at tt 50 C: F36). A window takes about 2.8 times the Newton iterations of a coarse
+microsecond; the R windows (RRO and CRO) stay at the cap in trim and final run alike.
 
 Production trim (for the datasheet): at -25, 50 and 125 C, VDDA = VDD = 1.2 V, set c2 = c1 = 0,
 c0 = 256 (raw 256·2^8), release rst_n with cal_k10 = 1; read N from n_count and
@@ -302,7 +323,8 @@ whole's HRRO windows, the RRO and CRO at the cap, as whole reads R):
    125 C) and VDDA = VDD = 1.14, 1.20, 1.26 V, the ring load of each mode as a sink (the stopped
    RRO and CRO leak through an ammeter; run mode carries the constant load's running current,
    calibration mode its stopped current, from a block run of rail_load): the rail of each mode;
-2. each ring with its level shifter, clock-root kit buffer and wire load on a rail source through
+2. each ring with its level shifter (its clock driver loaded by the capacitance of its clock's
+   pins and wire, benches/clk_loads.inc) and wire load on a rail source through
    50 Ω into the regulator's own 2.4 pF cap_cmim, at each temperature and two rail values that
    bracket step 1's rails (each ring in a deck of its own): frequencies, currents;
 3. step 1 again with the measured currents as each mode's load;
@@ -369,39 +391,51 @@ such runs at once, whole.py's sim_s). Side by side with it, started together und
 the model's point run, trim windows of 0.2 us and three CRO periods) 572.8 s: **0.90 step-1
 points** (the architecture's line: 0.9).
 
-Cost table of step 5's CI run above (scripts/ci_table.py on its build/signoff folders; six
+Cost table of issue 20's CI run above (scripts/ci_table.py on its build/signoff folders; six
 runs at once on 8 cores for sactick.toml, one at a time for core.toml; a run's time is its
-folder's span or its sim_s line):
+folder's span or its sim_s line), beside the CI run of commit 68bcaf5 (issue 20's clock drivers
+before the cut below; clean clone, same settings, 2026-12-25, 4776 s wall) and step 5's:
 
-| bench or check | runs | core-minutes | step-1 points (unit 567.7 s) | step 4's CI |
-|---|---|---|---|---|
-| sactick: whole (three trim runs, the model's point run, the final run; at ss_cold and ff_hot the recalibration appended) | 10 | 153.4 | 16.21 | 21.45 |
-| sactick: model (block runs, the model, the jitter estimate) | 5 | 8.5 | 0.90 | 1.29 |
-| sactick: ldo_loop | 5 | 6.0 | 0.63 | 0.89 |
-| sactick: hrro_supply | 1 | 5.3 | 0.56 | 0.87 |
-| sactick: flow (the stock OpenROAD flow, one thread, and its power step in three modes) | 1 | 8.5 | 0.89 | 1.09 |
-| sactick: logic (Verilator bench and Icarus reset test) | 1 | 0.4 | 0.04 | 0.05 |
-| sactick: bias_startup | 10 | 0.3 | 0.03 | 0.04 |
-| sactick: faults (six: the two bias faults, the model-moving fault at the model bench, three logic faults at the logic bench, the constant load's at ldo_loop at five corners) | | 6.1 | 0.65 | 0.87 |
-| core: core_rro, core_hrro, core_cro, core_lvlshift, core_bias, core_ldo | 27 | 5.5 | 0.59 | 0.49 |
-| core: DRC, LVS, extraction, the two layout faults (wall, report.json) | | 1.0 | 0.11 | 0.02 |
-| sum | | 194.9 | **20.60** | 27.06 |
+| bench or check | runs | core-minutes | step-1 points (unit 567.7 s) | 68bcaf5's CI | step 5's CI |
+|---|---|---|---|---|---|
+| sactick: whole (three trim runs, the model's point run, the final run; at ss_cold and ff_hot the recalibration appended) | 10 | 200.1 | 21.15 | 24.28 | 16.21 |
+| sactick: model (block runs, the model, the jitter estimate) | 5 | 11.1 | 1.17 | 1.31 | 0.90 |
+| sactick: ldo_loop | 5 | 13.7 | 1.44 | 1.31 | 0.63 |
+| sactick: hrro_supply (the clock pins as the kit's cells since issue 20) | 1 | 11.5 | 1.21 | 1.18 | 0.56 |
+| sactick: flow (the stock OpenROAD flow, one thread, and its power step in three modes) | 1 | 9.8 | 1.04 | 1.01 | 0.89 |
+| sactick: logic (Verilator bench and Icarus reset test) | 1 | 0.6 | 0.06 | 0.06 | 0.04 |
+| sactick: bias_startup | 10 | 0.5 | 0.05 | 0.04 | 0.03 |
+| sactick: faults (six: the two bias faults, the model-moving fault at the model bench, three logic faults at the logic bench, the constant load's at ldo_loop at five corners; wall, report.json) | | 10.8 | 1.14 | 1.31 | 0.65 |
+| core: core_rro, core_hrro, core_cro, core_lvlshift, core_bias, core_ldo | 27 | 6.8 | 0.73 | 0.79 | 0.59 |
+| core: DRC, LVS, extraction, the two layout faults (wall, report.json) | | 1.2 | 0.13 | 0.14 | 0.11 |
+| sum | | 266.1 | **28.12** | 31.42 | 20.60 |
 
-**Over budget, said plainly.** The budget is 18 step-1 points; this run sums 20.60 (27.06 in step
-4). Wall time 3084 s (51 min) on 8 cores with six runs at once; the sum over 2 cores is 97 minutes
-at perfect packing, with the longest single run 31.1 minutes (the whole bench at ff_hot with its
-recalibration), so a 2-core machine of this speed lands inside the brief's 120 minutes but not
-inside the 18 points. What moved since step 4: the whole points took 665..707 s each (964..1038
-s in step 4's run, which ran eight at once, against six here and core.toml one at a time), the
-recalibration points 1868 s (ss_cold) and 1786 s (ff_hot) with the recalibration's finer
-step control (chgtol 1e-16, 1.36 times 1e-15's analysis time: doc/failures.md F27). The load
-under which a point is timed moves it by up to 1.3 times (eight at once against three), so the
-figure is not yet a like-for-like cut. Levers tried in the recorded runs of this step, none
-adopted: vntol 1e-5 (-1.3 % of a whole point), vntol 1e-4 (-3.5 %, agree_pct 0.011 against
-0.004), chgtol_window 2e-17 with the final tail at 3.1 us (-4 %, but the 125 C trim's R moved
-0.09 % and the code by one). The drawn bias and regulator are not in these runs: their extracted
-netlists would take the whole bench to about 45 points (doc/failures.md F26), and their layout
-keys wait for a drawing with fewer resistor segments and for KLU in the transient decks.
+**Over budget, said plainly.** The budget is 18 step-1 points and a CI that lands within 120
+minutes on 2 cores. The landing CI of commit 68bcaf5 did not: it stopped at 7200 s on two cores
+with sactick.toml's spec check alone at 6585 s (doc/failures.md F36). The clock drivers of issue
+20 were not the cause: side by side on this machine, commit f3944f4's whole point at tt took
+1050 s and 68bcaf5's about the same, and that f3944f4 point had taken 665..707 s in step 5's CI:
+the machines ran about 1.5 times slower on these days than when the unit was timed, on a sum
+that was over the 18 points already. So the points in this table count this day's slower core
+against the unit of step 1; the step-1 deck was not timed again.
+
+What was cut in issue 20 (commit ed25e93, F36), with no row, corner, sample or product wait
+cut: trtol 15 outside the measuring windows (a trim: 14 % fewer Newton iterations; the final's
+calibration 19 %), chgtol_window 3e-17 (a window: 18 % fewer), the trims' run-mode window 0.1 us
+and the final's tail 3.1 us. On the CI runs: whole points 851..937 s against 994..1133 s, the two
+with the recalibration 2446 and 2495 s against 2610 and 2641 s (their legs, 1555 and 1563 s under
+chgtol 1e-16, were not touched); the sum 266.1 against 297.3 core-minutes (-10.5 %). The sum
+over 2 cores is 133.0 minutes at perfect packing on this day's machine (148.7 before), with the
+longest single run 41.6 minutes (the whole bench at ss_cold with its recalibration). Scaled from
+68bcaf5's landing (sactick's spec core-minutes 247.3 against 276.2 here), that landing machine
+would take about 5900 s for the spec check and, with the faults, core.toml and the set-up, about
+7000 s in all: **at the limit on a machine as slow as that one**, about 3800 s on the machine that
+landed step 5 (4236 s for f3944f4). The cut is not enough to be sure. Not taken, and why
+(F36): the three output periods (the locked rows works and works_tt name three); the
+recalibration's 1e-16 (1e-15 and 3e-16 let its periods wander, F27); the constant load's fault,
+which reruns ldo_loop at five corners (1150 core-seconds in this run, 1325 in 68bcaf5's);
+hrro_supply's reltol 1e-4 (F12); sharing the identical trim runs of tt, tt 0 C and tt 85 C (the
+tool notes: benches share no results).
 
 ## Documents
 

@@ -16,11 +16,12 @@ circuit's benches simulate their schematics, which lost their estimated wire loa
 (their extracted netlists cost 2.4 to 2.8 times as long a time step: doc/failures.md F26). The
 runs:
 
-- **[CI]**: step 5's `.ci/run` on a clean clone of commit e12a8e8 with an empty HOME, 2026-12-25
-  (8 cores, SIGNOFF_JOBS=6, 3084 s wall; signoff/core.toml SIGNOFF PASS, signoff/sactick.toml
-  SIGNOFF OPEN, spec 31 of 32 with the one miss (i_vdd_run) under signoff/pending, faults 6 of 6): `signoff run signoff/sactick.toml` and `signoff run signoff/core.toml`; figures
-  from their values.csv and run logs (build/signoff/*/spec/). Later commits change documents
-  only.
+- **[CI]**: issue 20's `.ci/run` on a clean clone of commit ed25e93 with an empty HOME,
+  2026-12-26 (8 cores, SIGNOFF_JOBS=6, 4246 s wall; signoff/core.toml SIGNOFF PASS,
+  signoff/sactick.toml SIGNOFF OPEN, spec 32 of 33 with the one miss (i_vdd_run) under
+  signoff/pending, faults 6 of 6): `signoff run signoff/sactick.toml` and `signoff run
+  signoff/core.toml`; figures from their values.csv and run logs (build/signoff/*/spec/). Later
+  commits change documents only.
 - **[CI4]**: step 4's CI run (clean clone of commit b51f86b, 2026-12-24), kept only where this
   step did not run the same thing again, and said so.
 - **[CI3]**: step 3's CI run (clean clone of commit ba54669, 2026-12-24, SIGNOFF PASS on both),
@@ -34,11 +35,22 @@ runs:
   through `signoff sim` (kit cells, schematic).
 - **[converge]**, **[supply-order]**, **[trim-check]**: the recorded runs of step 2 (README).
 
+Every transistor figure holds for these loads on the ring clocks that the analog top hands to
+the logic, each driven by its level shifter's clock driver (sg13g2_buf_2 on VDD;
+benches/clk_loads.inc): clk_hrro four clock pins (two sg13g2_dfrbpq_1, two sg13g2_lgcp_1,
+15.4 fF) with 23 fF of routed net and 10 fF from the analog top to the logic; clk_rro and clk_cro
+the root sg13g2_buf_4 of a clock tree (3.7 fF) with 9.8 and 30.2 fF of routed net and the same
+10 fF.
+
 Every transistor figure is simulated with the step control of benches/timestep.inc: a 200 ps
-cap, and a fine truncation-error control (chgtol 1e-17) inside every window where an HRRO
-frequency is read (hrro_supply's windows too, since step 5: doc/failures.md F31). The whole bench's HRRO then reads within 0.1 % of a 50 ps step at -25, 27 and
-125 C with no period locked to the step (README, `make converge`; doc/failures.md F17). Step 3's
-figures, at the cap alone, read the HRRO 0.7..0.95 % low and locked it at -25 C (F14).
+cap (trtol 15 in the whole bench's and the model bench's decks), and a fine truncation-error
+control (chgtol 3e-17, trtol 7) inside every window where an HRRO frequency is read
+(hrro_supply's windows too, since step 5: doc/failures.md F31). With chgtol 1e-17 the whole
+bench's HRRO read within 0.1 % of a 50 ps step at -25, 27 and 125 C with no period locked to the
+step (README, `make converge`; doc/failures.md F17); 3e-17, taken in issue 20 for CI's time,
+read 0.10 % under a 25 ps step where 1e-17 read 0.077 % (a scratch window at tt 50 C,
+doc/failures.md F36). Step 3's figures, at the cap alone, read the HRRO 0.7..0.95 % low and
+locked it at -25 C (F14).
 
 ## Contents
 
@@ -55,15 +67,17 @@ figures, at the cap alone, read the HRRO 0.7..0.95 % low and locked it at -25 C 
 
 ```
  VDDA ─ bias (beta multiplier, rppd) ─ ldo (rail 0.70 V) ─┬ RRO  (7 inverter stages) ─┐
-                                                           ├ CRO  (5 NOR4 stages)      ├ 3 level shifters (VDDA) ─┐
-                                                           └ HRRO (3 stages, ~320 MHz) ┘                          │
- VDD ─ sactick_logic: ratio counter, shift-and-add quadratic, period divider, sequencer ◄──────────────────────────┘
+                                                           ├ CRO  (5 NOR4 stages)      ├ 3 level shifters (VDDA), ─┐
+                                                           │                           │ each with a clock driver  │
+                                                           │                           │ (sg13g2_buf_2 on VDD)     │
+                                                           └ HRRO (3 stages, ~320 MHz) ┘                           │
+ VDD ─ sactick_logic: ratio counter, shift-and-add quadratic, period divider, sequencer ◄───────────────────────────┘
 ```
 
 | pin | direction | supply | description |
 |---|---|---|---|
 | VDDA | supply | | analog supply, 1.14..1.26 V: bias, regulator (the rings' 0.70 V rail), level shifters |
-| VDD | supply | | logic supply, 1.14..1.26 V (sg13g2_stdcell); characterised with VDD = VDDA |
+| VDD | supply | | logic supply, 1.14..1.26 V (sg13g2_stdcell): the logic and the level shifters' three clock drivers (sg13g2_buf_2), which drive the logic's clock pins; characterised with VDD = VDDA |
 | VSS | ground | | |
 | pd | in | VDD | power-down, active high, asynchronous. While high: the resets of all three clock domains held, the clocks stopped, clk_out, cal_done, cal_fault, en_rro, en_cro and recal_busy low, code and n_count 0; a recal_req edge is dropped. On release: 1024 HRRO edges (the rail-up count, rtl/rail_wait.sv), the HRRO domain's two-flop synchroniser, then the power-up sequence (W_UP, a calibration). **The analog part does not power down yet** (section 2, "Power-down"). If pd is released while rst_n is low, rst_n's release starts the power-up sequence as after a reset, with no rail-up count: hold rst_n low no longer than the rail takes to rise. |
 | rst_n | in | VDD | asynchronous reset, active low; released through a two-flop synchroniser on the HRRO clock. Hold it low until VDDA and VDD are both within 1.14..1.26 V. A low pulse at any time stops the rings and starts a new calibration. |
@@ -96,8 +110,8 @@ bench, [CI]: 285 cases, 0 failures).
 3. On the CRO clock the logic evaluates M' = (c2 N + c1) N + c0 by shift and add, rounds it
    (half up) to the code M and clamps it to 128..1023 (cal_fault where it had to).
 4. RRO and CRO stop; W_OFF = 224 HRRO periods for the rail; then clk_out = fHRRO / M, and cal_done
-   rises with the first full period. In run mode only the HRRO, its level shifter, the bias and
-   the regulator draw from VDDA.
+   rises with the first full period. In run mode only the HRRO, its level shifter, the bias, the
+   regulator and the constant load draw from VDDA; the HRRO's clock driver draws from VDD.
 
 The waits are counted in HRRO periods (rtl/sactick_pkg.sv); each is 1.5 to 1.7 times the most
 that its step of the rail took to settle to 0.25 mV (0.1 % of fHRRO) at the five corners
@@ -108,7 +122,7 @@ that its step of the rail took to settle to 0.25 mV (0.1 % of fHRRO) at the five
 Step 5's power-down is built on its logic side only. pd high asserts the resets of the HRRO, RRO
 and CRO domains at once and shuts the sequencer's clock gate: the logic's clocks stop, every
 output is low and a recalibration request is dropped. The logic's VDD current in power-down is
-574.4 nA at typical (the flow bench's power step with pd high and every ring stopped, typical
+585.3 nA at typical (the flow bench's power step with pd high and every ring stopped, typical
 Liberty; i_vdd_pd_na, [CI]), within the 950 nA that the logic may take of VDDA + VDD ≤ 1 uA
 (design review Q3). On pd's release the HRRO domain's reset waits for 1024 HRRO edges counted by
 a ripple counter that pd clears and that cannot lock (rtl/rail_wait.sv), then its two-flop
@@ -126,8 +140,8 @@ HRRO keeps running, only the logic stops.
 ### Tracking recalibration (recal_sel, recal_req)
 
 The code computed at power-up holds only at the temperature of power-up: uncompensated, the output
-moves by about -0.05 %/C at tt (7.01 % over -25..125 C, "Uncompensated drift"), so a part that
-warms by 60 C would be about 3 % off. A recalibration measures again while clk_out keeps running on
+moves by about -0.04 %/C at tt (6.31 % over -25..125 C, "Uncompensated drift"), so a part that
+warms by 60 C would be about 2.5 % off. A recalibration measures again while clk_out keeps running on
 the old code, and hands the new code over at a rising edge of clk_out:
 
 1. go: a rising edge of clk_out, the first of each interval (recal_sel = 1, 2, 3: rise
@@ -181,21 +195,21 @@ bench on its ring table).
 From rst_n's release: W_UP + W_ON (992 HRRO periods, 3.1 us at 320 MHz), the window (2^k CRO
 periods), the arithmetic (11 CRO periods), W_OFF (224 HRRO periods, 0.7 us), then the first
 output period (1 us). The CRO runs at 7.0..9.6 MHz over process and temperature (model bench,
-[CI]: 8.19 MHz at tt 25 C):
+[CI]: 8.28 MHz at tt 25 C):
 
 | | k = 6 | k = 10 |
 |---|---|---|
-| window, tt 25 C | 64 / 8.19 MHz = 7.8 us | 1024 / 8.19 MHz = 125 us |
-| from the supply ramp's start to the first clk_out edge, tt 27 C | 14.5 us (whole, [CI], t_first_out_us; a 0.6 us ramp and the rst_n sequence included) | about 132 us (the k = 6 figure plus 960 CRO periods at 8.17 MHz; not simulated) |
-| longest (CRO at 6.99 MHz, ss, 125 C) | 9.2 us window | 146 us window |
-| the count's error term, worst over -25..125 C and 1.14..1.26 V (model bench, [CI]) | 0.143 % tt, 0.188 % ss, 0.097 % ff | 0.010 % tt, 0.012 % ss, 0.007 % ff |
+| window, tt 25 C | 64 / 8.28 MHz = 7.7 us | 1024 / 8.28 MHz = 124 us |
+| from the supply ramp's start to the first clk_out edge, tt 27 C | 14.4 us (whole, [CI], t_first_out_us; a 0.6 us ramp and the rst_n sequence included) | about 130 us (the k = 6 figure plus 960 CRO periods at 8.28 MHz; not simulated) |
+| longest (CRO at 7.10 MHz, ss, 125 C) | 9.0 us window | 144 us window |
+| the count's error term, worst over -25..125 C and 1.14..1.26 V (model bench, [CI]) | 0.143 % tt, 0.156 % ss, 0.088 % ff | 0.007 % tt, 0.010 % ss, 0.006 % ff |
 
 k = 6 counts 64 CRO periods, so N moves in steps of 16 on the k = 10 scale, one step being
 about 0.09 % of N; through the quadratic's slope that is up to 0.18 % of the output (the count
 term). k = 10 cuts it sixteen-fold for a window sixteen times longer (about 0.12 ms more at
-start-up). The integer divider's step (up to 0.16 %) and the quadratic's residue (up to 0.49 %)
-are the same for both; the model bench's worst figure over the range ([CI]) is 0.489 / 0.627 %
-(k = 10 / 6) at tt, 0.425 / 0.742 % at ss and 0.262 / 0.262 % at ff: at k = 6 a point may land
+start-up). The integer divider's step (up to 0.17 %) and the quadratic's residue (up to 0.62 %)
+are the same for both; the model bench's worst figure over the range ([CI]) is 0.450 / 0.565 %
+(k = 10 / 6) at tt, 0.683 / 0.683 % at ss and 0.480 / 0.480 % at ff: at k = 6 a point may land
 on the next code (model_curves.csv).
 
 ## 5. Every row of the specification
@@ -205,38 +219,43 @@ signoff/sactick.limits.toml); figures from [CI] unless the row says otherwise.
 
 | row | limit | figure | kind |
 |---|---|---|---|
-| Model, k = 10, -25..125 C, 1.14..1.26 V, every process corner (acc_model_k10) | ±1.5 % | 0.501 % tt, 0.413 % ss, 0.271 % ff (worst over 7 temperatures and 3 supplies) | model |
-| Transistors, tt, 1.2 V, k = 6, 0 and 85 C (acc_tt_0_85) | ±1.0 % | 0.261 % at 0 C, 0.099 % at 85 C | extracted |
-| Transistors, every corner, k = 6 (acc_corners) | ±2.0 % | 0.048 % tt, 0.495 % ss_cold, 0.056 % ss_hot, 0.164 % ff_cold, 0.227 % ff_hot | extracted |
-| Transistors, tt, 27 C: HRRO change over 1.14..1.26 V (hrro_supply) | ±0.75 % | 0.205 % (-0.19 % at 1.14 V, +0.20 % at 1.26 V; the rail settled within 4 uV in each window) | extracted |
-| Regulator phase margin, every corner, with its decoupling and ring load (ldo_pm) | ≥ 45° | 71.7° tt, 83.3° ss_cold, 71.1° ss_hot, 69.4° ff_cold, 60.6° ff_hot (worst of the loads once the rail is up; the bleeder alone, a load only below regulation, 20.3° at ff_hot: design review, constant load); the drawn regulator alone 52.2° at ff_hot (section 6) | schematic regulator, extracted rings |
+| Model, k = 10, -25..125 C, 1.14..1.26 V, every process corner (acc_model_k10) | ±1.5 % | 0.450 % tt, 0.683 % ss, 0.480 % ff (worst over 7 temperatures and 3 supplies) | model |
+| Transistors, tt, 1.2 V, k = 6, 0 and 85 C (acc_tt_0_85) | ±1.0 % | 0.240 % at 0 C, 0.121 % at 85 C | extracted |
+| Transistors, every corner, k = 6 (acc_corners) | ±2.0 % | 0.327 % tt, 0.549 % ss_cold, 0.060 % ss_hot, 0.074 % ff_cold, 0.212 % ff_hot | extracted |
+| Transistors, tt, 27 C: HRRO change over 1.14..1.26 V (hrro_supply) | ±0.75 % | 0.208 % (-0.21 % at 1.14 V, +0.08 % at 1.26 V; the rail settled within 3 uV in each window) | extracted |
+| Regulator phase margin, every corner, with its decoupling and ring load (ldo_pm) | ≥ 45° | 71.7° tt, 83.3° ss_cold, 71.0° ss_hot, 69.4° ff_cold, 60.7° ff_hot (worst of the loads once the rail is up; the bleeder alone, a load only below regulation, 20.3° at ff_hot: design review, constant load); the drawn regulator alone 52.2° at ff_hot (section 6) | schematic regulator, extracted rings |
 | Bias current to 95 % after a 10 us ramp from zero, every corner (bias_startup) and over 5 mismatch samples (bias_startup_mc) | ≤ 5 us | 0 .. 0.365 us (ss_cold); 0 us in every sample | schematic |
-| VDDA current once calibrated, tt (idd_analog) | ≤ 32 uA | 30.22 uA | extracted |
+| VDDA current once calibrated, tt (idd_analog) | ≤ 32 uA | 30.50 uA (the HRRO's clock pins as the kit's cells behind its clock driver, hrro_supply: 30.41 uA) | extracted |
 | The whole circuit calibrates and gives three periods near 1 MHz (works_tt, works_corners) | 1 | 1 at tt and at the five corners | extracted |
-| Mismatch, k = 6, own trim each (acc_mc) | ±2.0 % | 0.177 %, 0.088 %, 0.032 % (three fixed-seed samples at tt) | extracted |
-| Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.002 .. 0.023 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
+| Mismatch, k = 6, own trim each (acc_mc) | ±2.0 % | 0.147 %, 0.192 %, 0.022 % (three fixed-seed samples at tt) | extracted |
+| Model against transistors on output frequency (model_agrees) | ±0.5 % | 0.000 .. 0.023 % at the ten points (five corners, tt at 0 and 85 C, three samples) | model against extracted |
 | Logic: self-checking bench (logic_bench) | 0 failures | 0 of 2.35·10^8 checks over 285 cases | RTL |
 | Logic: unknown outputs after reset in Icarus (logic_reset) | 0 | 0 (28,822 samples) | RTL |
-| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | 0.052 ns | routed |
-| the same, hold slack (flow_hold) | ≥ 0 ns | 0.056 ns | routed |
+| Logic after the stock OpenROAD flow: setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 ns | 0.014 ns (the ring clocks driven by sg13g2_buf_2 with 10 fF on each port) | routed |
+| the same, hold slack (flow_hold) | ≥ 0 ns | 0.051 ns | routed |
 | routing and DRC violations (flow_routed) | 0 | 0 (routing DRC, antenna, slew, capacitance and fanout) | routed |
-| Stretch: model, k = 10, 1.2 V (acc_model_1v2) | ±0.5 % | 0.350 % tt, 0.203 % ss, 0.157 % ff | model |
+| Stretch: model, k = 10, 1.2 V (acc_model_1v2) | ±0.5 % | 0.305 % tt, 0.471 % ss, 0.116 % ff | model |
 | Stretch: rms period jitter, an estimate from .noise (jitter) | ≤ 5 ns | 1.34 ns tt, 1.33 ss_cold, 1.29 ss_hot, 1.26 ff_cold, 1.06 ff_hot (estimate) | model |
-| Stretch: uncompensated drift, -25..125 C, code held at its 50 C value, peak to peak (drift_uncompensated) | reported | 6.31 % tt, 11.83 % ss, 2.63 % ff | model |
+| Stretch: uncompensated drift, -25..125 C, code held at its 50 C value, peak to peak (drift_uncompensated) | reported | 6.31 % tt, 11.85 % ss, 2.54 % ff | model |
 
 The project's own rows (signoff/sactick.toml and signoff/core.toml), [CI]: the rail within
 0.25 mV of its settled value when the window opens and at the first output edge (at most
-0.0022 mV and 0.065 mV); one edge in flight in each ring started from its enable on the real
+0.0026 mV and 0.060 mV); one edge in flight in each ring started from its enable on the real
 rail, five corners; the rail's move from VDDA 1.20 V to either end at most 0.7 mV (0.564 mV tt,
-model bench); S = |Δln fHRRO| / |Δln R| at most 2 (0.978 tt, 1.865 ss, 0.100 ff, model bench;
+model bench); S = |Δln fHRRO| / |Δln R| at most 2 (0.984 tt, 1.862 ss, 0.097 ff, model bench;
 2.027 at ss in [CI4], doc/failures.md F21); the settled rails of run and calibration mode at most
-0.4 mV apart (0.008..0.161 mV, five corners); a recalibration's output periods within 0.15 %
-(0.032 % ss_cold, 0.077 % ff_hot) with the code handed over at a rising edge (recal_ok 1 at both:
-336 to 340 and 354 to 366); the logic's VDD current while recalibrating at most 500 uA (357.8 uA)
-and powered down at most 950 nA (574.4 nA); each drawn block's frequency band, mode and the level
-shifter's pulse widths, the drawn bias's current (0.684..1.447 uA) and the drawn regulator's
-rail (0.646..0.777 V) and phase margin (at least 52.2°) (DRC 0, LVS match in all six cells).
-Missed and under signoff/pending: the logic's run-mode VDD current at most 60 uA (**115.3 uA**:
+0.4 mV apart (0.017..0.161 mV, five corners); a recalibration's output periods within 0.15 %
+(0.036 % ss_cold, 0.063 % ff_hot) with the code handed over at a rising edge (recal_ok 1 at both:
+336 to 341 and 354 to 365); the VDDA current in run mode at most 32 uA with the ring clocks
+loaded by the logic's clock pins as the kit's cells (idd_analog_pins, hrro_supply: 30.41 uA; the
+clock drivers' VDD 25.6 uA); the logic's VDD current while recalibrating at most 500 uA
+(358.1 uA) and powered down at most 950 nA (585.3 nA); each drawn block's frequency band, mode
+and the level shifter's pulse width at the HRRO clock's four pins behind its clock driver
+(lvlshift_pw: 394 ps of margin over the kit's Liberty minimum at ss_cold, 633 tt, 689 ff_cold,
+626 ff_hot; lvlshift_pw_mc 195, 490 and 435 ps over three samples at ss_cold), the drawn bias's
+current (0.684..1.447 uA) and the drawn regulator's rail (0.646..0.777 V) and phase margin (at
+least 52.2°) (DRC 0, LVS match in all six cells).
+Missed and under signoff/pending: the logic's run-mode VDD current at most 60 uA (**115.2 uA**:
 doc/failures.md G2, G3, FL11).
 
 ## 6. Characterisation
@@ -245,16 +264,21 @@ doc/failures.md G2, G3, FL11).
 
 | | tt 27 C | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| VDDA, running (three output periods) | 30.22 uA | 28.89 | 30.45 | 33.11 | 38.78 | whole, [CI], extracted |
-| VDDA, calibrating (over the count window) | 33.89 uA | 32.50 | 33.26 | 38.51 | 43.74 | whole, [CI], extracted |
+| VDDA, running (three output periods) | 30.50 uA | 29.18 | 30.72 | 33.36 | 39.08 | whole, [CI], extracted |
+| VDDA, calibrating (over the count window) | 34.43 uA | 32.74 | 33.76 | 38.47 | 44.08 | whole, [CI], extracted |
+| VDD, the three clock drivers of the analog top into the logic's clock pins, running | 24.47 uA | 25.57 | 22.82 | 26.35 | 26.70 | whole, [CI], extracted (the pins as their capacitance; with the pins as the kit's cells 25.6 uA at tt, hrro_supply) |
+| VDD, the same, calibrating | 32.56 uA | 33.51 | 29.32 | 34.95 | 36.83 | whole, [CI], extracted |
 | of which the constant load (runs while RRO and CRO are stopped) | 6.42 uA | | | | | model bench's block run, tt 27 C (branch s4_analog) |
-| VDD, the logic, run mode (gate-level activity, typical Liberty corrected as FL4) | 115.3 uA (320 MHz HRRO) | | | 144.1 uA (fast Liberty) | | flow bench's power step, [CI], routed layout |
-| VDD, the logic, recalibrating in run mode | 357.8 uA (HRRO 320, RRO 140, CRO 8.0 MHz) | | | | | flow bench's power step, [CI], routed layout |
-| VDD, the logic, powered down (pd high, every ring stopped: leakage) | 574.4 nA | | | | | flow bench's power step, [CI], routed layout |
-| the whole IP, VDDA + VDD, running | 146 uA | | | | | the two lines above, tt |
-| the whole IP, VDDA + VDD, calibrating | 392 uA | | | | | the two lines above, tt |
+| VDD, the logic, run mode (gate-level activity, typical Liberty corrected as FL4) | 115.2 uA (320 MHz HRRO) | | | 144.1 uA (fast Liberty) | | flow bench's power step, [CI], routed layout |
+| VDD, the logic, recalibrating in run mode | 358.1 uA (HRRO 320, RRO 140, CRO 8.0 MHz) | | | | | flow bench's power step, [CI], routed layout |
+| VDD, the logic, powered down (pd high, every ring stopped: leakage) | 585.3 nA | | | | | flow bench's power step, [CI], routed layout |
+| the whole IP, VDDA + VDD, running | 170 uA | | | | | the lines above, tt |
+| the whole IP, VDDA + VDD, calibrating | 425 uA | | | | | the lines above, tt |
 
-The specification holds the VDDA current at tt only (idd_analog, 32 uA); at ff_hot it is 38.8 uA.
+The specification holds the VDDA current at tt only (idd_analog, 32 uA); at ff_hot it is 39.1 uA.
+The clock drivers take from VDD what the logic's clock pins and their wire draw at each ring's
+frequency (in run mode, with RRO and CRO stopped, nearly all of it the HRRO's); VDDA charges only
+their inputs (doc/failures.md F32).
 The constant load costs 6.4 uA of VDDA in run mode; the bleeder came down from 3.7 to 1.0 uA to
 pay for it (the lightest load once the rail is up is no longer the bleeder alone).
 
@@ -265,8 +289,8 @@ over the whole recalibration, so an upper bound):
 
 | | recal_sel = 1 (every 2^10 periods) | 2 (2^14) | 3 (2^18) |
 |---|---|---|---|
-| k = 6 | 118.2 uA | 115.5 uA | 115.3 uA |
-| k = 10 | 146.6 uA | 117.3 uA | 115.4 uA |
+| k = 6 | 118.1 uA | 115.4 uA | 115.2 uA |
+| k = 10 | 146.6 uA | 117.2 uA | 115.3 uA |
 
 The logic's VDD current is still the product's largest, four times the analog part. In run mode
 two flip-flops take the free HRRO clock (the prescaler's first stage, 17 uA, and the one that
@@ -277,14 +301,14 @@ first stages and their gates alone draw about 73 uA). Step 3 drew 394 uA in run 
 1459 uA calibrating. The figures read the kit's Liberty without the flip-flops' unconditional
 internal-power groups, which OpenSTA adds on top of the conditional ones (doc/failures.md FL4);
 as OpenSTA reads the kit's Liberty unchanged they are 151.1 uA (run, tt), 187.7 uA (run, fast)
-and 544.0 uA (recalibrating).
+and 544.2 uA (recalibrating).
 
 ### Output
 
 | | figure | source |
 |---|---|---|
-| duty cycle | 49.82 .. 50.01 % over the ten whole points in [CI4]; 49.998 .. 50.005 % at tt 27 C in [CI] (code 326: high 163, low 163 HRRO periods) | whole, extracted |
-| start-up, supply ramp start to the first clk_out edge, k = 6 | 14.4 us at tt 27 C (12.6 us ff_cold .. 16.4 us ss_hot over the five corners) | whole, [CI], extracted |
+| duty cycle | 49.84 .. 50.00 % over the ten whole points of [CI]; 49.843 .. 49.850 % at tt 27 C (code 325: high 162, low 163 HRRO periods) | whole, extracted |
+| start-up, supply ramp start to the first clk_out edge, k = 6 | 14.4 us at tt 27 C (12.5 us ff_cold .. 16.4 us ss_hot over the five corners) | whole, [CI], extracted |
 | clk_out rise / fall (10..90 %) into 10 fF, kit buffer sg13g2_buf_1 on VDD | 73 / 57 ps tt; 101 / 80 ps ss_cold; 54 / 48 ps ff_hot | [clk-out], schematic |
 | the same into 50 fF | 307 / 224 ps tt; 432 / 322 ps ss_cold; 216 / 186 ps ff_hot | [clk-out], schematic |
 | divider step (one code) | 0.30 % at code 330 .. 0.35 % at code 290 | design |
@@ -300,15 +324,15 @@ the table, [CI]:
 
 | process | k = 10, all supplies | k = 10, 1.2 V | k = 6, all supplies | residue | count k = 6 / k = 10 | divider | rail line (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.501 % | 0.350 % | 0.596 % | 0.455 % | 0.138 / 0.009 % | 0.152 % | 0.564 |
-| ss | 0.413 % | 0.203 % | 0.572 % | 0.548 % | 0.170 / 0.011 % | 0.156 % | 0.707 |
-| ff | 0.271 % | 0.157 % | 0.377 % | 0.354 % | 0.101 / 0.007 % | 0.142 % | 0.474 |
+| tt | 0.450 % | 0.305 % | 0.565 % | 0.402 % | 0.143 / 0.007 % | 0.152 % | 0.564 |
+| ss | 0.683 % | 0.471 % | 0.683 % | 0.617 % | 0.156 / 0.010 % | 0.166 % | 0.707 |
+| ff | 0.480 % | 0.116 % | 0.480 % | 0.352 % | 0.088 / 0.006 % | 0.140 % | 0.474 |
 
 Transistor points beside the model at the same temperature and supply (k = 6; the model gives the
 two codes that the two possible counts can give; signed error of the mean of three periods).
 **This table is step 3's** ([CI3], [temp-skew]): the HRRO at the 200 ps cap alone, before the
 constant load and the fine step control of W1; the whole points of steps 4 and 5 are in section 5
-(err_pct 0.032..0.495 % at the ten points of [CI], each within 0.023 % of its own model point) and
+(err_pct 0.022..0.549 % at the ten points of [CI], each within 0.023 % of its own model point) and
 were not laid beside the model's curves again:
 
 | point | transistors (whole) | model, k = 6 | run |
@@ -332,21 +356,21 @@ against the model's -0.197 %), and at tt 0 C and ss 0 C the -25 C trim point doe
 the model's unlocked 335.6 MHz at tt, 0.5 % above its 331.7 MHz at ss), which bends the fitted
 quadratic at 0 C (the residue's share at ss 0 C is -0.63 %, from whole's own decomposition). The
 model's table does not lock there. Each whole point's own model prediction, from a block run at
-that very point (model_agrees), agrees within 0.07 % at the ten CI points (at tt 0 C the run's
+that very point (model_agrees), agreed within 0.07 % at the ten points of [CI3] (at tt 0 C the run's
 count was 16.2 counts above the model's 1024 R and the model took its own N, with the same code);
 at ss 0 C ([temp-skew]) the run's count fell 16.9 counts below the model's 1024 R, one raw count
 and a little more, so the model took its own N and its code differs by one (agree_pct 0.254 %,
 within the 0.5 % of the row; design review R10 and S2 are this case).
 
 [temp-skew] ran on the working tree of commit 7df8550, before the trim windows were cut (fHRRO
-over 0.3 us, R over five CRO periods); the CI points above ran with the cut windows (0.2 us,
-three periods).
+over 0.3 us, R over five CRO periods); the CI points above ran with the cut windows (0.1 us
+since issue 20, three periods).
 
 ### Uncompensated drift
 
-With the code held at its 50 C value (1.2 V), the output moves over -25..125 C by 7.01 % peak to
-peak at tt, 12.79 % at ss and 3.20 % at ff (model bench, [CI]): the HRRO falls 6.6 % from -25 to
-125 C at tt. The calibration takes this out to the figures above.
+With the code held at its 50 C value (1.2 V), the output moves over -25..125 C by 6.31 % peak to
+peak at tt, 11.85 % at ss and 2.54 % at ff (model bench, [CI]): the HRRO falls 5.9 % from -25 to
+125 C at tt (339.3 to 319.3 MHz at 1.2 V, its ring table). The calibration takes this out to the figures above.
 
 ### Period jitter (an estimate)
 
@@ -401,13 +425,13 @@ real rings (ldo_loop at ff_hot, the corner of the least margin): extracted bias 
 
 | ldo_loop, ff_hot | extracted | schematic |
 |---|---|---|
-| start-up to 0.25 mV of the settled rail | 0.353 us (127 HRRO cycles) | 0.343 us (124) |
+| start-up to 0.25 mV of the settled rail | 0.353 us (127 HRRO cycles) | 0.342 us (123) |
 | start-up time constant | 0.063 us | 0.063 us |
-| the rings' enable, to 0.25 mV | 0.062 us | 0.061 us |
-| the rings' stop, to 0.25 mV | 0.142 us | 0.144 us |
+| the rings' enable, to 0.25 mV | 0.062 us | 0.062 us |
+| the rings' stop, to 0.25 mV | 0.142 us | 0.141 us |
 | the modes' settled rails apart (rail_mode_mv) | 0.154 mV | 0.161 mV |
 | run-mode rail | 667.91 mV | 667.78 mV |
-| phase margin, worst load | 51.8° | 60.6° |
+| phase margin, worst load | 51.8° | 60.7° |
 
 ### Area
 
@@ -416,12 +440,12 @@ real rings (ldo_loop at ff_hot, the corner of the least margin): extracted bias 
 | RRO | 104.1 um² | LVS, [CI] (signoff/core.toml) |
 | HRRO | 71.2 um² | |
 | CRO | 230.2 um² | |
-| level shifter (three in the analog top) | 48.2 um² each | |
-| drawn core, in all | 550 um² | |
+| level shifter with its clock driver (three in the analog top) | 77.3 um² each | |
+| drawn core, in all | 637 um² | |
 | bias (beta multiplier, ten rppd segments and a dummy at each end) | 5029 um² | LVS, [CI] (signoff/core.toml) |
 | regulator (two cap_cmim plates, 40 x 40 and 27 x 27 um; rppd chains of 20, 20 and 3 segments) | 11,430 um² | |
-| drawn analog blocks, in all (the three shifters counted) | 17,009 um² | |
-| logic: standard cells (4356 cells, the clock gates and repair buffers included, fill not) | 57,556 um² | the stock OpenROAD flow, [CI] |
+| drawn analog blocks, in all (the three shifters counted) | 17,096 um² | |
+| logic: standard cells (4379 cells, the clock gates and repair buffers included, fill not) | 57,981 um² | the stock OpenROAD flow, [CI] |
 | logic: the flow's core | 117,247 um² | |
 | constant load (rail_load, not drawn; 14 transistors) | | schematic |
 

@@ -783,7 +783,8 @@ y reaching 1.00 of 1.14 V); over seeds 1..24 of that netlist 5 failed (1, 9, 17,
 product's own device order passes seeds 1..8 (377..633 ps). So the row lvlshift_pw_mc, three fixed
 seeds, passes while about a fifth of the draws at 1.5 times fHRRO at ss_cold would not. Not fixed:
 the fix is the shifter's sizing (its weak PMOS against the pull-downs, design review P4), which
-moves every ring figure; the order of its devices is not arranged to keep the old draws.
+moves every ring figure; the order of its devices is not arranged to keep the old draws. With
+the clock driver in (F33): 4 of seeds 1..24 fail at ss_cold, the three fixed seeds pass.
 
 **F31. hrro_supply failed its own settling check with the rail settled.** `.ci/run` on a clean
 clone of commit 48c9c22 (2026-12-24): hrro_supply at tt printed dev_pct 999, as settle_ppm_lo (the
@@ -832,3 +833,125 @@ runs in power-down and so no port gets a clock. Fix: flow/power.tcl declares a v
 (no pin, so no network and no activity) when the mode runs no ring; `python3 flow/flow.py
 build/flow1_pw --orfs ...` on build/flow1's routed logic then read i_vdd_pd_na = 577.9, and
 build/flow3 574.4 nA (the new cells' share 5.2 nA).
+
+## step 5: the logic's clock pins on the level shifters (issue 20)
+
+**F32. idd_analog missed at tt with the product's load on the HRRO clock: 47.7 uA against 32.**
+The whole bench loaded each level shifter with one sg13g2_buf_1 on VDD, "the root of its clock
+tree" (F1's economy), but since FL7 the flow builds no tree on clk_hrro: the product's shifter
+drove the logic's four clock pins (two sg13g2_dfrbpq_1, two sg13g2_lgcp_1, 15.4 fF in the typical
+Liberty), 23.0 fF of routed net (the stock flow's 6_final.spef on rtl/ of f3944f4) and the run
+from the analog top (10 fF, an estimate) from VDDA, and the bench charged that current to VDD
+through a cell in neither spice/ nor the routed logic. With the product's loads in the bench
+(benches/clk_loads.inc, commit cd3be13; `signoff sim signoff/sactick.toml whole --corner tt
+--samples 0 --at temp=27`): idd_ua 47.72 uA, idd_cal_ua 55.48 uA; core_lvlshift at tt read
+ls_margin_ps -362 (834 ps edges at the pins, the shifter's VDDA current 33.6 uA at 1.5 x fHRRO),
+and at ss_cold the pins never reached 80 % of VDD. Cause: every HRRO edge charged the pins and
+their wire from VDDA through the shifter's 0.3/0.4 um output inverter. Fix: the level shifter
+ends in a clock driver on VDD, the kit's sg13g2_buf_2 (spice/lvlshift.sp; drawn in the shifter's
+cell from the kit's GDS by layout/core.py; named as the three clocks' driving cell in
+flow/constraint.sdc with 10 fF for the run from the analog top), so VDDA charges only the
+driver's input (2.62 fF). Driver sizes tried on core_lvlshift's deck (schematic driver behind
+the drawn shifter, HRRO pins, 1.5 x fHRRO): sg13g2_buf_1 216 ps of margin at ss_cold (304 ps
+edges), buf_2 399 ps (150 ps), buf_4 508 ps (83 ps); the shifter's VDDA current at tt 11.7, 12.0
+and 12.7 uA: buf_2 taken. After the fix (`signoff sim`, 2026-12-25, the tree of commit ec3655a but for
+the sign of idd_drv_ua): whole at tt idd_ua 30.51 uA, works 1, err_pct 0.337 %, the drivers' VDD
+24.4 uA; core_lvlshift's margin 394 ps ss_cold, 633 tt, 689 ff_cold, 626 ff_hot (edges 79..152
+ps), 195, 490 and 435 ps over the three samples at ss_cold; the flow with sg13g2_buf_2 and 10 fF
+on the clock ports: setup 0.0143 ns (0.0519 with sg13g2_buf_4 and no load), hold 0.0512 ns.
+The pins as the kit's cells took the whole bench's cost a time step to about twice: a trim deck
+at 50 C (run outside signoff, three at once, `rusage all`) had 1066 circuit equations and
+101,796 iterations in 252..290 s with the cells, 672 equations and 87,113 iterations in
+116..153 s with their capacitance, 99 s before the driver (commit f3944f4's deck); KLU took
+258 s against 252 (the cost is the devices'). At that cost the whole bench would have taken
+CI past its 120 minutes on two cores. Behind the driver the pins move no whole-bench figure
+(VDDA sees the driver's input only), so the whole bench, ldo_loop, the model bench, the jitter
+estimate and core_hrro/rro/cro carry the pins' capacitance and wire (clk_cap_*), and the cells
+stand where a figure reads them: hrro_supply (its VDDA current in run mode, the own row
+idd_analog_pins) and core_lvlshift (the pulse widths). hrro_supply with the cells against the
+same deck with their capacitance (`signoff sim ... hrro_supply --corner tt`, and its run.sp with
+clk_cap_* in place of clk_pins_*): VDDA 30.41 against 30.45 uA, the drivers' VDD 25.6 against
+24.4 uA (the pins' own clock inverters add their Miller charge), fHRRO at 1.20 V 325.54 against
+325.36 MHz, dev_pct 0.208 against 0.237 %.
+
+**F33. core_lvlshift counted its periods from the first rise of the run.** With the driver,
+lvlshift_pw_mc's first sample at ss_cold stopped with "the measure tf found nothing". The
+shifter starts from rest and its first input period passed no pulse (y reached 0.73 V), so the
+k-th rise of the run was period k + 1 and the 15th rise's fall lay past the run's 17 periods.
+Fix: each of periods 8..15 is taken from the first rise after k/fin, a period that holds no pulse
+counts as a pulse of zero width (the old count would have read a missing pulse as a long one),
+and the run is 18 periods. The sample then read 195 ps of margin with 71 % duty. Over seeds
+1..24 of the same netlist at ss_cold 4 fail outright (9, 17, 18, 20: x stays low, as the short
+high phase of inb pulls y down only to 0.51 V against the cross-coupled PMOS) and seed 15 reads
+86 ps: F30 stands, not fixed here.
+
+**F34. The whole bench's transient stopped: "timestep too small" at node vdda.** After the
+driver went in, the model point run at tt (27 C) and later the -25 C trim stopped 0.2..0.5 us
+after the rings' enable. The failing trim run again with the supplies saved: v(vdd) and
+i(vvdd) alternated in sign from one 200 ps step to the next, the trapezoidal rule's ringing on a
+stiff node: each supply came through 10 ohm onto a node of a few femtofarads (a time constant
+far under the step), and the clock drivers' edges now drew from it. Loading the RRO's and CRO's
+tree roots (first suspect) did not cure it, nor did removing the driver's ammeter (the -25 C
+trim failed at 1.268 us without it); a decoupling capacitor on either supply did, in every deck
+tried (-25 C, 50 C, the model point). Fix: 10 pF on each supply at the IP's pins, the chip's
+decoupling, in the whole bench's decks, hrro_supply and ldo_loop (a plain capacitor outside the
+IP; 100 ps with the 10 ohm). The failing -25 C trim with it: 16,838 time points against 17,218
+without (a passing variant), 304 s against 298 s side by side.
+
+**F35. A trim run placed the rings' enable 22 HRRO edges late.** `.ci/run` on a clean clone of
+commit ec3655a (stopped once this was found): the whole bench's mismatch sample 2 at tt printed
+works 0, as its -25 C trim failed its own check ("the enable came 63.550 ns off its place"; the
+deck: "trim: the edge was passed before it was placed"). That sample's HRRO, started from rest,
+gave two edges and then paused 20.7 ns before it ran (edges at 32.8, 36.2 and 56.9 ns). The
+deck's legs took the local period over the last 8 edges as soon as 9 had passed, so the pause
+made it 5.7 ns instead of 3.1, and the next leg ran past the 224th edge. Fix
+(benches/whole_decks.py, control_place_edge): the period is taken once 16 edges have passed.
+The same deck, run again outside signoff on the CI's folder, placed the enable at 695.8 ns
+against the 224th edge at 696.0 ns of its raw file.
+
+**F36. The landing CI of commit 68bcaf5 did not finish in its 7200 s on two cores.** It printed
+pytest 60 of 60 and core.toml SIGNOFF PASS, and sactick.toml's spec check alone took 6585 s
+(`issues ci`); the faults never ran. Cause, measured before any change: the clock drivers did not
+make a whole point dearer. Side by side on this machine (2026-12-25, `signoff sim
+signoff/sactick.toml whole --corner tt --samples 0 --at temp=27`): commit f3944f4's whole tt took
+1050 s (final run 763 s), the CI run of 68bcaf5 read 1081 s (758 s). Its trim deck at 50 C (run
+alone outside signoff, `rusage all`): 74,944 Newton iterations before the driver, 86,085 with the
+drivers and their loads, 74,619 with the drivers unloaded. The machines ran about 1.5 times
+slower than in step 5 (f3944f4's point: 665..707 s in step 5's CI run), and the sum was over the
+18 step-1 points already (20.60 in step 5), so the landing machine's day decided it. Where a
+point's time went (rusage of the tt final run of 68bcaf5's CI, run again alone): the coarse part
+to cal_done 527,131 iterations in 501 s (88,093 steps accepted, 17,142 rejected); the three output
+periods under chgtol 1e-17 322,545 iterations in 297 s for 3.25 us; the trims and the model's point
+about 78 s each; the recalibration legs at ss_cold and ff_hot 1539 and 1594 s.
+Levers measured on the 50 C trim deck (iterations against 86,085; time is not a fair measure with
+other runs beside it): itl4 30, none (no step failed Newton); abstol 1e-10, -1.5 %; vntol 1e-5
+with abstol 1e-11, -1.1 %; reltol 2e-3 or 3e-3 outside the windows, nothing beyond trtol's;
+method gear, 1.83 times; xmu 0.4, +3 % (and fHRRO +0.6 %); trtol 10 everywhere, -11 %, but the
+fine window then read the HRRO 0.08 % lower; trtol 15 outside the windows and 7 inside, -14 %,
+trtol 25 no further. The kit's psp103.va compiled here with OpenVAF: 7 % less load time, but not
+the kit's model binary, so not taken. On the run-mode window made 1 us long (HRRO at tt 50 C,
+against a 25 ps cap with chgtol 1e-17, 322.888 MHz): chgtol 1e-18 -0.060 % (113,032 iterations),
+1e-17 -0.077 % (99,902), 3e-17 -0.101 % (82,248), 1e-16 -0.142 % (72,965), 1e-15 -0.551 %
+(45,101, spread 28 ps); trtol 15 with chgtol 4.67e-18 -0.234 % (63,341). ldo_loop with trtol 15:
+no gain in time (131 against 140 s at tt) and its step_on_mv moved from 2.72 to 3.67 mV: not taken.
+Fix (commit ed25e93): trtol 15 outside the measuring windows and 7 inside them and in the
+recalibration (benches/timestep.inc; in a deck with d_cosim ngspice sets trtol from xtrtol at
+each resume, so each option line sets both: `option trtol=7` alone left a window at 15 and the
+HRRO 0.2 % low); chgtol_window 3e-17; the trims' run-mode window 0.1 us; the final's tail 3.1 us.
+Side by side at tt (three whole runs at once with four others): sim_s 1206 s for 68bcaf5, 1046 s
+with trtol alone, 946 s with trtol, 3e-17 and the 3.1 us tail (the 0.1 us window came after
+these runs); err_pct 0.337, 0.331, 0.327 %; code 325 in all three; agree_pct 0.004, 0.0001, 0.013 %; at tt 0 C err_pct 0.269
+against 0.240 % and sim_s 1089 (CI) against 995 s. Not cut: the three output periods (the locked
+rows works and works_tt name three), the recalibration legs' 1e-16 (F27), the model's point run
+and the trims (rows read them), the constant load's fault at ldo_loop at five corners.
+The CI run of ed25e93 (`.ci/run` on a clean clone, empty HOME, SIGNOFF_JOBS=6 on 8 cores,
+2026-12-26): 4246 s wall against 4776 s for 68bcaf5's; scripts/ci_table.py 266.1 core-minutes
+against 297.3 (whole 200.1 against 229.7; whole points 851..937 s against 994..1133 s, the two
+with the recalibration 2446 and 2495 s against 2610 and 2641 s); 133.0 minutes over two cores at
+perfect packing. Every row that was met still is; the figures that moved: acc_corners 0.327 tt,
+0.549 ss_cold (code 336 where 68bcaf5's run had 335: one divider step), 0.060 ss_hot, 0.074
+ff_cold, 0.212 % ff_hot; acc_tt_0_85 0.240 / 0.121 %; acc_model_k10 0.450 tt, 0.683 ss, 0.480 %
+ff (the model bench's RRO and CRO decks now at trtol 15 as the whole bench's R is); recal_dev
+0.036 ss_cold, 0.063 % ff_hot; model_agrees at most 0.023 %. Scaled from 68bcaf5's landing, a
+machine as slow as that one would take about 7000 s: the cut is not enough to be sure of the
+7200 s (README, "CI time").
