@@ -87,14 +87,17 @@ def rtl_param(name: str) -> int:
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
+def timestep_param(name: str) -> str:
+    """The value of benches/timestep.inc's `.csparam NAME=VALUE` line, as written."""
+    m = re.search(rf"(?m)^\.csparam\s+{name}\s*=\s*(\S+)", open(TIMESTEP_INC).read())
+    if not m:
+        raise SystemExit(f"whole_decks: no `.csparam {name}=` line in benches/timestep.inc")
+    return m.group(1)
+
+
 def tstep_max() -> float:
     """The maximum time step: SACTICK_TSTEP (make converge only), else benches/timestep.inc."""
-    text = os.environ.get("SACTICK_TSTEP")
-    if not text:
-        m = re.search(r"(?m)^\.csparam\s+tstep_max\s*=\s*(\S+)", open(TIMESTEP_INC).read())
-        if not m:
-            raise SystemExit("whole_decks: no `.csparam tstep_max=` line in benches/timestep.inc")
-        text = m.group(1)
+    text = os.environ.get("SACTICK_TSTEP") or timestep_param("tstep_max")
     m = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpnum]?)s?", text.strip().lower())
     if not m:
         raise SystemExit(f"whole_decks: unreadable time step {text!r}")
@@ -181,10 +184,7 @@ CHGTOL_DEFAULT = 1e-14     # ngspice's own charge tolerance, outside the measuri
 
 def trtol(name: str) -> float:
     """A truncation-error factor of benches/timestep.inc (trtol_coarse, trtol_window)."""
-    m = re.search(rf"(?m)^\.csparam\s+{name}\s*=\s*(\S+)", open(TIMESTEP_INC).read())
-    if not m:
-        raise SystemExit(f"whole_decks: no `.csparam {name}=` line in benches/timestep.inc")
-    return float(m.group(1))
+    return float(timestep_param(name))
 
 
 def trtol_option(name: str) -> str:
@@ -195,19 +195,13 @@ def trtol_option(name: str) -> str:
 
 def chgtol_window() -> float:
     """The charge tolerance inside a measuring window (benches/timestep.inc; design review W1)."""
-    m = re.search(r"(?m)^\.csparam\s+chgtol_window\s*=\s*(\S+)", open(TIMESTEP_INC).read())
-    if not m:
-        raise SystemExit("whole_decks: no `.csparam chgtol_window=` line in benches/timestep.inc")
-    return float(m.group(1))
+    return float(timestep_param("chgtol_window"))
 
 
 def chgtol_recal() -> float:
     """The charge tolerance of the recalibration run (benches/timestep.inc): coarser than the
     fine window's, as that run is long, but no period locked to a whole number of steps."""
-    m = re.search(r"(?m)^\.csparam\s+chgtol_recal\s*=\s*(\S+)", open(TIMESTEP_INC).read())
-    if not m:
-        raise SystemExit("whole_decks: no `.csparam chgtol_recal=` line in benches/timestep.inc")
-    return float(m.group(1))
+    return float(timestep_param("chgtol_recal"))
 
 
 def window_on() -> str:
