@@ -19,14 +19,15 @@
 * alone too) needs no absolute accuracy, only no lock: its figure is the output periods' shift
 * against a reference under the same setting, and a period locked to a whole number of steps reads
 * no shift at all (doc/failures.md F14, F16). The fine window's setting (1e-17 then) cost about
-* 3.4 times a coarse microsecond, too much for its ~22 us; 1e-15 broke the fifteen-step lock at -25 C tt on
-* the HRRO alone (336.25 MHz, period spread 55 ps, where the locked run read 333.33) at about 1.4
-* times a coarse microsecond. The bench checks it in each run (hrro_period_std_ps). At ff_hot
-* (HRRO period about 14.1 steps of 200 ps) 1e-15 was not enough: with the rail flat within 1 uV
-* the output periods under it wandered 1002.8..1005.4 ns (0.26 %) and recal_dev_pct read 0.202;
-* 3e-16 read 0.079 with a 0.14 % wander, 1e-16 read 0.059 with periods within 0.07 % of each
-* other before the request, the deviation that the rail's mode step predicts (0.154 mV at 0.35 %
-* a mV), at 1.36 times the recalibration leg's analysis time of 1e-15 (doc/failures.md F27).
+* 3.4 times a coarse microsecond, too much for its ~22 us; 1e-15 broke the fifteen-step lock at
+* -25 C tt on the HRRO alone (336.25 MHz, period spread 55 ps, where the locked run read 333.33)
+* at about 1.4 times a coarse microsecond. The bench checks it in each run (hrro_period_std_ps).
+* At ff_hot (HRRO period about 14.1 steps of 200 ps) 1e-15 was not enough: with the rail flat
+* within 1 uV the output periods under it wandered 1002.8..1005.4 ns (0.26 %) and recal_dev_pct
+* read 0.202; 3e-16 read 0.079 with a 0.14 % wander, 1e-16 read 0.059 with periods within 0.07 %
+* of each other before the request, the deviation that the rail's mode step predicts (0.154 mV at
+* 0.35 % a mV), at 1.36 times the recalibration leg's analysis time of 1e-15 (doc/failures.md
+* F27).
 .csparam tstep_max=200p
 .csparam chgtol_window=3e-17
 .csparam chgtol_recal=1e-16

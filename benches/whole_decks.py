@@ -190,7 +190,8 @@ def trtol(name: str) -> float:
 def trtol_option(name: str) -> str:
     """`trtol=X xtrtol=X` for an `option` line of .control: a deck with d_cosim takes xtrtol
     (ngspice sets trtol from it at each resume), a deck without it takes trtol."""
-    return f"trtol={trtol(name):g} xtrtol={trtol(name):g}"
+    value = f"{trtol(name):g}"
+    return f"trtol={value} xtrtol={value}"
 
 
 def chgtol_window() -> float:

@@ -5,7 +5,6 @@ words hold bits (rtl/sactick_cosim.sv). The recalibration's .control text is one
 in the final deck that carries it and in the recalibration deck alone; the final deck without it
 holds none of it. No deck's text is pinned here: the time step, the options and the bit map may
 change."""
-import math
 import os
 import re
 import sys
@@ -84,10 +83,10 @@ def test_one_recalibration_control_text():
     assert fin.index(wd.window_on()) < fin.index("stop when time > $tstops") < fin.index(shared)
     assert fin.count(f"rise={n_edge} td=$&t_from") == 1
     # the first leg ends after the RECAL_N_REF-th full period past the tail, 0.1 us into the next
-    # (the tail ends FINAL_TAIL after cal_done, whose edge is clk_out's first: the next rising
-    # edge comes at the next whole microsecond)
-    to_next = (math.ceil(wd.FINAL_TAIL / 1e-6 - 1e-9) - wd.FINAL_TAIL / 1e-6) * 1e-6
-    assert float(m.group(1)) == pytest.approx(to_next + wd.RECAL_N_REF * 1e-6 + 0.1e-6)
+    # (the tail, FINAL_TAIL = 3.1 us after cal_done, whose edge is clk_out's first, ends 0.9 us
+    # before the next rising edge)
+    assert wd.FINAL_TAIL == pytest.approx(3.1e-6)
+    assert float(m.group(1)) == pytest.approx(0.9e-6 + wd.RECAL_N_REF * 1e-6 + 0.1e-6)
 
 
 def test_the_final_deck_without_the_recalibration_holds_none_of_it():
