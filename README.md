@@ -96,8 +96,9 @@ All figures below come from one run unless the row says otherwise: **the CI run 
 it, 2026-12-26, SIGNOFF_JOBS=6, 4246 s wall on 8 cores; pytest 60 of 60; `signoff run -j 1
 signoff/core.toml`: SIGNOFF PASS; `signoff run -j 6 signoff/sactick.toml`: SIGNOFF OPEN, spec 32
 of 33 with the one miss (i_vdd_run) under signoff/pending, faults 6 of 6;
-build/signoff/*/spec/values.csv). After ed25e93: documents, and commit 85a1f8e, which gives
-benches/whole_decks.py one reader for timestep.inc's parameters (every deck byte for byte the same). "Extracted" means the drawn core (rro, hrro, cro,
+build/signoff/*/spec/values.csv). After ed25e93: documents, commit 85a1f8e, which gives
+benches/whole_decks.py one reader for timestep.inc's parameters, and 0705515 (a test's literal
+pinned again, comments); every deck byte for byte the same. "Extracted" means the drawn core (rro, hrro, cro,
 lvlshift with its clock driver) simulated from its extracted netlist (Magic, capacitance only,
 through signoff) with the bias and the regulator as schematics without wire loads (they are
 drawn; doc/failures.md F26 says why their extracted netlists are not simulated here) and the

@@ -21,8 +21,8 @@ runs:
   signoff/sactick.toml SIGNOFF OPEN, spec 32 of 33 with the one miss (i_vdd_run) under
   signoff/pending, faults 6 of 6): `signoff run signoff/sactick.toml` and `signoff run
   signoff/core.toml`; figures from their values.csv and run logs (build/signoff/*/spec/). Later
-  commits: documents, and 85a1f8e (one reader for timestep.inc's parameters in
-  benches/whole_decks.py; every deck byte for byte the same).
+  commits: documents, 85a1f8e (one reader for timestep.inc's parameters in
+  benches/whole_decks.py) and 0705515 (a test and comments); every deck byte for byte the same.
 - **[CI4]**: step 4's CI run (clean clone of commit b51f86b, 2026-12-24), kept only where this
   step did not run the same thing again, and said so.
 - **[CI3]**: step 3's CI run (clean clone of commit ba54669, 2026-12-24, SIGNOFF PASS on both),
