@@ -587,7 +587,8 @@ def lvlshift():
 # net's Metal2 track in the channel beside the row; nets whose x spans do not overlap share a
 # track. A net in more than one channel, and every port, has a Metal3 spine to the right of the
 # rows, joined to each of its tracks by a Via2. NMOS rows and resistor rows have a ptap1 (VSS) at
-# each end, PMOS rows an ntap1 (VDDA) at each end in one NWell over the row.
+# each end, PMOS rows an ntap1 (VDDA) at each end in one NWell over the row; a "tap" entry in a
+# row puts one more between two devices, where a row is too long for its end ties alone.
 # ============================================================================================
 A_GAP = 600        # Activ to Activ between fingers (no shared columns)
 R_PITCH = 1400     # rppd segment pitch (SalBlock 900 wide)
@@ -613,7 +614,7 @@ def row_mos(typ, devs, rail):
     x += 1000 + TAP_GAP
     spans = [[x, x]]
     for dv in devs:
-        if dv == "tap":                  # a tap between devices (latch-up: P+ within 20 um)
+        if dv == "tap":                  # a tap between devices (LU.a, LU.b: a tie within 20 um)
             x += TAP_GAP - A_GAP
             parts.append(Part(tap, x, [(rail, x + 500, "up")]))
             x += 1000 + TAP_GAP
@@ -788,9 +789,9 @@ def dummy(w, l, rail):
 
 def bias():
     """spice/bias.sp. Rows bottom to top: Rs (10 segments and a dummy at each end); the core
-    pair M2 (8 fingers) around M1 with MN3 and Msn, L = 3 um; the NMOS cascode MN2c, MN1c and the
-    start-up Mst; the PMOS mirrors MP1, MP2 and the pcas diode MP3, L = 4 um; the PMOS cascodes
-    MPC1, MPC2 and the start-up's long Msd, Msp."""
+    pair M2 (8 fingers) around M1, a ptap1, then MN3 and Msn, L = 3 um; the NMOS cascode MN2c,
+    MN1c and the start-up Mst; the PMOS mirrors MP1, MP2 and the pcas diode MP3, L = 4 um; the
+    PMOS cascodes MPC1, MPC2 and the start-up's long Msd, Msp."""
     global ly
     new("bias")
     n, p = "VSS", "VDDA"
@@ -801,8 +802,11 @@ def bias():
         segs.append((14605, a, b) if k % 2 == 0 else (14605, b, a))
     segs.append((14605, n, n))
     m2f = (6000, 3000, ("s2", "n1", "y"))
+    # a ptap1 between M2's last finger and MN3: with ties at the row's ends alone its right half
+    # lies up to 20.7 um from a tie (LU.b: 20); M2's fingers stay four each side of M1
     core = [dummy(6000, 3000, n)] + [m2f] * 4 + [(6000, 3000, (n, "n1", "n1"))] + [m2f] * 4 + \
-        [(3000, 3000, (n, "n1", "pcas")), (3000, 3000, (n, "n1", "st")), dummy(3000, 3000, n)]
+        ["tap", (3000, 3000, (n, "n1", "pcas")), (3000, 3000, (n, "n1", "st")),
+         dummy(3000, 3000, n)]
     casn = [dummy(4000, 1000, n), (4000, 1000, ("y", "ncas", "pbias")),
             (4000, 1000, ("y", "ncas", "pbias")), (1000, 2000, ("n1", "ncas", "ncas")),
             (500, 500, ("n1", "st", "pbias")), dummy(500, 500, n)]
