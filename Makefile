@@ -40,17 +40,28 @@ recal: cosim extract
 pytest: cosim extract
 	$(PYTHON) -m pytest -v tests
 
-# SIGNOFF_JOBS: runs at once. Three, the load under which the CI time's unit (one step-1 point)
-# was measured: eight single-thread ngspice runs at once on this 8-core machine took each about
-# 1.3 times as long as three (README, CI time), and a 2-core machine runs two at once
-SIGNOFF_JOBS ?= 3
+# SIGNOFF_JOBS: runs at once, one a core: scripts/cores.py's count, the CPUs this process may run
+# on, or its control group's CPU quota where that is less (a machine can show more CPUs than its
+# quota lets it use; nproc counts the former). More runs than cores stretch each run and gain
+# nothing; fewer leave a core idle while the whole bench's runs, most of the CI's time, wait for
+# one (doc/failures.md F38, F39, F40)
+SIGNOFF_JOBS ?= $(shell python3 scripts/cores.py 2>/dev/null || nproc)
 # signoff/core.toml runs one at a time: its two layout faults each draw the layout again with
 # KLayout, and the kit's via_stack PCell writes and removes one fixed file in /tmp for each via,
-# so two builds at once can fail (doc/failures.md F29)
+# so two builds at once can fail (doc/failures.md F29). The other configurations run beside it
+# (they draw nothing), each in the background with its log in build/signoff-NAME.log, printed
+# when it ends, so that core.toml's single run does not leave a core idle (doc/failures.md F38)
+SIGNOFF_OTHERS := $(filter-out %.limits.toml %core.toml,$(CONFIGS))
 signoff: cosim gds
-	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  j=$(SIGNOFF_JOBS); case $$c in *core.toml) j=1;; esac; \
-	  echo "== signoff run -j $$j $$c"; signoff run -j $$j $$c; done
+	@mkdir -p build; pids=""; \
+	for c in $(SIGNOFF_OTHERS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$c (beside core.toml; log build/signoff-$$n.log)"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; echo "== signoff run -j 1 signoff/core.toml"; signoff run -j 1 signoff/core.toml || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(SIGNOFF_OTHERS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; cat build/signoff-$$n.log; done; \
+	exit $$rc
 
 test: pytest signoff
 
