@@ -1,13 +1,13 @@
 Sactick design review table
 ==========================
 
-Each fault found in the plan (R1..R11, from the plan's review), each case of the second
-review (S1, S2), each finding of the review of step 1 (V1..V6) and of the plan for steps 2 and 3
-(P1..P5), of the review of steps 2 and 3 (W1..W5) and of the plan for steps 4 and 5 (Q1, Q2,
-Q4, Q5; Q3 belongs to step 5), with its severity, the fix or the reason for none, and the test or
-run that answers it. A result names the run that made it and whether it came from the schematic, the
-model or an extracted layout. "Step 2" is this build's corners, waits, CI time and drawn core;
-"step 3" is the model, the logic's bench and flow, and the datasheet.
+Each fault found in the plan (R1..R11, from the plan's review), each case of the second review (S1,
+S2), each finding of the review of step 1 (V1..V6) and of the plan for steps 2 and 3 (P1..P5), of
+the review of steps 2 and 3 (W1..W5) and of the plan for steps 4 and 5 (Q1, Q2, Q4, Q5; Q3 belongs
+to step 5) and the drawn bias's latch-up finding (L1), with its severity, the fix or the reason for
+none, and the test or run that answers it. A result names the run that made it and whether it came
+from the schematic, the model or an extracted layout. "Step 2" is this build's corners, waits, CI
+time and drawn core; "step 3" is the model, the logic's bench and flow, and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +248,16 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - high
      - A cost table per bench from the CI run's own folders (scripts/ci_table.py), every bench,
        configuration and fault included; the model-moving fault aims at the model bench at tt
-       (one run of about 2 minutes) rather than hrro_supply (6 minutes).
-     - README, "CI time".
+       (one run of about 2 minutes) rather than hrro_supply (6 minutes), and the constant load's
+       fault at ldo_loop's rail_load_match at tt (one run) rather than recal_rail_step's five
+       corners (doc/failures.md F39).
+     - README, "CI time". The landings of issue 23's work ran past their time (doc/failures.md
+       F38 to F40): the table had counted the faults check by its wall seconds, which left out
+       most of its core time; scripts/ci_table.py sums each fault's runs. Since then sactick.toml
+       runs beside core.toml, one run a core (scripts/cores.py, counting a CPU quota), and the
+       constant load's fault reruns one ldo_loop run instead of five (5.0 core-minutes against
+       45.4). Still open: the sum is over the 18 points (28.1 in issue 20's CI run, about 27 in
+       issue 23's last, F39).
    * - P5
      - The model-moving fault was to be planted in a block that step 2 draws, where a patch
        only breaks LVS.
@@ -351,7 +359,10 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - spice/rail_load.sp, a 5-stage ring of the RRO's devices (14 transistors) that runs while
        RRO and CRO are stopped; the bleeder from 3.7 to 1.0 uA pays for it; the phase margin at
        every load once the rail is up; rows recal_rail_step (0.4 mV, every corner, ldo_loop),
-       recal_dev (0.15 %) and recal_ok (ss_cold, ss_hot); the fault rail_load_in_phase.
+       recal_dev (0.15 %) and recal_ok (ss_cold and ss_hot in step 4, ss_cold and ff_hot since
+       step 5); the fault rail_load_in_phase; since issue 23's CI time (doc/failures.md F39)
+       the row rail_load_match (the constant load's run-mode current within 1 uA of RRO's and
+       CRO's in calibration mode, tt), which that fault names.
      - ldo_loop at the five corners (signoff sim, branch s4_analog, 2026-12-24): the settled rails
        of the two modes 0.004..0.081 mV apart (1.1..2.9 mV before), the enable's dip 0.7..3.5 mV
        (13.7..16 mV before), phase margin 59.8..82.8 deg; idd_ua 29.99 uA at tt (whole, signoff
@@ -359,7 +370,9 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
        recalibration appended to the whole bench's final run (signoff sim, branch s4_recal,
        2026-12-24): recal_dev_pct 0.096 % ss_hot, 0.062 % ss_cold; recal_ok 1 at both (codes
        295 -> 297 and 334 -> 336 handed over at a rising edge, recal_busy fell on that edge's
-       event). The fault rail_load_in_phase: rail_mode_mv 3.34 mV at tt (caught). Step 5 CI run
+       event). The fault rail_load_in_phase: rail_mode_mv 3.34 mV at tt (caught); on
+       2026-12-27 (F39) the same 3.34 mV and load_diff_ua -6.59 uA against rail_load_match's
+       ±1 uA, where the clean tree reads -0.172 uA. Step 5 CI run
        (commit e12a8e8), the rows at ss_cold and ff_hot under chgtol 1e-16 with c0 stepped by
        eight codes (doc/failures.md F27, F28): recal_dev_pct 0.032 % ss_cold, 0.077 % ff_hot;
        recal_ok 1 at both (336 -> 340, 354 -> 366).
@@ -415,6 +428,11 @@ model or an extracted layout. "Step 2" is this build's corners, waits, CI time a
      - The flow bench's power step in power-down (typical Liberty, pd high, every ring stopped):
        i_vdd_pd_na 574.4 nA against 950 (step 5 CI run, commit e12a8e8); no header switch is needed for the logic's
        share.
+   * - L1
+     - Drawn bias: N+ Activ 20.7 um from a substrate tie (LU.b, 20 um).
+     - low
+     - A ptap1 between M2's last finger and MN3 (doc/failures.md F37).
+     - tests/test_latchup.py, drawn GDS: worst 14.94 um; planted case 20.70 um.
 
 Also noted in step 2, not ranked: on the extracted core the quadratic's residue between trim
 points looked larger than the 0.35 % that the architecture's error budget gives it (0.7 % at 0 C,

@@ -21,9 +21,11 @@ runs on, a **divider with two flip-flops on the free HRRO clock** to cut the log
 and **converged figures**: the whole bench's HRRO read within 0.1 % of a 50 ps step, with no
 period locked to the time step (doc/failures.md F14, F17). Step 5 has begun: the **bias and the
 regulator are drawn** (layout/core.py; DRC 0, LVS match and a row each on the extracted block in
-signoff/core.toml), and the **power-down pin pd** has its logic side (all three clock domains
-reset, clocks stopped, clk_out and cal_done low, the HRRO domain's reset released only after a
-rail-up count of 1024 HRRO edges: rtl/rail_wait.sv).
+signoff/core.toml; the kit's latch-up rule LU.b, which signoff's DRC deck does not hold, met in
+all six cells by the project's own check, tests/test_latchup.py), and the **power-down pin pd**
+has its logic side (all three clock domains reset, clocks stopped, clk_out and cal_done low,
+the HRRO domain's reset released only after a rail-up count of 1024 HRRO edges:
+rtl/rail_wait.sv).
 
 What is not met stands in [signoff/pending](signoff/pending), with its best figure: the logic's
 run-mode VDD current (115.2 uA against the step's 60 uA budget, after the recorded attempts of
@@ -34,12 +36,12 @@ took 2.4 to 2.8 times as long a time step: doc/failures.md F26); power-down's an
 bias, the regulator and the shifters switched off, the rail pulled down, and its bench of
 i_pd_na and t_rail_us) is a first cut on branch s5_pd_analog, not in this product; so pd
 stops the logic and clk_out, and the analog part keeps drawing its current. A weakness found and
-not yet fixed: the level shifter's pulse-width row over mismatch (lvlshift_pw_mc) passes its
-three fixed seeds, but about one draw in six fails at ss_cold (4 of 24 seeds with the clock
-driver in: doc/failures.md F30, F33). The CI budget of 18 step-1 points is exceeded, and the
-landing CI of commit 68bcaf5 ran past its 120 minutes on two cores; issue 20's cut of the benches'
-step control (10.5 % of the sum, doc/failures.md F36) brings a machine as slow as that one to
-about the limit, not safely under it ("CI time" below).
+not yet fixed: the level shifter's pulse-width row over mismatch (lvlshift_pw_mc) passes its three
+fixed seeds, but about one draw in six fails at ss_cold (4 of 24 seeds with the clock driver in:
+doc/failures.md F30, F33). The CI budget of 18 step-1 points is exceeded (28.1 in issue 20's table;
+about 27 in issue 23's last CI run, doc/failures.md F39), and the landing CIs of issue 20's first
+commit (68bcaf5) and of issue 23's work three times ran past their 120 minutes; what CI does about
+it, and what is left, is in "CI time" below.
 
 ## Block diagram
 
@@ -70,12 +72,13 @@ about the limit, not safely under it ("CI time" below).
 | spice/lvlshift.sp | cross-coupled level shifter from the rail to VDDA, ending in its clock driver on VDD (the kit's sg13g2_buf_2), which drives the logic's clock pins; drawn |
 | spice/sactick_analog.sp | the analog top |
 | rtl/*.sv | calibration logic (sequencer, counters, shift-and-add evaluation, the divider with two flip-flops on the free HRRO clock, recal_ctrl for the tracking recalibration, rail_wait for the wake-up from power-down); the waits in rtl/sactick_pkg.sv |
-| layout/core.py | the drawn analog blocks: rro, hrro, cro, lvlshift, bias and ldo from the kit's PCells and plain rectangles (`make gds`); layout/png.py draws doc/layout_*.png |
+| layout/core.py | the drawn analog blocks: rro, hrro, cro, lvlshift, bias and ldo from the kit's PCells and plain rectangles (`make gds`); layout/png.py draws doc/layout_*.png; tests/latchup.py reads the kit's rule LU.b on them (tests/test_latchup.py) |
 | model/ | sactick_model.py (number formats, production trim, the logic's arithmetic bit for bit, the model of the calibrated output on a ring table), jitter.py (the period-jitter estimate from .noise), vectors.py (the logic bench's cases) |
 | benches/ | whole.py (the whole circuit, with the model's agreement and, at ss_cold and ff_hot, a recalibration appended to its final run; its decks from whole_decks.py), recal.py (the recalibration's analysis, and its own deck for `make recal`), ngrun.py (starting ngspice and the one check of its run for every bench), model.py (the model bench), logic.py (the logic's bench), ldo_loop, hrro_supply, bias_startup, core_* (each drawn block alone), clk_out_edge.sp, and the recorded runs converge.py, supply_order.py, trim_check.py, temp_skew.py |
 | tb/ | tb_logic.sv and tb_logic.cpp (Verilator, self-checking), tb_reset.sv (Icarus reset test) |
 | flow/ | config.mk, constraint.sdc and flow.py: the calibration logic through the kit's stock OpenROAD flow |
 | doc/ | datasheet.md, design_review.rst, failures.md, plots.py and its PNG plots, the layout pictures |
+| scripts/ | build_cosim.sh (the logic's co-simulation library), cores.py (the cores that the Makefile's SIGNOFF_JOBS counts: the CPUs, capped by a control group's CPU quota), ci_table.py (the cost table of "CI time" from a CI run's folders; not run by CI) |
 | signoff/ | sactick.toml (kind models: every locked row, on the extracted core), core.toml (kind analog: DRC, LVS and each drawn block's own rows), the copied limits, pending |
 
 The drawn analog blocks (KLayout, extracted by signoff's LVS): RRO 104.1 um², HRRO 71.2 um², CRO
@@ -98,7 +101,18 @@ signoff/core.toml`: SIGNOFF PASS; `signoff run -j 6 signoff/sactick.toml`: SIGNO
 of 33 with the one miss (i_vdd_run) under signoff/pending, faults 6 of 6;
 build/signoff/*/spec/values.csv). After ed25e93: documents, commit 85a1f8e, which gives
 benches/whole_decks.py one reader for timestep.inc's parameters, and 0705515 (a test's literal
-pinned again, comments); every deck byte for byte the same. "Extracted" means the drawn core (rro, hrro, cro,
+pinned again, comments); every deck byte for byte the same. Issues 23 and 26 (commits 728f214 to 1a59c62) drew a
+substrate tie into the bias's core row (README, "Known issues") and made the fault
+bias_startup_sense's patch again for it; sactick.toml simulates the bias as its schematic, so
+that change cannot move its figures, and core.toml read the drawn blocks' figures of the table
+below to the printed digit. They also changed how CI schedules its runs, two time-outs, the
+constant load's fault (it names a new own row at tt, rail_load_match) and no deck ("CI time").
+Issue 26's CI run (`.ci/run` on a clean clone of 1a59c62, empty HOME, a copy of shared/ beside
+it, SIGNOFF_JOBS=6 on 8 cores, 2026-12-27: exit 0 in 6873 s; pytest 75 of 75; core.toml SIGNOFF
+PASS; sactick.toml SIGNOFF OPEN, spec 33 of 34 with i_vdd_run pending, faults 6 of 6) read every
+figure of the two tables below the same at the printed digit (values.csv read row by row), and
+rail_load_match -0.172 uA.
+"Extracted" means the drawn core (rro, hrro, cro,
 lvlshift with its clock driver) simulated from its extracted netlist (Magic, capacitance only,
 through signoff) with the bias and the regulator as schematics without wire loads (they are
 drawn; doc/failures.md F26 says why their extracted netlists are not simulated here) and the
@@ -143,6 +157,7 @@ The project's own rows (signoff/sactick.toml, not locked), same run:
 | rail_line: the rail's largest move from VDDA 1.20 V to 1.14 or 1.26 V, -25..125 C, both modes (design review R9) | ≤ 0.7 mV | 0.564 mV | model bench, tt |
 | s_ratio: \|Δln fHRRO\| / \|Δln R\| from -25 to 125 C (design review R6) | ≤ 2 | 0.984 tt, 1.862 ss, 0.097 ff (2.027 ss in step 4, doc/failures.md F21) | model bench |
 | recal_rail_step: the settled rail of run mode against calibration mode (step 4; 0.15 % of fHRRO at 0.35 % a mV) | ≤ 0.4 mV | 0.094 tt, 0.017 ss_cold, 0.063 ss_hot, 0.031 ff_cold, 0.161 ff_hot mV (1.1..2.9 mV in step 3) | ldo_loop, extracted rings |
+| rail_load_match: the constant load's current in run mode less RRO's and CRO's (with their shifters' input stages) in calibration mode (ldo_loop; design review Q1; the regulator's 0.26 mV a uA makes 1 uA 0.26 mV of recal_rail_step's 0.4) | -1..1 uA | -0.172 uA at tt (issue 26's CI run on a clean clone of 1a59c62; -0.068..-0.331 over the five corners, not judged there) | ldo_loop, extracted rings |
 | recal_dev: a recalibration in run mode (k = 6), the largest deviation of an output period from the request to the third after the hand-over | ≤ 0.15 % | 0.036 % ss_cold, 0.063 % ff_hot (0.94..1.17 % before the constant load, doc/failures.md F16; ff_hot read 0.202 % under the coarser step control, F27) | whole, extracted |
 | recal_ok: the code handed over at a rising edge of clk_out, every period M_old or M_new HRRO periods, cal_fault low, recal_busy from the request to the hand-over, the HRRO's periods not locked | 1 | 1 at ss_cold (336 -> 341) and ff_hot (354 -> 365) | whole, extracted |
 | idd_analog_pins: VDDA current in run mode at 1.20 V with the ring clocks loaded by the logic's clock pins as the kit's cells (hrro_supply; issue 20, doc/failures.md F32) | ≤ 32 uA | 30.41 uA (the clock drivers' VDD: 25.6 uA) | extracted |
@@ -156,7 +171,9 @@ the bias start-up's turn-off device on the wrong node (bias_startup) and the bia
 left uncascoded, the model-moving fault (the model bench's rail_line), each changing the
 schematic and the drawn bias alike so that LVS still matches; the rounding dropped in the
 logic's evaluation (the logic bench); step 4's two: the constant load's enable taken in phase
-with the rings instead of in antiphase (ldo_loop's recal_rail_step), and the recalibration's
+with the rings instead of in antiphase (ldo_loop's recal_rail_step in that run; since F39 its
+row rail_load_match at tt, which read -6.59 uA with the fault in `signoff sim` on a patched copy,
+2026-12-27, and caught it in issue 26's CI run on a clean clone of 1a59c62), and the recalibration's
 hand-over taken on any edge of clk_out (the logic bench); step 5's: the HRRO domain's reset
 synchroniser fed 1 instead of the rail-up count after power-down (the logic bench: 44 failures,
 all in power-down cases, on branch s5_pd_logic); and two layout faults caught by LVS: a NAND
@@ -198,6 +215,17 @@ calibrating and running, the logic's VDD current and area, start-up time, clk_ou
 accuracy against temperature at each process with the transistor points on the model's curves
 ([doc/accuracy.png](doc/accuracy.png)), the uncompensated drift and the jitter estimate.
 
+## Known issues
+
+A rule of the kit that `signoff run` does not show is held by an own check of the project, and
+a miss of it is listed here by its name, with its figure, not in signoff/pending. None is missed
+now. The one such rule known here is LU.b; signoff's deck was read for the latch-up rules only,
+not compared with the kit's other decks rule by rule.
+
+| rule | own check | figure |
+|---|---|---|
+| core:drc:CELL/LU.b: each part of N+ Activ outside NWell at most 20.0 um from a substrate tie (signoff's deck, the kit's sg13g2_maximal.drc, holds LU.a, LU.c and LU.d, not LU.b) | tests/test_latchup.py: tests/latchup.py on build/gds, the largest Euclidean distance from N+ Activ to a tie, in each drawn cell; its planted case tests/faults/bias_core_ties_dropped.patch (the bias as drawn at 7e4929a), which it reads at 20.70 um; shapes with answers known by hand (tests/cases/lu_b_shapes.py); a missing or empty layout fails | met in all six cells (drawn GDS; tests/latchup.py on `make gds` of 728f214's tree, 2026-12-27; tests/test_latchup.py passed, 10 of 10, in issue 26's CI run on a clean clone of 1a59c62): worst 14.94 um in bias, 9.52 ldo, 1.73 lvlshift, 1.22 rro and hrro, 0.93 cro (doc/failures.md F37) |
+
 ## Commands
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus
@@ -213,7 +241,8 @@ its error and the model's agreement):
 
     make run
 
-Run the tests (pytest, then `signoff run` on each configuration in signoff/):
+Run the tests (pytest, then `signoff run` on each configuration in signoff/: core.toml one run at
+a time, sactick.toml beside it with one run a core, its log printed when it ends):
 
     make test
 
@@ -437,6 +466,73 @@ recalibration's 1e-16 (1e-15 and 3e-16 let its periods wander, F27); the constan
 which reruns ldo_loop at five corners (1150 core-seconds in this run, 1325 in 68bcaf5's);
 hrro_supply's reltol 1e-4 (F12); sharing the identical trim runs of tt, tt 0 C and tt 85 C (the
 tool notes: benches share no results).
+
+**Since issue 20 (doc/failures.md F38 to F40).** Three landings of issue 23's work ran past their
+7200 s (its commits are not in this history; issue 26's commits hold what they changed). What CI
+does now, with no row, corner, sample, product wait or deck cut for it: `make signoff` runs
+sactick.toml in the background beside core.toml's one-at-a-time run (F38); SIGNOFF_JOBS is one run
+a core as scripts/cores.py counts them (the CPUs, capped by a control group's CPU quota), with no
+cap at three since the landing of F40 ran three runs on a machine that most likely had four CPUs or
+more; .ci/run prints that count; the constant load's planted fault names the own row
+rail_load_match at tt, so it reruns ldo_loop once instead of at recal_rail_step's five corners
+(45.4 core-minutes to 5.0, F39); the whole bench's time-out is 110 minutes and the flow's 30, for
+the slowest days seen here (2.0 to 2.6 times slower a core than issue 20's). Where the whole
+bench's time goes (F38): in a final run at tt the calibration (14.4 us at the 200 ps cap) took 815
+s and the three output periods under chgtol 3e-17 (3.1 us) 462 s; per time point 4.9 Newton
+iterations over 931 equations, 91 % of the analysis in device load, 77 % of the CPU in PSP103's
+evaluation. Measured and not taken (F38, F39): abstol, reltol and vntol (no fewer Newton
+iterations), gear (38 % more time points), KLU, the constant pins' bridges (0.4 %), a 250 or 300 ps
+cap (4 and 11 % less time at tt, and at 300 ps err_pct 0.637 % against 0.327 %), hrro_supply at
+reltol 5e-4 or 3e-4 (its figures moved). The sum of the runs stays over the budget: the whole bench
+is about three quarters of it, and its time is product waits simulated at the 200 ps cap; the cuts
+that the design review names for it (Y4, a single wait; Y5) change the product and belong to steps
+5b and 6.
+
+**Issue 26's CI run.** `.ci/run` on a clean clone of 1a59c62 (empty HOME, a copy of shared/
+beside it, SIGNOFF_JOBS=6 on 8 cores, so sactick.toml's six runs beside core.toml's one;
+2026-12-27, a day about 1.9 times slower a core than issue 20's): exit 0 in 6873 s. pytest 75 of
+75; core.toml SIGNOFF PASS; sactick.toml SIGNOFF OPEN, spec 33 of 34 with the one miss under
+signoff/pending (i_vdd_run 115.2 uA), faults 6 of 6 in 228 s of wall time. Whole points took
+1498..1796 s, the two with the recalibration 4586 s (ss_cold) and 4776 s (ff_hot). Its cost table
+(scripts/ci_table.py; the points column divides this day's seconds by the unit of step 1, timed
+on a faster day):
+
+| bench or check | runs | core-minutes | step-1 points |
+|---|---|---|---|
+| sactick: bias_startup | 10 | 0.7 | 0.08 |
+| sactick: flow | 1 | 17.5 | 1.85 |
+| sactick: hrro_supply | 1 | 24.3 | 2.57 |
+| sactick: ldo_loop | 5 | 25.2 | 2.66 |
+| sactick: logic | 1 | 1.1 | 0.12 |
+| sactick: model | 5 | 22.1 | 2.34 |
+| sactick: whole | 10 | 377.7 | 39.92 |
+| sactick: fault bias_mirror_uncascoded (model) | 1 | 3.4 | 0.36 |
+| sactick: fault bias_startup_sense (bias_startup) | 5 | 0.5 | 0.06 |
+| sactick: fault handover_any_edge (logic) | 1 | 0.9 | 0.09 |
+| sactick: fault pd_rail_count_skipped (logic) | 1 | 0.8 | 0.09 |
+| sactick: fault poly_round_dropped (logic) | 1 | 0.9 | 0.09 |
+| sactick: fault rail_load_in_phase (ldo_loop) | 1 | 3.7 | 0.39 |
+| core: core_bias | 4 | 0.7 | 0.07 |
+| core: core_cro | 4 | 1.7 | 0.18 |
+| core: core_hrro | 4 | 2.3 | 0.24 |
+| core: core_ldo | 4 | 1.1 | 0.12 |
+| core: core_lvlshift | 7 | 6.6 | 0.70 |
+| core: core_rro | 4 | 3.3 | 0.35 |
+| core: check drc (wall, report.json) |  | 0.8 | 0.08 |
+| core: check lvs (wall, report.json) |  | 0.8 | 0.08 |
+| core: check pex (wall, report.json) |  | 0.8 | 0.08 |
+| sum | | 496.9 | 52.52 |
+
+sum over 2 cores: 248.4 min (lower bound: perfect packing); longest single run 79.6 min
+sactick: check faults 3.8 min wall (report.json)
+core: check faults 0.4 min wall (report.json)
+
+Scaled to issue 20's day by the whole bench (377.7 against 200.1 core-minutes, 1.89 times), the
+sum is about 263 core-minutes, **27.8 step-1 points** against the budget's 18. On two cores that
+is about 132 minutes at perfect packing on a day as fast as issue 20's, over the 120; on four,
+about 66. The whole bench is 76 % of the sum, its final runs about three quarters of a point's
+time (a tt point in `signoff sim` on this day: trims 303 s, the model's point run 123 s, the
+final run 1290 s of 1717 s).
 
 ## Documents
 

@@ -23,6 +23,10 @@ runs:
   signoff/core.toml`; figures from their values.csv and run logs (build/signoff/*/spec/). Later
   commits: documents, 85a1f8e (one reader for timestep.inc's parameters in
   benches/whole_decks.py) and 0705515 (a test and comments); every deck byte for byte the same.
+  Issues 23 and 26 (728f214 to 1a59c62: a substrate tie in the drawn bias's core row, CI's
+  scheduling, an own row of the constant load) changed no deck; their CI run (`.ci/run` on a
+  clean clone of 1a59c62, 2026-12-27, 6873 s) read every figure of section 5 the same at the
+  printed digit.
 - **[CI4]**: step 4's CI run (clean clone of commit b51f86b, 2026-12-24), kept only where this
   step did not run the same thing again, and said so.
 - **[CI3]**: step 3's CI run (clean clone of commit ba54669, 2026-12-24, SIGNOFF PASS on both),
@@ -255,7 +259,9 @@ and the level shifter's pulse width at the HRRO clock's four pins behind its clo
 (lvlshift_pw: 394 ps of margin over the kit's Liberty minimum at ss_cold, 633 tt, 689 ff_cold,
 626 ff_hot; lvlshift_pw_mc 195, 490 and 435 ps over three samples at ss_cold), the drawn bias's
 current (0.684..1.447 uA) and the drawn regulator's rail (0.646..0.777 V) and phase margin (at
-least 52.2°) (DRC 0, LVS match in all six cells).
+least 52.2°) (DRC 0, LVS match in all six cells; the kit's latch-up rule LU.b, outside
+signoff's deck, met in all six by tests/test_latchup.py: N+ Activ at most 14.94 um from a
+substrate tie, in the bias; README, "Known issues").
 Missed and under signoff/pending: the logic's run-mode VDD current at most 60 uA (**115.2 uA**:
 doc/failures.md G2, G3, FL11).
 

@@ -338,7 +338,12 @@ scripts/build_cosim.sh into the same folder (Verilator's g++ stopped). Fix, as a
 were tried at tt and dropped: reltol 1e-3 (144 s) read a clk_hrro peak of 1.37 V on a 1.26 V
 supply and failed its own settling check (573 ppm, build/x/hs4); kit buffers in place of the three
 flip-flops as clock loads (225 s) failed it too (899 ppm on the 1.26 V plateau, build/x/hs5). The
-bench keeps reltol 1e-4 and the flip-flops; its figure, 0.214 %, is unchanged.
+bench keeps reltol 1e-4 and the flip-flops; its figure, 0.214 %, is unchanged. Tried again for
+CI time (F39) once its settling check had become the rail's (F31): reltol 1e-3 at tt (`signoff
+sim signoff/sactick.toml hrro_supply --corner tt` on a copy of 0b0430b with only that line
+changed, 2026-12-27) stopped with "Timestep too small" at 4.43 us on node vdda, 10 ns before
+the third window's fine step control begins, and gave no figure; 3e-4 and 5e-4 ran and moved
+the figures (F39): not taken.
 
 **F13. The first CI run of step 2 failed the project's rail rows.** signoff read rail_win_mv =
 0.0021 and rail_err_mv = 0.0058 against at most 0.25 mV as figures that "seem not to be printed in
@@ -955,3 +960,194 @@ ff (the model bench's RRO and CRO decks now at trtol 15 as the whole bench's R i
 0.036 ss_cold, 0.063 % ff_hot; model_agrees at most 0.023 %. Scaled from 68bcaf5's landing, a
 machine as slow as that one would take about 7000 s: the cut is not enough to be sure of the
 7200 s (README, "CI time").
+
+## step 5: the kit's latch-up rule LU.b on the drawn cells (issue 23)
+
+**F37. The drawn bias's core row missed LU.b: N+ Activ 20.7 um from a substrate tie.** A run of
+the kit's rules on commit 7e4929a read core:drc:bias/LU.b, 1 of 'Max. space from each part of
+N+Activ outside NWell to a substrate tie is 20.0 um' at (37.56, 29.342); `signoff run
+signoff/core.toml` had passed DRC, as its deck (the kit's sg13g2_maximal.drc with its latch-up
+rules) holds LU.a, LU.c and LU.d but has no LU.b (read in the deck), and the LU.b of the kit's
+table deck flags only an N+ shape with no part at all within 20 um of a tie (issue 26). Cause:
+the core row (a dummy, M2's eight fingers four each side of M1, MN3, Msn and a dummy: 13
+devices, L = 3 um, 59 um long) had a ptap1 at its two ends only, 57 um apart; the resistor row's
+tie at x = 19.3..20.3 um, 11.7 um below, covered its left half, and part of M2's seventh finger
+(the third right of M1) stood 20.7 um from the nearest tie: 20.68 um on a 50 nm grid (issue 26),
+20.70 um by tests/latchup.py (the ties grown by an inscribed 128-gon, to 10 nm). This is F22's
+case (LU.a on the PMOS cascode row) on the NMOS side: the row's "tap" entry, F22's fix, was used
+in no NMOS row.
+
+Two fixes, the second kept (layout/core.py, bias; the cell's outline 80.62 x 62.38 um both
+times):
+- A ptap1 on each side of M1 (an earlier submission, which did not land): worst 15.68 um, but it
+  parts M2's two inner fingers from M1, which they flanked.
+- One ptap1 between M2's last finger and MN3, M2's fingers about M1 as they were: worst 14.94 um
+  (tests/latchup.py on `make gds`, 2026-12-27), 9.52 um in the regulator, 0.93..1.73 in the
+  rings and the shifter. `signoff run -j 1 signoff/core.toml` on that tree: DRC 6 of 6 and LVS
+  6 of 6 (the core_bias figures: README, "Known issues").
+
+The project's own check stands in for the rule: tests/latchup.py measures the largest distance
+from any part of N+ Activ outside NWell to a P+ substrate tie, and fails a folder with no GDS, a
+file with no single top cell or no Activ, and N+ Activ with no tie. tests/test_latchup.py runs
+it on build/gds (each drawn cell of signoff/core.toml), on the planted case
+tests/faults/bias_core_ties_dropped.patch (the tie removed: 7e4929a's bias, read at 20.70 um),
+and on shapes whose answers are known by hand (tests/cases/lu_b_shapes.py: a part beside a tie,
+3.0 um; a tie diagonally off a part, 7.81 um, where a box grown square would read 6.0; two parts
+written in both orders, 20.5 um and one part beyond; parts in an NWell, left out; an empty
+layout, one with no tie, and a folder with no GDS, which fail).
+
+## step 5: CI time (the landing of issue 23's commits)
+
+The commits that F38 and F39 name after 7e4929a (ff28914 to 472b790: issue 23's layout fix, its
+check, and the CI changes below) were a submission that did not land, as each landing CI ran
+past its 7200 s; they are not in this history. What they changed is in issue 26's commits (F40),
+with the layout fix made again, and their runs were runs of those trees.
+
+**F38. The landing CI of commit a7e09f4 ran past its 7200 s on two cores.** The landing before
+it (stop 21: ed25e93 and documents) had taken 7046 s; issue 23 added about 20 s of pytest. Two
+causes. The sum of the runs is over the budget (README, "CI time": 28.1 step-1 points against 18)
+and a machine's speed varies from day to day (on 2026-12-27 this machine ran ldo_loop at tt in
+330 s against 131..140 s in F36, and whole points in 1746..1880 s against 851..937 s in this
+issue's CI run below).
+And the shape of `make signoff` wasted the two cores: signoff/core.toml ran first and one run
+at a time (F29; DRC 58 s, LVS 20, PEX 20, spec 418, faults 20 on the landing machine), so one
+core idled for about nine minutes; and SIGNOFF_JOBS 3 put three runs on two cores, which
+stretches each run by half, so that the whole bench's two points with the recalibration (about
+42 core-minutes each in issue 20's CI run) came near their 70-minute time-out.
+
+Where the time goes, measured on the tt final deck of ff28914 (the same design and benches as
+a7e09f4) over its first 2.5 us (ngspice `rusage all`; variants run in groups of two to six on
+the 8 cores, so their seconds compare only within a group, their counts always): 931 equations, 13477
+time points (12947 accepted), 4.9 Newton iterations a point, 91 % of the analysis in device
+load, and 77 % of the CPU in PSP103's evaluation and its libm calls (`perf record -e
+cpu-clock`). In a whole tt final run (`signoff sim ... whole --corner tt`, beside other runs)
+the calibration, 14.4 us at the 200 ps cap, took 815 s, and the 3.1 us tail under chgtol 3e-17
+462 s: 36 % of the final run, 2.6 times a coarse microsecond. Levers measured and not taken, on
+the 2.5 us segment: abstol 1e-9 or 1e-10, reltol 2e-3, or vntol 1e-4 with abstol 1e-9 left the
+Newton iterations within 5 % of the base's 63546 (the same 12947 accepted points); method=gear
+took 38 % more time points (18570) and 41 % more iterations; KLU 4 % more time than the run
+beside it; the eight MOS whose four terminals are one net (the extracted rro's and hrro's
+dummies), dropped, about 1 % less, within the noise. The 101 constant pins as two bridged nodes
+fanned out into d_cosim, and n_count and code written by eprvcd in place of 26 dac_bridge
+outputs (they held no node of the circuit), read 7 % and 16 % less time on the segment, each
+beside its base, but the whole tt final run beside a7e09f4's
+took 1276.7 s against 1281.8 s (815 against 837 s to cal_done) with every figure the same
+(err_pct 0.327364, n_count 17744, code 325; err_pct at the other five tt points as in the
+README's table): 0.4 %, not worth the change, so it was not kept. A segment of the
+run is not the run: its first 2.5 us hold the reset, and one pair of runs started together
+still differs by a few per cent.
+
+Fix (commits d905a68 and 73922b0): SIGNOFF_JOBS defaults to one run a core on a machine of
+fewer than three cores (two on CI's), so that no run shares a core; `make signoff` runs signoff/sactick.toml in
+the background beside core.toml's one-at-a-time run, its log printed when it ends (only
+core.toml's faults draw with KLayout, so F29's race cannot occur between the two); .ci/run
+builds the co-simulation library only, and `make test` draws and extracts once (it did both
+twice). The whole bench's time-out goes from 70 to 110 minutes and the flow's from 20 to 30: a
+run that shares no core takes its own core's time, and on the slowest days seen here (2.0 to
+2.6 times slower a core) the points with the recalibration (2446 and 2495 s in issue 20's run)
+and the flow (9.8 minutes) pass the old time-outs, as they did in issue 23's run of 2026-12-26
+(README, "CI time"), while the CI's own 7200 s still bounds the whole. On a machine as fast as
+stop 21's landing that is about 7046 + 20 - 270 - 30 s, some 6800 s: under the 7200 s, not safely; the sum of the runs is unchanged and stays over the 18
+points. scripts/ci_table.py summed the faults check's wall seconds only (10.8 core-minutes in
+issue 20's table); it now sums each fault's runs, as the benches' (README, "CI time").
+`.ci/run` on a clean clone of 73922b0 (SIGNOFF_JOBS=6 on 8 cores, 2026-12-27, a day about 2.0
+times slower a core than issue 20's): exit 0 in 8494 s; pytest 62 of 62, core.toml SIGNOFF
+PASS, sactick.toml SIGNOFF OPEN (32 of 33, the pending i_vdd_run; faults 6 of 6), every figure
+compared as in issue 20's run; the recalibration points took 5064 and 5117 s and the flow 1251
+s, past the old time-outs. Counted by their runs the faults took 54.1 core-minutes (25.6 of wall
+time), and the sum scaled to issue 20's day is about 30 step-1 points.
+
+**F39. The landing CI of commit 0b0430b ran past its 7200 s as well.** Its log printed
+`signoff run -j 3 signoff/sactick.toml` beside core.toml's one-at-a-time run: `nproc` on the
+landing machine counted three CPUs or more, where this machine kind's size is two cores (its
+notes say that `nproc` may give more than 2), so four runs shared the machine. On two cores the
+wall time is about the sum of the runs over two whatever the number of runs at once (a list
+schedule of the CI run of 73922b0's runs in their start order, two cores shared alike by the runs
+that stand at once: 17,743 s with two runs at once and 17,554 with three, on that day's
+seconds), so the cause is F38's: the sum of the runs, on a machine slower than stop 21's.
+
+Fix (no deck, corner, sample, product wait or figure of any row changed):
+- scripts/cores.py gives SIGNOFF_JOBS its cores: the CPUs this process may run on, capped by its
+  control group's CPU quota (cgroup v2 cpu.max, or v1 cpu.cfs_quota_us over cpu.cfs_period_us),
+  since `nproc` counts the former only. Checked on this machine in a v1 group with a quota of two
+  cores, where `nproc` printed 8: cores.py 2, `make -n signoff` -j 2 beside core.toml's -j 1;
+  tests/test_cores.py holds it on v1 and v2 trees written by the test. With a quota of two cores a
+  run then shares its core with at most one other (core.toml's), and the whole bench's points
+  with the recalibration stay well inside their 110 minutes.
+- The planted fault of the constant load (rail_load_in_phase) reran ldo_loop at the five corners
+  of recal_rail_step: 45.4 of the faults' 54.1 core-minutes in the CI run of 73922b0 (toolnotes:
+  a fault reruns its row at every corner of that row). It now names rail_load_match, a row of its
+  own (signoff/sactick.toml) at tt: the constant load's current in run mode less RRO's and CRO's
+  with their shifters' input stages in calibration mode, within ±1 uA. The limit comes from the
+  regulator's load regulation at tt, measured with the fault: ldo_loop at tt on a copy with the
+  patch applied (`signoff sim signoff/sactick.toml ldo_loop --corner tt`, 2026-12-27) read
+  i_cal_ua 20.07 and i_run_ua 7.17, and rail_mode_mv 3.34 for that 12.9 uA step, about 0.26 mV a
+  uA, so 1 uA takes 0.26 mV of recal_rail_step's 0.4. The same copy read load_diff_ua -6.59
+  (rail_load_match missed) and recal_rail_step 3.34 mV (missed); the clean tree read -0.172 uA
+  (met) and 0.094 mV. recal_rail_step stays at its five corners. The fault's reruns go from five
+  ldo_loop runs to one: in the CI run below that fault took 5.0 core-minutes against 45.4 in
+  73922b0's.
+
+Measured and not taken:
+- A coarser time-step cap for the whole bench (SACTICK_TSTEP, `signoff sim signoff/sactick.toml
+  whole --corner tt --at temp=27 --samples 0`, the three caps side by side, 2026-12-27): 200 ps
+  took 1464 s (final run 1024 s), 250 ps 1407 s (1000 s) with err_pct 0.327 % as at 200 ps, and
+  300 ps 1307 s (921 s) with err_pct 0.637 %, n_count 17696 against 17744 and code 324 against
+  325: the count moved. Larger steps take more Newton iterations each, so 25 % fewer steps gave
+  4 % less time, and 50 % fewer 11 % with the figure changed: the cap stays at 200 ps.
+- hrro_supply at reltol 1e-3 failed (F12). Side by side at tt (2026-12-27): its reltol 1e-4
+  took 1392 s and read dev_pct 0.208 %, f_hrro_mhz 325.54 and idd_ua 30.41; 3e-4 834 s and
+  0.214 %, 324.75 MHz, 30.32 uA; 5e-4 582 s and 0.111 %, 324.21 MHz, 30.46 uA. The figures move
+  with reltol (the HRRO by 0.24 % at 3e-4), and a saving of 2 % of the sum does not pay for a
+  bench read less closely: not taken.
+
+`.ci/run` on a clean clone of 062a2d6 (empty HOME, a copy of shared/ beside it, SIGNOFF_JOBS=6 on
+8 cores, 2026-12-27): exit 0 in 7156 s; pytest 67 of 67; core.toml SIGNOFF PASS, its figures
+the same as in 73922b0's run (values.csv diffed); sactick.toml SIGNOFF OPEN, spec 33 of 34 with
+the one miss under signoff/pending (i_vdd_run 115.2 uA), faults 6 of 6 in 306 s of wall time
+(1537 s in 73922b0's run); every figure of values.csv the same as in 73922b0's run, and one more,
+rail_load_match -0.172 uA at tt. Whole points took 1688..2266 s (the two with the recalibration
+5113 and 4610 s) on a day about 2.2 times slower a core than issue 20's.
+
+What is left, said plainly: the sum of the runs is 27.1 step-1 points (that run, scaled to issue
+20's day by the whole bench) against 30.0 in F38's run and the architecture's 18. On two cores
+of a machine as fast as stop 21's landing that is about 6200 s (F38's estimate of 6800 s less a
+tenth of the runs: an estimate, not a run), and the landing of 0b0430b, which F38 put at about
+6800 s, shows that the landing machine can be slower than that; on a day as slow as this
+machine's 2026-12-26 or 2026-12-27 (2.0 to 2.6 times slower a core than issue 20's) no schedule
+of these runs lands in 7200 s on two cores. The whole bench is 78 % of the sum (430.4 of 551.9
+core-minutes in that run) and its time is product waits simulated at the 200 ps cap (F38); the
+cuts that the design review names for it (Y4, a single wait where two cover one event; Y5)
+change the product and belong to steps 5b and 6, outside this issue.
+
+**F40. The landing CI of commit 472b790 ran past its 7200 s too, with a core idle.** Its log
+printed `signoff run -j 3 signoff/sactick.toml` beside core.toml's one-at-a-time run, with
+scripts/cores.py in: the landing machine showed three CPUs or more and no CPU quota under three,
+and the Makefile capped SIGNOFF_JOBS at three. Its core.toml read spec 471 s (DRC 219, LVS 63,
+PEX 63, faults 17) beside sactick.toml's three runs, against 418 s for the same benches with
+core.toml run alone on a7e09f4's landing (F38): one run a core did not slow down when three more
+stood beside it, which a machine of two cores cannot give, so that machine most likely had four
+CPUs or more. Once core.toml ended (some ten minutes in), at least one of them then idled for the
+rest of the run while the whole bench's runs, most of the CI's time, waited three at a time. The
+cap of three came from the load under which the step-1 unit was timed (three runs at once on
+this 8-core machine), which is no reason for CI to leave a core idle.
+
+Fix (Makefile, .ci/run; no deck, corner, sample, product wait or figure changed): SIGNOFF_JOBS
+is scripts/cores.py's count with no cap, one run a core, and .ci/run prints `nproc` and that
+count, so that a landing log tells how many runs stood at once. On four CPUs sactick.toml's
+runs go four at a time instead of three after core.toml ends; on two or three nothing changes.
+The sum of the runs is unchanged (F39) and stays over the 18 points.
+
+`.ci/run` on a clean clone of 1a59c62 (issue 26's commits; empty HOME, a copy of shared/ beside
+it, SIGNOFF_JOBS=6 on 8 cores, 2026-12-27, a day about 1.9 times slower a core than issue 20's):
+exit 0 in 6873 s; pytest 75 of 75; core.toml SIGNOFF PASS; sactick.toml SIGNOFF OPEN, spec 33 of
+34 with the one miss under signoff/pending (i_vdd_run 115.2 uA), faults 6 of 6 in 228 s of wall
+time; every figure of values.csv as in the README's tables. The sum of its runs scaled to issue
+20's day is 27.8 step-1 points (README, "CI time"): about 132 minutes on two cores at perfect
+packing on a day as fast as issue 20's, so a machine of two cores still cannot land it in 120;
+on four, about 66. Not run: a landing of this fix on a machine of two, three or four cores.
+Found and not taken: the model's point run (123 s of a 1717 s tt point) runs at all ten whole
+points, while model_agrees is judged at the five corners only (values.csv); leaving it out at
+the other five would save about 2.5 % of the whole bench, but a bench that drops a figure by its
+run's temperature or sample is a change to the bench, outside this issue.
+
