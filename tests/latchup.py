@@ -11,7 +11,8 @@
 # 128-gon inscribed in the circle, never by a box; the 128-gon falls short of the circle by up to
 # 6 nm at 20 um, so the check errs towards a miss (a part at 19.994 um may be flagged).
 # A folder with no GDS, a file with no single top cell or with no Activ at all, and a cell with N+
-# Activ and no tie, print a line "lu_b CELL error=WHY" (no tie: also its parts) and exit 1.
+# Activ and no tie, print a line "lu_b CELL error=WHY" (no tie: with the count of its N+ parts)
+# and exit 1.
 import glob
 import os
 import sys
